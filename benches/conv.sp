@@ -1,0 +1,73 @@
+pipe8 conv: whole converter at transistor level, 64-point coherent record near Nyquist
+
+.include ../spice/pipe8_analog.spice
+
+* Looser tolerances than the other benches: the record needs only 0.1 % accuracy,
+* and reltol=1e-4 would take hours.
+.option reltol=1e-3 trtol=20
+
+* record: 31 cycles in 64 samples at 10 MS/s, -1 dBFS
+.param period=100n
+.param fin={31/64/period} amplitude={0.4*pow(10,-1/20)/2}
+.param ramp=200n
+
+* supplies and references through bond wires and pads
+.include supplies.inc
+
+* clock through 50 Ohm with 100 ps edges, falling edges at 75.05 ns + k x 100 ns
+vclk clk_src 0 pulse(0 {vdd} 25n 100p 100p 49.9n {period})
+rclk clk_src clk 50
+
+* input through 25 Ohm per side
+vinp inp_src 0 sin(0.6 {amplitude} {fin} 0 0 20)
+vinn inn_src 0 sin(0.6 {-amplitude} {fin} 0 0 20)
+rinp inp_src vinp 25
+rinn inn_src vinn 25
+
+xdut vdda vssa vddd vssd vinp vinn vrefp vrefn vcm clk
++ s1h s1l s2h s2l s3h s3l s4h s4l s5h s5l s6h s6l f2 f1 f0 pipe8_analog
+
+* correction logic inputs
+cs1h s1h 0 5f
+cs1l s1l 0 5f
+cs2h s2h 0 5f
+cs2l s2l 0 5f
+cs3h s3h 0 5f
+cs3l s3l 0 5f
+cs4h s4h 0 5f
+cs4l s4l 0 5f
+cs5h s5h 0 5f
+cs5l s5l 0 5f
+cs6h s6h 0 5f
+cs6l s6l 0 5f
+cf2 f2 0 5f
+cf1 f1 0 5f
+cf0 f0 0 5f
+
+.save v(s1h) v(s1l) v(s2h) v(s2l) v(s3h) v(s3l) v(s4h) v(s4l) v(s5h) v(s5l) v(s6h) v(s6l)
++ v(f2) v(f1) v(f0) v(vdda_src) v(vddd_src) v(vrefp_src) v(vrefn_src) v(vcm_src)
++ i(vvdda) i(vvddd) i(vvrefp) i(vvrefn) i(vvcm)
+
+.control
+* the record starts at a CLK falling edge after the warm-up
+set first = 1.57505e-06
+let stop = $first + 64*100n
+tran 1n 8.4u uic
+
+* power from every supply and reference pin over the record
+let delivered = -(v(vdda_src)*i(vvdda) + v(vddd_src)*i(vvddd) + v(vrefp_src)*i(vvrefp) + v(vrefn_src)*i(vvrefn) + v(vcm_src)*i(vvcm))
+meas tran power_w avg delivered from=$first to=$&stop
+let power_mw = power_w*1000
+print power_mw
+
+* decisions at 1 ns steps for the reconstruction
+linearize v(s1h) v(s1l) v(s2h) v(s2l) v(s3h) v(s3l) v(s4h) v(s4l) v(s5h) v(s5l) v(s6h) v(s6l) v(f2) v(f1) v(f0)
+set wr_singlescale
+set wr_vecnames
+wrdata decisions.txt v(s1h) v(s1l) v(s2h) v(s2l) v(s3h) v(s3l) v(s4h) v(s4l) v(s5h) v(s5l) v(s6h) v(s6l) v(f2) v(f1) v(f0)
+echo "first = $first" > record.txt
+echo "period = 1e-07" >> record.txt
+echo "count = 64" >> record.txt
+echo "bin = 31" >> record.txt
+.endc
+.end

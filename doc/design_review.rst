@@ -1,0 +1,69 @@
+Design review
+=============
+
+The plan was reviewed before design work by working concrete cases through it at the worst corner. Each finding below has its failing case, its severity, the fix built into the design, and the test or run in this project that covers it. A second review added C1 and C2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At ss_cold, bootstrapped switches on the CMFB control node VCTRL pump 4 to 10 fC a phase to ground. VCTRL has no DC path, so the output common mode sits 40 to 200 mV above VOCM.
+     - serious
+     - Every control-side CMFB switch takes its boost from a bootstrap referred to VBP, never from VCTRL.
+     - settle bench, common_p1_mv and common_p2_mv at every corner
+   * - R2
+     - At ff_hot, the idle input pair's gates sit at VCMI with its tail off. Its source floats up and the pair shunts the shared cascode nodes, costing 3 to 9 dB of gain.
+     - serious
+     - Each input pair has its own NMOS cascode pair, and the idle side's cascode gates are pulled to VSS.
+     - rows ota_gain_a and ota_gain_b, each measured with the other side idle
+   * - R3
+     - In .ac and .noise the switched-capacitor CMFB leaves VCTRL with no DC path. The operating point pulls it to 0 V and the outputs rail.
+     - serious
+     - In those benches alone each refresh branch is replaced by its resistance 1/(f Cr), and the operating point is compared with the clocked transient.
+     - ota bench, op_error_mv (fails above 5 mV)
+   * - R4
+     - At ss_hot and 1.14 V, five stacked devices sized at -40 C leave saturation at the residue extremes, and gain falls towards 30 to 40 dB there.
+     - serious
+     - Stack devices in weak or moderate inversion, VOCM at about 0.63 V, dynamic tests at -1 dBFS.
+     - ota bench, gain_a_swing_db and gain_b_swing_db (design figures), rows conversion and sfdr
+   * - R5
+     - At ff_cold, stage 6 drives only the flash's 15 fF. The load falls from 0.7 to 0.3 pF and a 60 deg margin drops to about 40 deg.
+     - serious
+     - The flash carries a dummy stage-a sampling array (400 fF per side), so all three pairs see the same load.
+     - flash2 netlist, conv at every corner, ota bench on the shared load
+   * - R6
+     - At the ss corners with worst-case rppd and cap_cmim, GBW falls to 64 to 68 MHz and settling to 0.1 LSB needs 46 to 48 ns against 45.
+     - serious
+     - gm of at least 0.39 mS per side at typical, 65 deg phase margin target, 10 ns slewing in the budget, load recounted at 0.75 pF.
+     - rows memory_effect and settling at every corner
+   * - R7
+     - At 1.26 V, the output bootstrap holds its gate near 2 V while Cf's plate is still at 0.4 V, so 1.6 V sits across the oxide for 0.1 to 0.2 ns.
+     - minor
+     - The boost is bounded so that no terminal sees more than 1.5 V at 1.26 V.
+     - switch sweep (make switch-sweep), vgs_max_v at ff_cold and ff_hot
+   * - R8
+     - The memory bench as planned drove the previous sample at 0.95 FS, a 0.72 V step instead of 0.8 V, and read 10 % low.
+     - minor
+     - The previous sample is driven at +-FS, with a 10 % over-range case recorded apart.
+     - memory bench, shift_lsb and overrange_lsb
+   * - R9
+     - The ladder taps recover in about 10 ns, not 5, and three stages kick the references with 240 fC at once (12 mV on 20 pF).
+     - minor
+     - Figures corrected. Both still settle well within a phase.
+     - conv bench
+   * - C1
+     - The plan left the phases, the capture edge and each bit's delay unstated. Logic that captures every bit on rising CLK, with P1 on CLK high, takes stages 2, 4 and 6 from the wrong sample, while a bench built on the same assumption still passes.
+     - serious
+     - The clocking and raw decision timing are fixed in the design notes. Each bit is captured half a period after its strobe, stages 2, 4 and 6 on falling CLK. The conv bench reconstructs codes from the timed decisions with that table.
+     - conv bench and the reconstruction tests (misalignment case). Passing the timed decisions through the RTL waits for the logic
+   * - C2
+     - A start-up test with a fast supply ramp alone can pass a beta multiplier whose start-up circuit is too weak, because ramp coupling kicks the loop out of its zero-current state. With a 10 ms ramp the kick is a few pA.
+     - serious
+     - The startup bench also ramps the bias block over 10 ms, times from valid supply, takes the last crossing of half the current and requires it to stay above half until the end.
+     - startup bench at every corner, the worse of the two ramps
