@@ -104,13 +104,15 @@ rdan asumn vcmi 1g
 rdbp bsump vcmi 1g
 rdbn bsumn vcmi 1g
 
-* held load: the probes reach the mdac summing nodes only while held
-.model swmode sw vt=0.5 vh=0.01 ron=1 roff=1e14
+* held load: the probes reach the mdac summing nodes only while held. Paths that
+* must conduct in .ac are conductances (1 S), because a switch element keeps its
+* initial off state there.
+.model swmode sw vt=0.5 vh=0.01 ron=1 roff=1e10
 vheld held 0 1
-shap pap asump held 0 swmode
-shan pan asumn held 0 swmode
-shbp pbp bsump held 0 swmode
-shbn pbn bsumn held 0 swmode
+bhap pap asump i='(v(pap)-v(asump))*(v(held)+1e-12)'
+bhan pan asumn i='(v(pan)-v(asumn))*(v(held)+1e-12)'
+bhbp pbp bsump i='(v(pbp)-v(bsump))*(v(held)+1e-12)'
+bhbn pbn bsumn i='(v(pbn)-v(bsumn))*(v(held)+1e-12)'
 * stage a: samples VCM in P1, flips Cf onto the output in P2 with D = 0
 xmdaca vdd vss asump asumn aap abp afp aan abn afn vrefp vrefn vcmi h1 h1b
 + d2b 0 vdd d2 d2b 0 vdd d2 mdac
@@ -123,8 +125,8 @@ xsaan aan s1 vcm vss sg13_lv_nmos w=4u l=0.13u ng=2
 xsabn abn s1 vcm vss sg13_lv_nmos w=4u l=0.13u ng=2
 xsain afn s1 vcm vss sg13_lv_nmos w=8u l=0.13u ng=4
 * stage b: Cs samples the output in P2, D = 0 in P1, Cf hard-wired to the output
-shbfp outp bfp held 0 swmode
-shbfn outn bfn held 0 swmode
+bhbfp outp bfp i='(v(outp)-v(bfp))*(v(held)+1e-12)'
+bhbfn outn bfn i='(v(outn)-v(bfn))*(v(held)+1e-12)'
 xmdacb vdd vss bsump bsumn bap bbp bfp ban bbn bfn vrefp vrefn vcmi h2 h2b
 + d1b 0 vdd d1 d1b 0 vdd d1 mdac
 xsbap outp s2 bap vss sg13_lv_nmos w=4u l=0.13u ng=2
@@ -149,7 +151,7 @@ xwiren outn vss cparasitic c=150f
 
 * clocked load: ideal switches, same capacitors; its summing nodes reach the
 * OTA only while clocked
-.model swload sw vt=0.6 vh=0.01 ron=500 roff=1e13
+.model swload sw vt=0.6 vh=0.01 ron=500 roff=1e10
 scap gap casump mode 0 swmode
 scan gan casumn mode 0 swmode
 scbp gbp cbsump mode 0 swmode
@@ -202,8 +204,8 @@ sinit init cmctrl release 0 swmode
 * conductance f Cr with f = 10 MHz. Only the output common mode enters it: the
 * differential part of a refresh is a step at the start of each phase, not a
 * load while the stage settles.
-sap outp ap held 0 swmode
-san outn an held 0 swmode
+bap outp ap i='(v(outp)-v(ap))*(v(held)+1e-12)'
+ban outn an i='(v(outn)-v(an))*(v(held)+1e-12)'
 xacsp ap vctrlcm cap_cmim w=4.5u l=4.5u
 xacsn an vctrlcm cap_cmim w=4.5u l=4.5u
 xacrp ap vctrlcm cap_cmim w=4.5u l=4.5u
@@ -215,10 +217,18 @@ brefc 0 vctrlcm i='4*gref*v(held)*((v(outp)+v(outn))/2 - v(vctrlcm) - v(vocm) + 
 * common-mode loop probe between the model and the load gates
 vpcm probe vctrlcm dc 0 ac 0
 ipcm 0 probe dc 0 ac 0
-sam vctrl probe held 0 swmode
+bam vctrl probe i='(v(vctrl)-v(probe))*(v(held)+1e-12)'
 
-* floating bootstrap, refresh, precharge and load plates need a DC path for the operating point
+* floating bootstrap, refresh, precharge and load plates need a DC path for the
+* operating point, and the held circuit converges reliably only from a guess near
+* its typical operating point
 .option rshunt=1e12
+.nodeset v(vbn)=0.28 v(vbnc)=0.6 v(vbpc)=0.6 v(vbp)=0.8 v(vcmi)=0.58 v(vocm)=0.636
++ v(outp)=0.64 v(outn)=0.64 v(vctrl)=0.8 v(vctrlcm)=0.8 v(probe)=0.8
++ v(asump)=0.58 v(asumn)=0.58 v(bsump)=0.58 v(bsumn)=0.58
++ v(xbias.pg)=0.69 v(xbias.nc)=0.3 v(xbias.ce)=0.65 v(xbias.cd)=0.62 v(xbias.cg)=0.29
++ v(xbias.du)=0.15 v(xbias.cr)=0.14 v(xbias.xr)=0.29 v(xbias.yr)=1.03 v(xbias.dv)=0.63
++ v(xbias.oa)=0.75 v(xbias.ot)=0.3 v(xota.yp)=1.03 v(xota.yn)=1.03 v(xota.vbt)=0.75
 
 .control
 set num_threads=1
@@ -336,38 +346,6 @@ if $gain_a_db = 0 | ugf = 0
   set failed = 1
 end
 
-* pair A: gain with the outputs at +-0.2 V per side, found by secant steps
-let value = -0.4/10^($gain_a_db/20)
-set step0 = 0
-set vod0 = 0
-set step1 = "$&value"
-repeat 3
-  alter vpap dc = $step1
-  op
-  let value = v(outp) - v(outn)
-  set vod1 = "$&value"
-  let value = $step1 + (0.4 - $vod1)*($step1 - $step0)/($vod1 - $vod0)
-  set step0 = $step1
-  set vod0 = $vod1
-  set step1 = "$&value"
-end
-alter vpap dc = $step1
-op
-let value = v(outp) - v(outn)
-set vod1 = "$&value"
-alter @vpap[acmag] = 0.5
-alter @vpan[acmag] = -0.5
-ac lin 1 100 100
-let gain = db((v(outp) - v(outn))/(v(gan) - v(gap)))
-let value = gain
-if abs($vod1 - 0.4) > 0.005
-  let value = 0
-end
-set gain_a_swing_db = "$&value"
-alter vpap dc = 0
-alter @vpap[acmag] = 0
-alter @vpan[acmag] = 0
-
 * common-mode loop with pair A active
 alter @vpcm[acmag] = 1
 ac dec 10 10 2g
@@ -428,38 +406,6 @@ if $gain_b_db = 0 | ugf = 0
   set failed = 1
 end
 
-* pair B: gain with the outputs at +-0.2 V per side
-let value = -0.4/10^($gain_b_db/20)
-set step0 = 0
-set vod0 = 0
-set step1 = "$&value"
-repeat 3
-  alter vpbp dc = $step1
-  op
-  let value = v(outp) - v(outn)
-  set vod1 = "$&value"
-  let value = $step1 + (0.4 - $vod1)*($step1 - $step0)/($vod1 - $vod0)
-  set step0 = $step1
-  set vod0 = $vod1
-  set step1 = "$&value"
-end
-alter vpbp dc = $step1
-op
-let value = v(outp) - v(outn)
-set vod1 = "$&value"
-alter @vpbp[acmag] = 0.5
-alter @vpbn[acmag] = -0.5
-ac lin 1 100 100
-let gain = db((v(outp) - v(outn))/(v(gbn) - v(gbp)))
-let value = gain
-if abs($vod1 - 0.4) > 0.005
-  let value = 0
-end
-set gain_b_swing_db = "$&value"
-alter vpbp dc = 0
-alter @vpbp[acmag] = 0
-alter @vpbn[acmag] = 0
-
 * common-mode loop with pair B active
 alter @vpcm[acmag] = 1
 ac dec 10 10 2g
@@ -487,6 +433,42 @@ set cm_pm_deg = $cm_pm_a
 if $cm_pm_b < $cm_pm_a
   set cm_pm_deg = $cm_pm_b
 end
+
+* the swing checks come last: a failed sweep leaves only its own figure at 0
+* pair A: gain with the outputs at +-0.2 V per side, as the slope of a DC sweep
+* of the probe's offset
+alter vsel dc = 1
+let stop = -1.2/10^($gain_a_db/20)
+let step = stop/60
+dc vpap 0 $&stop $&step
+let vod = v(outp) - v(outn)
+let slope = abs(deriv(vod))
+let value = 0
+let reached = 0
+meas dc reached when vod=0.4
+if reached < 0
+  meas dc value find slope when vod=0.4
+  let value = db(value)
+end
+set gain_a_swing_db = "$&value"
+alter vpap dc = 0
+
+* pair B: gain with the outputs at +-0.2 V per side, as the slope of a DC sweep
+alter vsel dc = 0
+let stop = -1.2/10^($gain_b_db/20)
+let step = stop/60
+dc vpbp 0 $&stop $&step
+let vod = v(outp) - v(outn)
+let slope = abs(deriv(vod))
+let value = 0
+let reached = 0
+meas dc reached when vod=0.4
+if reached < 0
+  meas dc value find slope when vod=0.4
+  let value = db(value)
+end
+set gain_b_swing_db = "$&value"
+alter vpbp dc = 0
 
 * a failed step voids every locked figure
 if $failed > 0

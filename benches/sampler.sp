@@ -50,18 +50,20 @@ xdecrefp vrefp vssa decoupling units=23
 xdecrefn vrefn vssa decoupling units=23
 xdeccmi vcmi vssa decoupling units=6 damping=10
 
+* Die to board: 10 pF with a damping resistor from each ground pin to the bench ground.
+* Without it each supply island rings against the bench ground at about 14 GHz through
+* its parallel bond wires for 5 ns after every clock edge, which more than doubles the run.
+rdiea vssa diea 6
+cdiea diea 0 10p
+rdied vssd died 10
+cdied died 0 10p
+
 * stand-in for the OTA output at VOCM
 vvocm vocm 0 0.63
 
 * clock through 50 Ohm with 100 ps edges, falling edges at 75.05 ns + k x 100 ns
 vclk clk_src 0 pulse(0 {vdd} 25n 100p 100p 49.9n {period})
 rclk clk_src clk 50
-
-* input through 25 Ohm per side
-vinp inp_src 0 sin(0.6 {amplitude} {fin} 0 0 20)
-vinn inn_src 0 sin(0.6 {-amplitude} {fin} 0 0 20)
-rinp inp_src inp 25
-rinn inn_src inn 25
 
 * phases, each line loaded as by the rest of the converter
 xclock vddd vssd clk p1 p1b p1e p1eb p2 p2b p2e p2eb clkgen
@@ -74,37 +76,79 @@ cp2b p2b vssd 1p
 cp2e p2e vssd 1p
 cp2eb p2eb vssd 1p
 
-* stage 1: input switches and capacitors, DAC switches held off
+* Stage 1 with its input through 25 Ohm per side and its DAC switches held off
+.subckt sampler inp_src inn_src bfp bfn sump sumn vdda vssa vrefp vrefn vcmi vocm
++ p1 p1b p1e p1eb
+rinp inp_src inp 25
+rinn inn_src inn 25
 xbootp vdda vssa inp bap bbp bfp p1 p1b boot_switch
 xbootn vdda vssa inn ban bbn bfn p1 p1b boot_switch
 xmdac vdda vssa sump sumn bap bbp bfp ban bbn bfn vrefp vrefn vcmi p1e p1eb
 + vdda vssa vdda vssa vdda vssa vdda vssa mdac
 
-* the output-node switches on Cf, held off
-xoutp vdda vssa vocm oap obp bfp vssa vdda boot_switch
-xoutn vdda vssa vocm oan obn bfn vssa vdda boot_switch
-coap oap vssa 100f
-cobp obp vssa 100f
-coan oan vssa 100f
-cobn obn vssa 100f
+* The output-node switch on Cf is off in P1 and loads BFP only through its OUT2 device,
+* whose gate the cell holds at VSS. That device stands in for the idle cell, which would
+* otherwise add 32 transistors per copy and a quarter to the run time.
+xoutp vocm vssa bfp vssa sg13_lv_nmos w=8u l=0.13u ng=4
+xoutn vocm vssa bfn vssa sg13_lv_nmos w=8u l=0.13u ng=4
+.ends sampler
 
-.save v(bfp) v(bfn) v(sump) v(sumn) v(clk) v(p1) v(p1b) v(p1e) v(p2) v(p2e)
-+ v(vdda_src) v(vddd_src) i(vvdda) i(vvddd)
+* Four samplers on one clock split the record. Copy k sees the input 3.2 us (15.75 cycles)
+* ahead, that is 270 degrees more phase, so its samples 2 to 33 are samples 32k to 32k + 31
+* of the record and the run needs 34 periods instead of 132. The phases include the shorter
+* warm-up of two periods, so the record is the one that a single copy takes from sample 4 on.
+vinp0 inp0 0 sin(0.6 {amplitude} {fin} 0 0 14.375)
+vinn0 inn0 0 sin(0.6 {-amplitude} {fin} 0 0 14.375)
+vinp1 inp1 0 sin(0.6 {amplitude} {fin} 0 0 284.375)
+vinn1 inn1 0 sin(0.6 {-amplitude} {fin} 0 0 284.375)
+vinp2 inp2 0 sin(0.6 {amplitude} {fin} 0 0 194.375)
+vinn2 inn2 0 sin(0.6 {-amplitude} {fin} 0 0 194.375)
+vinp3 inp3 0 sin(0.6 {amplitude} {fin} 0 0 104.375)
+vinn3 inn3 0 sin(0.6 {-amplitude} {fin} 0 0 104.375)
+xcopy0 inp0 inn0 bfp0 bfn0 sump0 sumn0 vdda vssa vrefp vrefn vcmi vocm p1 p1b p1e p1eb sampler
+xcopy1 inp1 inn1 bfp1 bfn1 sump1 sumn1 vdda vssa vrefp vrefn vcmi vocm p1 p1b p1e p1eb sampler
+xcopy2 inp2 inn2 bfp2 bfn2 sump2 sumn2 vdda vssa vrefp vrefn vcmi vocm p1 p1b p1e p1eb sampler
+xcopy3 inp3 inn3 bfp3 bfn3 sump3 sumn3 vdda vssa vrefp vrefn vcmi vocm p1 p1b p1e p1eb sampler
+
+.save v(bfp0) v(bfn0) v(sump0) v(sumn0) v(bfp1) v(bfn1) v(sump1) v(sumn1)
++ v(bfp2) v(bfn2) v(sump2) v(sumn2) v(bfp3) v(bfn3) v(sump3) v(sumn3)
++ v(clk) v(p1) v(p1b) v(p1e) v(p2) v(p2e) v(vdda_src) v(vddd_src) i(vvdda) i(vvddd)
 
 .option klu
 
 .control
-tran 0.5n 13.25u uic
+tran 0.5n 3.41u uic
 
-* Sample k is taken as P1E falls after the CLK edge at 75.05 ns + k x 100 ns,
-* and read 25 ns later, with every plate floating. Samples 4 to 131 are kept.
-* The held values go onto the 0.5 ns grid of the run, so sample k sits at 200 (k + 1).
-let held = (v(bfp) - v(sump)) - (v(bfn) - v(sumn))
-linearize held
+* Sample j is taken as P1E falls after the CLK edge at 75.05 ns + j x 100 ns,
+* and read 25 ns later, with every plate floating. Samples 2 to 33 of each copy are kept.
+* The held values go onto the 0.5 ns grid of the run, so sample j sits at 200 (j + 1).
+let held0 = (v(bfp0) - v(sump0)) - (v(bfn0) - v(sumn0))
+let held1 = (v(bfp1) - v(sump1)) - (v(bfn1) - v(sumn1))
+let held2 = (v(bfp2) - v(sump2)) - (v(bfn2) - v(sumn2))
+let held3 = (v(bfp3) - v(sump3)) - (v(bfn3) - v(sumn3))
+linearize held0 held1 held2 held3
 shell rm -f samples.txt
 let index = 0
-while index < 128
-  let sample = held[1000 + 200*index]
+while index < 32
+  let sample = held0[600 + 200*index]
+  echo "$&sample" >> samples.txt
+  let index = index + 1
+end
+let index = 0
+while index < 32
+  let sample = held1[600 + 200*index]
+  echo "$&sample" >> samples.txt
+  let index = index + 1
+end
+let index = 0
+while index < 32
+  let sample = held2[600 + 200*index]
+  echo "$&sample" >> samples.txt
+  let index = index + 1
+end
+let index = 0
+while index < 32
+  let sample = held3[600 + 200*index]
   echo "$&sample" >> samples.txt
   let index = index + 1
 end
@@ -130,12 +174,12 @@ let rise_match_ps = match_s*1e12
 let complement_skew_ps = complement_s*1e12
 print early_ns nonoverlap_ns sample_delay_ns p1_fall_ns p1_rise_ns rise_match_ps complement_skew_ps
 
-* power of the two bootstraps and of the clock generator with its 8 pF of load
+* power of the eight input bootstraps and of the clock generator with its 8 pF of load
 let boot_w = -v(vdda_src)*i(vvdda)
 let clock_w = -v(vddd_src)*i(vvddd)
-meas tran boot_avg avg boot_w from=500n to=13.2u
-meas tran clock_avg avg clock_w from=500n to=13.2u
-let boot_power_uw = boot_avg*1e6/2
+meas tran boot_avg avg boot_w from=500n to=3.4u
+meas tran clock_avg avg clock_w from=500n to=3.4u
+let boot_power_uw = boot_avg*1e6/8
 let clock_power_uw = clock_avg*1e6
 print boot_power_uw clock_power_uw
 .endc

@@ -4,11 +4,12 @@
 .include ../build/netlist/boot_switch.spice
 .include ../build/netlist/mdac.spice
 
-* Thresholds +200 mV (T6 - T2), 0 (T4 - T4) and -200 mV, strobed as P1 ends.
+* Thresholds +200 mV (T6 - T2), 0 (T4 - T4) and -200 mV, strobed as P1E falls,
+* before stage 6 loses its tail current at the end of P1.
 .subckt flash2 VDD VSS INP INN VREFP VREFN VCMI T2 T4 T6 P1 P1B P1E P1EB P2 P2B F2 F1 F0
-xcomp2 VDD VSS INP INN T6 T2 P1B F2 F2B comparator
-xcomp1 VDD VSS INP INN T4 T4 P1B F1 F1B comparator
-xcomp0 VDD VSS INP INN T2 T6 P1B F0 F0B comparator
+xcomp2 VDD VSS INP INN T6 T2 P1EB F2 F2B comparator
+xcomp1 VDD VSS INP INN T4 T4 P1EB F1 F1B comparator
+xcomp0 VDD VSS INP INN T2 T6 P1EB F0 F0B comparator
 
 * The third pair must drive the load of a next stage, so a full stage-a array
 * samples the input in P1. In P2 its plates park on the references, as a stage

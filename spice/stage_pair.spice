@@ -33,11 +33,13 @@ xcmfb VDD VSS OUTP OUTN VCTRL VOCM VBP P1 P1B P2 P2B cmfb
 xwireoutp OUTP VSS cparasitic c=50f
 xwireoutn OUTN VSS cparasitic c=50f
 
-* sub-ADC comparators, strobed as their stage's sampling phase ends
-xcompah VDD VSS INP INN VTHP VTHN P1B AH AHB comparator
-xcompal VDD VSS INP INN VTHN VTHP P1B AL ALB comparator
-xcompbh VDD VSS OUTP OUTN VTHP VTHN P2B BH BHB comparator
-xcompbl VDD VSS OUTP OUTN VTHN VTHP P2B BL BLB comparator
+* Sub-ADC comparators strobe as the early phase falls, together with the
+* sampling instant. At the main edge the output switches open and the OTA loop
+* opens with them, so the output was moving while stage b's comparators decided.
+xcompah VDD VSS INP INN VTHP VTHN P1EB AH AHB comparator
+xcompal VDD VSS INP INN VTHN VTHP P1EB AL ALB comparator
+xcompbh VDD VSS OUTP OUTN VTHP VTHN P2EB BH BHB comparator
+xcompbl VDD VSS OUTP OUTN VTHN VTHP P2EB BL BLB comparator
 
 * DAC gating, stage a in P2: half A follows the low comparator, half B the high one
 xgauap AUAPB P2 AL VDD VSS sg13g2_nand2_1

@@ -14,7 +14,21 @@ VINP/N --[boot]--> stage 1 ==OTA A/B== stage 2 --> stage 3 ==OTA== stage 4 --> s
 
 ## Results
 
-RESULTS
+Every figure below comes from the schematic netlists (no layout is drawn yet), through `signoff sim signoff/pipe8.toml BENCH`, and names its bench. The noise figure is an estimate from .noise, since ngspice transient is noiseless. The model, the correction logic and the layout are later parts, and their rows stand on the pending list.
+
+| Row | Limit | Figure | Corners run | Bench |
+|---|---|---|---|---|
+| conversion_tt, SNDR of the whole converter | at least 46 dB | CONV_SNDR dB | tt | conv |
+| power | at most 1.2 mW | CONV_POWER mW | tt | conv |
+| ota_gain_a, ota_gain_b | at least 56 dB | 61.4 dB | tt | ota |
+| ota_pm_a, ota_pm_b | at least 60 deg | 94.7, 95.0 deg | tt | ota |
+| cmfb_pm | at least 60 deg | 100.5 deg | tt | ota |
+| sampler_thd | at most -60 dBc | -95.1 dBc (worst, ss_cold) | all five | sampler |
+| comparator_offset, sigma of 30 samples | at most 15 mV | 7.27 mV (worst, ff_hot) | tt, ss_cold, ff_hot | comparator |
+| noise, input-referred | at most 400 uV | 350 uV (ss_hot), 286 uV (tt) | tt, ss_hot | noise |
+| startup, from valid supply | at most 5 us | 0 us (half current before the ramp ends, 1 us and 10 ms ramps) | all five | startup |
+
+The whole-converter record (64 points, 31 cycles, -1 dBFS, 4.84 MHz) took CONV_CPU minutes of CPU on one thread at tt. `signoff run` repeats every row at the five corners of the locked limits; the pending list says which are still open and why.
 
 ## Use
 

@@ -25,16 +25,18 @@ CLK comes from the bench at 10 MHz. P1 is the CLK-high phase and P2 the CLK-low 
 |---|---|
 | CLK rising | P2E falls, then P2, then P1 and P1E rise |
 | CLK falling | P1E falls, then P1, then P2 and P2E rise |
-| P1E falling | stage 1, 3, 5 and the flash dummy take their sample (summing-node reset opens first) |
-| P1 falling | stage 1, 3, 5 and flash comparators strobe (their CK is P1B) |
-| P2E falling | stage 2, 4, 6 take their sample |
-| P2 falling | stage 2, 4, 6 comparators strobe (CK is P2B) |
+| P1E falling | stage 1, 3, 5 and the flash dummy take their sample (summing-node reset opens first), and their comparators strobe (CK is P1EB) |
+| P1 falling | the bottom plates of stages 1, 3, 5 let go of their inputs |
+| P2E falling | stage 2, 4, 6 take their sample, and their comparators strobe (CK is P2EB) |
+| P2 falling | the output switches open, and stage a's loop opens |
+
+The comparators strobe on the early edge, not on the main one. At P2 falling the output switches open and the OTA loop opens with them, so a comparator strobed there decides while its input is moving (see the failure log).
 
 Stage a of a pair (1, 3, 5) samples in P1 and amplifies in P2. Stage b (2, 4, 6) samples stage a's residue in P2 and amplifies in P1. The flash samples stage 6's residue in P1.
 
 ### Raw decision timing
 
-A comparator's SR latch holds its decision from about 2 ns after its strobe until the next strobe, one period later. We capture each bit half a period after its strobe, in the middle of that window, so no capture edge sits near a bit that is changing. Take the input sample taken at the CLK falling edge t0.
+A comparator's SR latch holds its decision from about 2 ns after its strobe (the early phase's falling edge, about 0.5 ns after the CLK edge) until the next strobe, one period later. We capture each bit half a period after its strobe, in the middle of that window, so no capture edge sits near a bit that is changing. Take the input sample taken at the CLK falling edge t0.
 
 | Bits | Strobe | Capture | Capture edge |
 |---|---|---|---|

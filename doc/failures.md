@@ -12,11 +12,38 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **First decision unreliable.** The first decision after the operating point can be wrong even 4 mV from the trip point. The comparator bench strobes twice well below each ramp before it starts.
 
+## boot_switch
+
+**Bottom plate below VSS at turn-on.** The floating boost capacitor pulled its bottom plate 0.33 V below VSS as CK rose, which put 1.59 V on MXON's gate at ff_cold. Fix: MBHOLD holds the bottom plate at VSS for about 0.2 ns, gated by a slow inverter.
+
+**Overstress from a gated input device.** A CK-gated device from IN to the bottom plate, tried first, lifted the top plate above VDD while MCHG's gate was still low, putting 1.49 V on MCHG and losing boost through it. Dropped in favour of the bottom-plate hold.
+
+**Slow inverter coupling.** The first slow inverter (0.3/3 um NMOS) coupled CK onto its output, which reached 1.64 V. Fix: a 0.15/1.2 um NMOS.
+
+## mdac
+
+**Sampler THD at ss_cold.** With VCMI at 0.6 V and 1.14 V of supply, the 2u/4u summing-node reset pair sat near threshold (up to 13.5 kOhm). The tracking current through it moved the summing node by up to 30 mV, nonlinearly, at the sampling instant, and the sampler's THD was -46.7 dBc against -60 (sampler bench, ss_cold). Fix: the reset pair is four times as wide (8u NMOS, 16u PMOS), which gave -78 dBc in a shorter scratch run. The DAC switches measured 3.7 kOhm (PMOS) and 7 kOhm (NMOS) at ss_cold and are now 4u each.
+
 ## ladder
 
 **Tap recovery slower than planned.** The plan took each tap as 9.4 kOhm into 1 pF and expected 10 ns. The neighbouring taps are capacitors too, so the string behaves as an RC line whose slowest time constant is near 33 ns, and the taps recover in 32 to 49 ns. The threshold T5 - T3 is still within 0.11 mV of 100 mV at every strobe, so this is left as it is. Reaching 10 ns would need 1.2 kOhm segments and about 42 uA.
 
+## sampler bench
+
+**Bench timed out.** The bond wires (2.5 nH with 400 fF pads) rang at about 5 GHz after every clock edge and forced 10 ps steps. Fix: each pad goes to its own pin's ground, and the bench has damped on-chip decoupling.
+
+**Bench still took 14 to 20 minutes a corner.** Each supply island rang against the bench ground at about 14 GHz through its parallel bond wires for about 5 ns after every clock edge, which forced steps of about 4 ps. Fix: a damped path from each ground island to the board (10 pF with 6 or 10 Ohm), and four sampler copies on one clock generator, each taking 32 samples of the same coherent record. A corner now takes about 4 minutes.
+
+## noise bench
+
+**.noise stopped at once.** ngspice aborts with "Noise input source has no AC value" unless the named input source has `ac 1`.
+
+**Amplification noise over its budget.** Stage a's amplification gives 190 uV at the input at tt and 238 uV at ss_hot, against a 130 uV budget. The OTA's gain boosters set it: their 0.3/0.3 PMOS input pairs give 234 uV of the 379 uV at the output at tt, 172 uV of it flicker. The total (286 uV at tt, 350 uV at ss_hot) still meets the 400 uV limit, so the boosters are left as they are for now.
+
 ## converter top
+
+**Stage-b decisions wrong, SNDR 31.8 dB.** The first whole-converter record gave 31.8 dB (conv bench, tt, schematic). The stage residues were right to about 3 mV, but stage 2's comparators kept their old decision for residues under about 0.27 V. They strobed on P2 falling, the edge on which the output bootstrap opens Cf of stage a, so the OTA loop opened and the output moved while the comparators decided. Fix: every comparator strobes on its early phase (CK = P1EB or P2EB), 0.5 ns before the main edge, while the loop is still closed. This is also the stage's sampling instant.
+
 
 **Transient stopped on a clock edge.** The first whole-converter runs stopped with "timestep too small" at a bond-wire node, once with trtol = 50 during the supply ramp. With trtol = 20 the run goes on. We also added 20 pF of cap_cmim across VDDA and 40 pF across VDDD, because the clock drivers draw about 1 pC from VDDD at each edge and the bond wire alone let the supply bounce by 0.2 V.
 

@@ -65,14 +65,14 @@ All figures come from the schematic. The switch figures are from the switches te
 
 At the ff corners the largest stress is on MBHOLD and MDLYN, whose gate CKD is kicked about 35 mV above VDD as CK rises. Every other device stays within a few tens of mV of VDD, and the switches see at most 1.01 V between gate and either terminal. Their gate-to-bulk voltage reaches 1.82 V, but while they conduct the channel shields the oxide from the bulk, so the oxide sees the gate-to-channel voltage.
 
-The sampler testbench (two bootstraps, the stage-1 `mdac`, phases from `clkgen`, -1 dBFS at 4.92 MHz, 128 samples) gives:
+The sampler testbench (the input bootstraps, the stage-1 `mdac` with its reset pair widened to 8u/16u, phases from `clkgen`, -1 dBFS at 4.92 MHz, 128 samples) gives:
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| thd_dbc | -95.0 | -46.7 | -94.4 | -88.2 | -103.3 |
-| boot_power_uw (per bootstrap) | 1.08 | 1.08 | 0.98 | 1.22 | 1.25 |
+| thd_dbc | -95.6 | -95.1 | -96.3 | -99.3 | -100.9 |
+| boot_power_uw (per bootstrap) | 1.08 | 1.08 | 0.98 | 1.22 | 1.22 |
 
-The row sampler_thd (-60 dBc) is missed at ss_cold, and the cause is the summing-node reset in `mdac`, not the bootstrap. With VCMI at 0.6 V and VDD at 1.14 V, both reset devices sit near threshold, and the switches testbench gives up to 13.5 kOhm for the pair over VCMI from 0.55 to 0.85 V. While the plates track the input, C dVin/dt (2.2 uA per side at full scale) flows through that resistance, so the summing node leaves VCMI by up to about 30 mV at the sampling instant, by an amount that is strongly nonlinear. In shorter runs at ss_cold (15 cycles in 32 samples, outside signoff), a reset pair two, three and four times as wide gave -63, -71 and -78 dBc, against -48 dBc for the present size.
+With the first 2u/4u reset pair the row missed at ss_cold (-46.7 dBc). Both reset devices sat near threshold there (up to 13.5 kOhm over VCMI from 0.55 to 0.85 V), and C dVin/dt (2.2 uA per side at full scale) through that resistance moved the summing node by up to 30 mV, nonlinearly, at the sampling instant. The failure log has the fix.
 
 ## Integration notes
 
