@@ -10,7 +10,7 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 CONFIG := signoff/pipe8.toml
 
-.PHONY: all netlists test conv signoff switch-sweep clean
+.PHONY: all netlists test conv plots signoff switch-sweep clean
 
 all: netlists
 
@@ -30,6 +30,14 @@ test:
 # Whole converter at the typical corner
 conv: netlists
 	signoff sim $(CONFIG) conv --corner tt
+
+# Hand-over plot from the last conv run (gnuplot from Debian's gnuplot-nox)
+plots:
+	gnuplot scripts/handover.gp
+
+# Switch on-resistance and gate stress, a design check
+switch-sweep: netlists
+	signoff sim $(CONFIG) switches --corner ss_cold,ff_cold,ff_hot
 
 # Every check, as CI runs it
 signoff: netlists

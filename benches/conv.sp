@@ -47,6 +47,7 @@ cf0 f0 0 5f
 .save v(s1h) v(s1l) v(s2h) v(s2l) v(s3h) v(s3l) v(s4h) v(s4l) v(s5h) v(s5l) v(s6h) v(s6l)
 + v(f2) v(f1) v(f0) v(vdda_src) v(vddd_src) v(vrefp_src) v(vrefn_src) v(vcm_src)
 + i(vvdda) i(vvddd) i(vvrefp) i(vvrefn) i(vvcm)
++ v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.o3p) v(xdut.o3n) v(xdut.p1) v(xdut.p2)
 
 .control
 * the record starts at a CLK falling edge after the warm-up
@@ -65,6 +66,10 @@ linearize v(s1h) v(s1l) v(s2h) v(s2l) v(s3h) v(s3l) v(s4h) v(s4l) v(s5h) v(s5l) 
 set wr_singlescale
 set wr_vecnames
 wrdata decisions.txt v(s1h) v(s1l) v(s2h) v(s2l) v(s3h) v(s3l) v(s4h) v(s4l) v(s5h) v(s5l) v(s6h) v(s6l) v(f2) v(f1) v(f0)
+* stage-pair outputs for the hand-over plot (make plots)
+setplot tran1
+linearize v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.o3p) v(xdut.o3n) v(xdut.p1) v(xdut.p2)
+wrdata handover.txt v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.o3p) v(xdut.o3n) v(xdut.p1) v(xdut.p2)
 echo "first = $first" > record.txt
 echo "period = 1e-07" >> record.txt
 echo "count = 64" >> record.txt

@@ -16,19 +16,26 @@ VINP/N --[boot]--> stage 1 ==OTA A/B== stage 2 --> stage 3 ==OTA== stage 4 --> s
 
 Every figure below comes from the schematic netlists (no layout is drawn yet), through `signoff sim signoff/pipe8.toml BENCH`, and names its bench. The noise figure is an estimate from .noise, since ngspice transient is noiseless. The model, the correction logic and the layout are later parts, and their rows stand on the pending list.
 
-| Row | Limit | Figure | Corners run | Bench |
+| Row | Limit | Figure | Run | State |
 |---|---|---|---|---|
-| conversion_tt, SNDR of the whole converter | at least 46 dB | CONV_SNDR dB | tt | conv |
-| power | at most 1.2 mW | CONV_POWER mW | tt | conv |
-| ota_gain_a, ota_gain_b | at least 56 dB | 61.4 dB | tt | ota |
-| ota_pm_a, ota_pm_b | at least 60 deg | 94.7, 95.0 deg | tt | ota |
-| cmfb_pm | at least 60 deg | 100.5 deg | tt | ota |
-| sampler_thd | at most -60 dBc | -95.1 dBc (worst, ss_cold) | all five | sampler |
-| comparator_offset, sigma of 30 samples | at most 15 mV | 7.27 mV (worst, ff_hot) | tt, ss_cold, ff_hot | comparator |
-| noise, input-referred | at most 400 uV | 350 uV (ss_hot), 286 uV (tt) | tt, ss_hot | noise |
-| startup, from valid supply | at most 5 us | 0 us (half current before the ramp ends, 1 us and 10 ms ramps) | all five | startup |
+| conversion_tt, SNDR of the whole converter | at least 46 dB | 47.3 dB (SFDR 53.9 dB) | conv, tt | met |
+| conversion, every corner | at least 46 dB | 45.3 dB ff_cold, 48.3 ss_cold, 49.5 ss_hot, 47.1 ff_hot | conv | open |
+| power | at most 1.2 mW | 0.394 mW | conv, tt | met |
+| memory_effect | at most 0.1 LSB | 0.009 tt, 0.005 ss_hot, 0.020 ff_cold, 0.023 ff_hot; ss_cold run stops on the supply ramp | memory | open |
+| ota_gain_a, ota_gain_b | at least 56 dB | 61.4 dB tt, 62.7 dB ff_cold | ota | open at ss corners |
+| ota_pm_a, ota_pm_b | at least 60 deg | 94.7 and 95.0 deg tt, 87.3 and 87.5 deg ff_cold | ota | open at ss corners |
+| cmfb_pm | at least 60 deg | 100.5 deg tt, 98.0 deg ff_cold | ota | open at ss corners |
+| settling | at most 0.25 LSB | ff_cold run stops on the supply ramp; other corners in CI's log | settle | open |
+| sampler_thd | at most -60 dBc | -95.1 dBc (worst, ss_cold) | sampler, all five corners | met |
+| comparator_offset, sigma of 30 samples | at most 15 mV | 7.10 mV tt (6.96 ss_cold, 7.27 ff_hot) | comparator | met |
+| noise, input-referred (estimate) | at most 400 uV | 286 uV tt, 350 uV ss_hot | noise | met at the corners run |
+| startup, and startup_slow_ramp (10 ms ramp) | at most 5 us | 0 us from valid supply at every corner | startup | met |
 
-The whole-converter record (64 points, 31 cycles, -1 dBFS, 4.84 MHz) took CONV_CPU minutes of CPU on one thread at tt. `signoff run` repeats every row at the five corners of the locked limits; the pending list says which are still open and why.
+The whole-converter record (64 points, 31 cycles, -1 dBFS, 4.84 MHz) took 28 minutes of CPU on one thread at tt (29 minutes of wall time on a shared machine). ![Stage-pair outputs](doc/conv_handover.png)
+
+The plot shows the differential output of each stage pair in the conv bench at tt (schematic, the first 1.3 us of a run with the outputs saved), with each pair handing over between its two stages at every phase. `make plots` draws it with gnuplot from the `handover.txt` that each conv run writes.
+
+`signoff run` repeats every row at the five corners of the locked limits; the pending list says which are still open and why.
 
 ## Use
 

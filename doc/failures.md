@@ -24,6 +24,24 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **Sampler THD at ss_cold.** With VCMI at 0.6 V and 1.14 V of supply, the 2u/4u summing-node reset pair sat near threshold (up to 13.5 kOhm). The tracking current through it moved the summing node by up to 30 mV, nonlinearly, at the sampling instant, and the sampler's THD was -46.7 dBc against -60 (sampler bench, ss_cold). Fix: the reset pair is four times as wide (8u NMOS, 16u PMOS), which gave -78 dBc in a shorter scratch run. The DAC switches measured 3.7 kOhm (PMOS) and 7 kOhm (NMOS) at ss_cold and are now 4u each.
 
+## ota_dual, cmfb and bias
+
+**Telescopic gain short.** The kit's NMOS intrinsic gain is only 15 to 25, so a plain telescopic stage reached 42 to 50 dB against the 56 dB row. Fix: each NMOS cascode gate is driven by a small PMOS-input booster.
+
+**Mirror error from finger width.** Mirror fingers of 2.5 um against a 5 um reference carried 40 % less than expected. Fix: identical finger widths everywhere.
+
+**Tail current lost to drain voltage.** The tail at a 0.12 V drain against a reference diode at 0.28 to 0.37 V lost 15 to 30 % of its current. Fix: the reference's drain is held at the tail level by a VCMI-gated cascode, with a replica of the tail switch.
+
+**Tail current low at ss_cold.** The constant-gm current alone fell to 60 % of its typical value at ss_cold (tail 22 of 37 uA). Fix: a Vgs/R current is added to it.
+
+**Tail switch drop.** A 5 mV drop across the tail switch cost 14 % of the tail current in weak inversion. Fix: a wider switch and the replica.
+
+**Common-mode bumps in the gaps.** Switching both tails off in the non-overlap gaps gave bumps of about 40 mV in the output common mode. Fix: tail A stays on through both gaps.
+
+**VCTRL kicked at start.** A refresh set with no charge at t = 0 kicked VCTRL. Fix: the ota bench holds VCTRL for the first period.
+
+**Switches in .ac.** An ngspice `sw` element stays off in .ac whatever its control says, which broke the loop paths of the ota bench. B-source conductances stand in for them there.
+
 ## ladder
 
 **Tap recovery slower than planned.** The plan took each tap as 9.4 kOhm into 1 pF and expected 10 ns. The neighbouring taps are capacitors too, so the string behaves as an RC line whose slowest time constant is near 33 ns, and the taps recover in 32 to 49 ns. The threshold T5 - T3 is still within 0.11 mV of 100 mV at every strobe, so this is left as it is. Reaching 10 ns would need 1.2 kOhm segments and about 42 uA.
@@ -48,3 +66,9 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 **Transient stopped on a clock edge.** The first whole-converter runs stopped with "timestep too small" at a bond-wire node, once with trtol = 50 during the supply ramp. With trtol = 20 the run goes on. We also added 20 pF of cap_cmim across VDDA and 40 pF across VDDD, because the clock drivers draw about 1 pC from VDDD at each edge and the bond wire alone let the supply bounce by 0.2 V.
 
 **Run time.** With reltol = 1e-4 the whole converter took about 6 minutes for its first 200 ns, so a 64-point record would take hours. The transient benches of the stage pair and the converter run with reltol = 1e-3 and trtol = 20, which is about five times faster.
+
+**Supply ramp stops a stage-pair bench at ss_cold.** The memory bench stops with "timestep too small" at the VDDA bond wire 133 ns into the supply ramp at ss_cold, while the other four corners run (shift_lsb 0.005 to 0.023 LSB). The bond wires with their 400 fF pads and the undamped on-chip decoupling form a lightly damped LC network. Not fixed yet. The sampler bench shows the cure: pads to each pin's own ground, damped decoupling and a damped die-to-board path.
+
+## ota bench
+
+**Operating point fails.** In CI's run the ota bench's .op stops with "timestep too small" at the VDD bond wire at tt and ff_cold, and gives no gain at ss_hot, while ss_cold gives 62.9 dB, 92.0 deg and a CMFB margin of 97.7 deg. The held-mode operating point depends on the 1 GOhm resistors that set the floating summing nodes and on the CMFB's switched-capacitor resistors, and the inductive supply network makes the DC solution harder still. Not fixed yet.

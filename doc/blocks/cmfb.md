@@ -21,7 +21,7 @@ so with VBP equal to the load-gate voltage that carries half a tail current, the
 
 VOCM, VBP and the outputs all sit at mid-rail, where a transmission gate at 1.14 V does not conduct. Every refresh switch is therefore a small NMOS (0.3/0.13 um) whose gate is lifted about VDD above its node. Two boosters make these gates, one referenced to VOCM for the output-side switches and one referenced to VBP for the control-side switches. VCTRL never supplies gate charge: it has no DC path, and charge taken from it each phase would move the output common mode.
 
-Each booster is a cross-coupled pair. A 38 fF capacitor per phase has its bottom plate driven from 0 to VDD by an inverter, and its top plate T rests at the reference while the other phase is active, restored by an NMOS whose gate is the other top plate. In its phase T rises to about the reference plus 0.85 VDD and is passed to the switch gates by a PMOS, with a PMOS cascode (gate at the reference) on the gate side. Outside its phase the gate line is pulled to VSS through an NMOS cascoded by a VDD-gated device. With these cascodes no device sees more than about VDD across its gate at 1.26 V: the largest is the output-side switch, 1.33 V from gate to output at the low end of the swing at ff_cold.
+Each booster is a cross-coupled pair. A 38 fF capacitor per phase has its bottom plate driven from 0 to VDD by an inverter, and its top plate T rests at the reference while the other phase is active, restored by an NMOS whose gate is the other top plate. In its phase T rises to about the reference plus 0.85 VDD and is passed to the switch gates by a PMOS, with a PMOS cascode (gate at the reference) on the gate side. Outside its phase the gate line is pulled to VSS through an NMOS cascoded by a VDD-gated device. With these cascodes the largest gate-to-terminal voltage is that of an output-side switch at the low end of the swing, about 1.3 V at 1.26 V supply by hand calculation (VOCM + 0.85 VDD - 0.43 V); it was not checked in simulation.
 
 Only the charge of the switch gates leaves the references, about 10 fC per phase and booster. For three stage pairs this is about 0.6 uA from each of VOCM and VBP, which the bias cell's buffer and replica absorb with a shift of 2 to 3 mV.
 
@@ -29,19 +29,20 @@ The refresh switches are narrow so that the channel charge left on the refresh c
 
 ## Loop
 
-The sense and refresh capacitors divide the output common mode onto VCTRL against about 200 fF of load gates, a factor near 0.3, and the loads' transconductance of 1.1 mS into about 1.7 pF of common-mode load sets the crossover near 23 MHz. The poles at the PMOS cascode sources lie above 500 MHz, so the margin is close to 100 deg.
+The sense and refresh capacitors divide the output common mode onto VCTRL against about 200 fF of load gates, and the loads' transconductance of 1.1 mS into about 1.7 pF of common-mode load sets the crossover near 23 MHz. The poles at the PMOS cascode sources lie above 500 MHz, so the margin is close to 100 deg.
 
 ## Results
 
-Figures from the schematic, bench `ota` (signoff sim); cm_pm_deg is the lower of the two phases.
+Figures from the schematic, bench `ota` (signoff sim, tt and ff_cold); cm_pm_deg is the lower of the two phases.
 
-| Figure | tt | ss_cold | ss_hot | ff_cold | Limit |
-|---|---|---|---|---|---|
-| cm_pm_deg | 100.5 | | | | at least 60 |
-| cm_ugf_mhz | 23.4 | | | | |
-| op_error_mv | 2.0 | | | | at most 5 |
+| Figure | tt | ff_cold | Limit |
+|---|---|---|---|
+| cm_pm_deg | 100.5 | 98.0 | at least 60 |
+| cm_ugf_mhz | 23.4 | 25.8 | |
+| op_error_mv | 2.0 | 2.8 | at most 5 |
+| cm_a_mv, cm_b_mv | -1.5, 4.7 | -7.3, 3.8 | output common mode minus VOCM at the end of P2 and P1 |
 
 ## Notes
 
-- The refresh converges by about 40 % per period, so after a large upset (start-up) the output common mode needs about 1 us to settle to 1 mV.
+- Each period removes about 70 % of a common-mode error, so after a large upset the output common mode settles to 1 mV in about 0.5 us.
 - In the .ac model of the `ota` bench each refresh branch is the conductance f Cr acting on the output common mode. Its differential part is left out on purpose: during a phase the refresh set is a plain capacitor, and the differential charge it moves is a step at the phase start, not a load on the settling stage.

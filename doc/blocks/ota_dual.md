@@ -30,7 +30,7 @@ The enables switch three things per pair:
 
 ## Sizing
 
-At 29 uA per input device the L = 0.13 um inputs work at gm/Id of 20 (weak inversion), so gm is 0.58 mS at tt and 0.53 mS at ss_hot. With a load of about 0.85 pF per side this gives an open-loop unity gain near 100 MHz at tt and above 80 MHz at ss_hot, and a loop crossover of about 45 MHz with a feedback factor of 0.41. Minimum length also keeps the input capacitance at about 5 fF and lifts VCMI to 0.58 V at tt.
+At 29 uA per input device the L = 0.13 um inputs work at gm/Id of 20 (weak inversion), so gm is 0.58 mS at tt and 0.53 mS at ss_hot. With a load of about 0.85 pF per side this gives an open-loop unity gain near 100 MHz at tt and above 80 MHz at ss_hot, and a loop crossover near 48 MHz on the stage-pair load. Minimum length also keeps the input capacitance at about 5 fF and lifts VCMI to 0.58 V at tt.
 
 The gain follows from the small-signal values of the tt operating point:
 
@@ -60,16 +60,23 @@ Supply current is 69 uA per OTA at tt (83 uW), including the boosters and their 
 
 ## Results
 
-Figures from the schematic, bench `ota` (signoff sim).
+Figures from the schematic, bench `ota` (signoff sim, tt and ff_cold). The bench holds the switches in each phase, breaks the loop at the inputs of the active pair with a voltage and a current probe, and reads the loop gain from both.
 
-| Figure | tt | ss_cold | ss_hot | ff_cold | Limit |
-|---|---|---|---|---|---|
-| gain_a_db, gain_b_db | 61.4 | | | | at least 56 |
-| pm_a_deg, pm_b_deg | 94.7, 95.0 | | | | at least 60 |
-| gain_a_swing_db | 59.9 | | | | design check |
-| ugf_a_mhz | 47.7 | | | | |
+| Figure | tt | ff_cold | Limit |
+|---|---|---|---|
+| gain_a_db | 61.4 | 62.7 | at least 56 |
+| gain_b_db | 61.4 | 62.7 | at least 56 |
+| pm_a_deg | 94.7 | 87.3 | at least 60 |
+| pm_b_deg | 95.0 | 87.5 | at least 60 |
+| gain_a_swing_db | 59.9 | 61.6 | design check, outputs at +-0.2 V |
+| gain_b_swing_db | 59.9 | 61.6 | design check |
+| ugf_a_mhz, ugf_b_mhz | 47.7, 47.9 | 55.0, 55.3 | loop crossover |
 
-The loop phase margin is above 90 deg because the crossover, about 45 MHz, lies well below the poles at the cascode nodes, and the feedforward through the flip-over capacitor adds a zero above the crossover.
+At ss_hot and ss_cold the bench does not yet give figures: at ss_hot its clocked run has not settled after five periods, so the operating-point check fails (24 mV), and at ss_cold the operating point of the held copy does not converge.
+
+During sizing, a bench with an ideal CMFB gave the lowest gains at the hot corners: 59.0 dB at ss_hot and 59.3 dB at ff_hot, with 53.9 dB at full swing at ss_hot. These are sizing figures, not signoff ones.
+
+The loop phase margin is above 90 deg because the crossover lies well below the poles at the cascode nodes, and the feedforward through the input devices' overlap capacitance adds a zero above the crossover.
 
 ## Integration notes
 
