@@ -25,10 +25,10 @@ Every figure below comes from the schematic netlists (no layout is drawn yet), t
 | ota_gain_a, ota_gain_b | at least 56 dB | 61.4 dB tt, 62.7 dB ff_cold | ota | open at ss corners |
 | ota_pm_a, ota_pm_b | at least 60 deg | 94.7 and 95.0 deg tt, 87.3 and 87.5 deg ff_cold | ota | open at ss corners |
 | cmfb_pm | at least 60 deg | 100.5 deg tt, 98.0 deg ff_cold | ota | open at ss corners |
-| settling | at most 0.25 LSB | ff_cold run stops on the supply ramp; other corners in CI's log | settle | open |
+| settling | at most 0.25 LSB | 0.0015 LSB tt, 0.0006 ss_cold, 0.0021 ss_hot, 0.0028 ff_hot; ff_cold run stops on the supply ramp | settle | open |
 | sampler_thd | at most -60 dBc | -95.1 dBc (worst, ss_cold) | sampler, all five corners | met |
 | comparator_offset, sigma of 30 samples | at most 15 mV | 7.10 mV tt (6.96 ss_cold, 7.27 ff_hot) | comparator | met |
-| noise, input-referred (estimate) | at most 400 uV | 286 uV tt, 350 uV ss_hot | noise | met at the corners run |
+| noise, input-referred (estimate) | at most 400 uV | 396 uV ff_hot (worst), 286 uV tt, 350 uV ss_hot | noise | met |
 | startup, and startup_slow_ramp (10 ms ramp) | at most 5 us | 0 us from valid supply at every corner | startup | met |
 
 The whole-converter record (64 points, 31 cycles, -1 dBFS, 4.84 MHz) took 28 minutes of CPU on one thread at tt (29 minutes of wall time on a shared machine). ![Stage-pair outputs](doc/conv_handover.png)
