@@ -29,7 +29,8 @@ xmdacb VDD VSS BSUMP BSUMN BBAP BBBP OUTP BBAN BBBN OUTN VREFP VREFN VCMI P2E P2
 xota VDD VSS ASUMN ASUMP BSUMN BSUMP OUTP OUTN P2 P1 VBN VBNC VBPC VCTRL ota_dual
 xcmfb VDD VSS OUTP OUTN VCTRL VOCM VBP P1 P1B P2 P2B cmfb
 
-* output wiring to the next pair and the comparators
+* Output wiring to the next pair and the comparators: about 300 um of Metal2
+* at 0.15 fF/um, an estimate until the pair is drawn.
 xwireoutp OUTP VSS cparasitic c=50f
 xwireoutn OUTN VSS cparasitic c=50f
 
