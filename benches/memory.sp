@@ -31,7 +31,7 @@ rinn inn_src inn 25
 xclock vddd vssd clk p1 p1b p1e p1eb p2 p2b p2e p2eb clkgen
 xbias vdda vssa vbn vbnc vbpc vbp vcmi vocm bias
 xladder vrefp vrefn vssa t1 t2 t3 t4 t5 t6 t7 ladder
-xdecoupling vdda vssa vddd vssd decoupling
+xdecoupling vdda vssa vddd vssd vrefp vrefn vcm decoupling
 xdeccmi vcmi vssa cap_cmim w=25.8u l=25.8u m=6
 
 .subckt memory_pair vdda vssa vrefp vrefn vcmi vocm t2 t3 t4 t5 t6 vbn vbnc vbpc vbp

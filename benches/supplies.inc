@@ -1,23 +1,37 @@
-* Bench supplies and references: ideal sources ramped from 0 V over {ramp},
-* each reaching its pin through a bond wire (1 Ohm, 2.5 nH) and a 400 fF pad.
+* Bench supplies and references: ideal sources ramped from 0 V over {ramp}, each reaching
+* its pin through a bond wire (1 Ohm, 2.5 nH). Decks set ramp and include this file once.
 
-.subckt bondwire source pin
+* A pad's 400 fF goes to the substrate under it, that is to its own pin's ground.
+.subckt padwire source pin ground
 rwire source wire 1
 lwire wire pin 2.5n
-cpad pin 0 400f
-.ends bondwire
+cpad pin ground 400f
+.ends padwire
+
+.subckt groundwire source pin
+rwire source wire 1
+lwire wire pin 2.5n
+.ends groundwire
 
 vvdda vdda_src 0 pwl(0 0 {ramp} {vdd})
-xwirevdda vdda_src vdda bondwire
+xwirevdda vdda_src vdda vssa padwire
 vvssa vssa_src 0 0
-xwirevssa vssa_src vssa bondwire
+xwirevssa vssa_src vssa groundwire
 vvddd vddd_src 0 pwl(0 0 {ramp} {vdd})
-xwirevddd vddd_src vddd bondwire
+xwirevddd vddd_src vddd vssd padwire
 vvssd vssd_src 0 0
-xwirevssd vssd_src vssd bondwire
+xwirevssd vssd_src vssd groundwire
 vvrefp vrefp_src 0 pwl(0 0 {ramp} 0.8)
-xwirevrefp vrefp_src vrefp bondwire
+xwirevrefp vrefp_src vrefp vssa padwire
 vvrefn vrefn_src 0 pwl(0 0 {ramp} 0.4)
-xwirevrefn vrefn_src vrefn bondwire
+xwirevrefn vrefn_src vrefn vssa padwire
 vvcm vcm_src 0 pwl(0 0 {ramp} 0.6)
-xwirevcm vcm_src vcm bondwire
+xwirevcm vcm_src vcm vssa padwire
+
+* Die to board: the substrate under each ground island couples to the board through
+* about 10 pF. The damping resistor stops each island ringing against the bench ground
+* through its bond wire (about 14 GHz, 5 ns after every clock edge, undamped).
+rdiea vssa diea 6
+cdiea diea 0 10p
+rdied vssd died 10
+cdied died 0 10p

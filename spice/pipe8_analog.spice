@@ -23,12 +23,7 @@ xpair3 VDDA VSSA O2P O2N O3P O3N VREFP VREFN VCMI VOCM T5 T3 VBN VBNC VBPC VBP
 + P1 P1B P1E P1EB P2 P2B P2E P2EB S5H S5L S6H S6L stage_pair
 xflash VDDA VSSA O3P O3N VREFP VREFN VCMI T2 T4 T6 P1 P1B P1E P1EB P2 P2B F2 F1 F0 flash2
 
-xdecoupling VDDA VSSA VDDD VSSD decoupling
-
-* reference decoupling, 23 x 1 pF so that 20 pF remains at the low cap corner
-xdecrefp VREFP VSSA cap_cmim w=25.8u l=25.8u m=23
-xdecrefn VREFN VSSA cap_cmim w=25.8u l=25.8u m=23
-xdeccm VCM VSSA cap_cmim w=25.8u l=25.8u m=23
+xdecoupling VDDA VSSA VDDD VSSD VREFP VREFN VCM decoupling
 xdeccmi VCMI VSSA cap_cmim w=25.8u l=25.8u m=6
 
 * phase lines run across all three pairs
