@@ -2,15 +2,20 @@
 * its pin through a bond wire (1 Ohm, 2.5 nH). Decks set ramp and include this file once.
 
 * A pad's 400 fF goes to the substrate under it, that is to its own pin's ground.
+* The 20 Ohm across each wire stands for the package's loss above a few hundred MHz.
+* A lossless wire against the on-chip decoupling rings at about 700 MHz with a Q of 10,
+* and the ringing forced ps time steps for tens of ns after every clock edge.
 .subckt padwire source pin ground
 rwire source wire 1
 lwire wire pin 2.5n
+rloss wire pin 20
 cpad pin ground 400f
 .ends padwire
 
 .subckt groundwire source pin
 rwire source wire 1
 lwire wire pin 2.5n
+rloss wire pin 20
 .ends groundwire
 
 vvdda vdda_src 0 pwl(0 0 {ramp} {vdd})
