@@ -10,7 +10,7 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 CONFIG := signoff/pipe8.toml
 
-.PHONY: all netlists test conv plots signoff switch-sweep clean
+.PHONY: all netlists test conv plots signoff switch-sweep crossed clean
 
 all: netlists
 
@@ -37,7 +37,12 @@ plots:
 
 # Switch on-resistance and gate stress, a design check
 switch-sweep: netlists
-	signoff sim $(CONFIG) switches --corner ss_cold,ff_cold,ff_hot
+	signoff sim checks/design.toml switches --corner ss_cold,ff_cold,ff_hot
+
+# Each block's shortest bench at the crossed corners, outside CI
+CROSSED := ss_cold_high,ff_hot_low,ss_passives_fast,ff_passives_slow
+crossed: netlists
+	signoff sim checks/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED) --out build/signoff/crossed
 
 # Every check, as CI runs it
 signoff: netlists

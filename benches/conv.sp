@@ -2,9 +2,10 @@ pipe8 conv: whole converter at transistor level, 64-point coherent record near N
 
 .include ../spice/pipe8_analog.spice
 
-* Looser tolerances than the other benches: the record needs only 0.1 % accuracy,
-* and reltol=1e-4 would take hours.
-.option reltol=1e-3 trtol=20
+* Looser tolerance than the other benches: the record needs only 0.1 % accuracy,
+* and reltol=1e-4 would take hours. trtol stays at its default, because trtol = 20
+* stepped across latch decisions and stopped runs with "timestep too small".
+.option reltol=1e-3
 
 * record: 31 cycles in 64 samples at 10 MS/s, -1 dBFS
 .param period=100n
@@ -14,8 +15,10 @@ pipe8 conv: whole converter at transistor level, 64-point coherent record near N
 * supplies and references through bond wires and pads
 .include supplies.inc
 
-* clock through 50 Ohm with 100 ps edges, falling edges at 75.05 ns + k x 100 ns
-vclk clk_src 0 pulse(0 {vdd} 25n 100p 100p 49.9n {period})
+* Clock through 50 Ohm with 100 ps edges, from the end of the supply ramp, falling edges
+* at 275.05 ns + k x 100 ns. A clock running while VDDD ramps stopped the run with
+* "timestep too small" in the clock generator's delay gates.
+vclk clk_src 0 pulse(0 {vdd} 225n 100p 100p 49.9n {period})
 rclk clk_src clk 50
 
 * input through 25 Ohm per side
@@ -50,10 +53,11 @@ cf0 f0 0 5f
 + v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.o3p) v(xdut.o3n) v(xdut.p1) v(xdut.p2)
 
 .control
-* the record starts at a CLK falling edge after the warm-up
-set first = 1.57505e-06
+* The record starts at a CLK falling edge 850 ns after the clock, when the residues
+* have settled within 0.01 mV of their final values (settle bench waveforms, tt).
+set first = 1.07505e-06
 let stop = $first + 64*100n
-tran 1n 8.4u uic
+tran 1n 7.9u uic
 
 * power from every supply and reference pin over the record
 let delivered = -(v(vdda_src)*i(vvdda) + v(vddd_src)*i(vvddd) + v(vrefp_src)*i(vvrefp) + v(vrefn_src)*i(vvrefn) + v(vcm_src)*i(vvcm))

@@ -9,54 +9,12 @@ pipe8 sampler: input bootstrap switches and stage-1 capacitors, 63 cycles in 128
 .param fin={63/128/period} amplitude={0.4*pow(10,-1/20)/2}
 .param ramp=100n
 
-* Supplies and references: ideal sources ramped from 0 V, each reaching its pin through
-* a bond wire (1 Ohm, 2.5 nH). Each pad's 400 fF goes to the substrate, that is to the
-* pin's own ground, not to the bench's ground node.
-.subckt padwire source pin ground
-rwire source wire 1
-lwire wire pin 2.5n
-cpad pin ground 400f
-.ends padwire
-.subckt groundwire source pin
-rwire source wire 1
-lwire wire pin 2.5n
-.ends groundwire
+.include ../spice/decoupling.spice
+.include supplies.inc
+xdecoupling vdda vssa vddd vssd vrefp vrefn vcm decoupling
 
-vvdda vdda_src 0 pwl(0 0 {ramp} {vdd})
-xwirevdda vdda_src vdda vssa padwire
-vvssa vssa_src 0 0
-xwirevssa vssa_src vssa groundwire
-vvddd vddd_src 0 pwl(0 0 {ramp} {vdd})
-xwirevddd vddd_src vddd vssd padwire
-vvssd vssd_src 0 0
-xwirevssd vssd_src vssd groundwire
-vvrefp vrefp_src 0 pwl(0 0 {ramp} 0.8)
-xwirevrefp vrefp_src vrefp vssa padwire
-vvrefn vrefn_src 0 pwl(0 0 {ramp} 0.4)
-xwirevrefn vrefn_src vrefn vssa padwire
-vvcmi vcmi_src 0 pwl(0 0 {ramp} 0.6)
-xwirevcmi vcmi_src vcmi vssa padwire
-
-* On-chip decoupling: 50 pF on each supply, 23 pF on each reference and 6 pF on VCMI,
-* each in series with a damping resistor near the line impedance of its bond wires.
-* Undamped, every clock edge rings for tens of ns and the run takes over 30 minutes.
-.subckt decoupling plus minus units=1 damping=5
-xcap plus middle cap_cmim w=25.8u l=25.8u m={units}
-rdamp middle minus {damping}
-.ends decoupling
-xdecdda vdda vssa decoupling units=50
-xdecddd vddd vssd decoupling units=50
-xdecrefp vrefp vssa decoupling units=23
-xdecrefn vrefn vssa decoupling units=23
-xdeccmi vcmi vssa decoupling units=6 damping=10
-
-* Die to board: 10 pF with a damping resistor from each ground pin to the bench ground.
-* Without it each supply island rings against the bench ground at about 14 GHz through
-* its parallel bond wires for 5 ns after every clock edge, which more than doubles the run.
-rdiea vssa diea 6
-cdiea diea 0 10p
-rdied vssd died 10
-cdied died 0 10p
+* The summing nodes reset to the bench's VCM pin, a stand-in for VCMI from the bias cell.
+xdeccmi vcm vssa cap_cmim w=25.8u l=25.8u m=6
 
 * stand-in for the OTA output at VOCM
 vvocm vocm 0 0.63
@@ -105,10 +63,10 @@ vinp2 inp2 0 sin(0.6 {amplitude} {fin} 0 0 194.375)
 vinn2 inn2 0 sin(0.6 {-amplitude} {fin} 0 0 194.375)
 vinp3 inp3 0 sin(0.6 {amplitude} {fin} 0 0 104.375)
 vinn3 inn3 0 sin(0.6 {-amplitude} {fin} 0 0 104.375)
-xcopy0 inp0 inn0 bfp0 bfn0 sump0 sumn0 vdda vssa vrefp vrefn vcmi vocm p1 p1b p1e p1eb sampler
-xcopy1 inp1 inn1 bfp1 bfn1 sump1 sumn1 vdda vssa vrefp vrefn vcmi vocm p1 p1b p1e p1eb sampler
-xcopy2 inp2 inn2 bfp2 bfn2 sump2 sumn2 vdda vssa vrefp vrefn vcmi vocm p1 p1b p1e p1eb sampler
-xcopy3 inp3 inn3 bfp3 bfn3 sump3 sumn3 vdda vssa vrefp vrefn vcmi vocm p1 p1b p1e p1eb sampler
+xcopy0 inp0 inn0 bfp0 bfn0 sump0 sumn0 vdda vssa vrefp vrefn vcm vocm p1 p1b p1e p1eb sampler
+xcopy1 inp1 inn1 bfp1 bfn1 sump1 sumn1 vdda vssa vrefp vrefn vcm vocm p1 p1b p1e p1eb sampler
+xcopy2 inp2 inn2 bfp2 bfn2 sump2 sumn2 vdda vssa vrefp vrefn vcm vocm p1 p1b p1e p1eb sampler
+xcopy3 inp3 inn3 bfp3 bfn3 sump3 sumn3 vdda vssa vrefp vrefn vcm vocm p1 p1b p1e p1eb sampler
 
 .save v(bfp0) v(bfn0) v(sump0) v(sumn0) v(bfp1) v(bfn1) v(sump1) v(sumn1)
 + v(bfp2) v(bfn2) v(sump2) v(sumn2) v(bfp3) v(bfn3) v(sump3) v(sumn3)

@@ -6,44 +6,10 @@ pipe8 switches: on-resistance of each switch class and gate stress of the bootst
 
 .param ramp=100n
 
-* Supplies and references: ideal sources ramped from 0 V, each reaching its pin through
-* a bond wire (1 Ohm, 2.5 nH). Each pad's 400 fF goes to the substrate, that is to the
-* pin's own ground, not to the bench's ground node.
-.subckt padwire source pin ground
-rwire source wire 1
-lwire wire pin 2.5n
-cpad pin ground 400f
-.ends padwire
-.subckt groundwire source pin
-rwire source wire 1
-lwire wire pin 2.5n
-.ends groundwire
-
-vvdda vdda_src 0 pwl(0 0 {ramp} {vdd})
-xwirevdda vdda_src vdda vssa padwire
-vvssa vssa_src 0 0
-xwirevssa vssa_src vssa groundwire
-vvddd vddd_src 0 pwl(0 0 {ramp} {vdd})
-xwirevddd vddd_src vddd vssd padwire
-vvssd vssd_src 0 0
-xwirevssd vssd_src vssd groundwire
-vvrefp vrefp_src 0 pwl(0 0 {ramp} 0.8)
-xwirevrefp vrefp_src vrefp vssa padwire
-vvrefn vrefn_src 0 pwl(0 0 {ramp} 0.4)
-xwirevrefn vrefn_src vrefn vssa padwire
-
-* On-chip decoupling: 50 pF on each supply, 23 pF on each reference and 6 pF on VCMI,
-* each in series with a damping resistor near the line impedance of its bond wires.
-* Undamped, every clock edge rings for tens of ns.
-.subckt decoupling plus minus units=1 damping=5
-xcap plus middle cap_cmim w=25.8u l=25.8u m={units}
-rdamp middle minus {damping}
-.ends decoupling
-xdecdda vdda vssa decoupling units=50
-xdecddd vddd vssd decoupling units=50
-xdecrefp vrefp vssa decoupling units=23
-xdecrefn vrefn vssa decoupling units=23
-xdeccmi vcmi vssa decoupling units=6 damping=10
+.include ../spice/decoupling.spice
+.include supplies.inc
+xdecoupling vdda vssa vddd vssd vrefp vrefn vcm decoupling
+xdeccmi vcmi vssa cap_cmim w=25.8u l=25.8u m=6
 
 * clock through 50 Ohm with 100 ps edges, P1 high from about 26 ns to 76 ns + k x 100 ns
 vclk clk_src 0 pulse(0 {vdd} 25n 100p 100p 49.9n 100n)

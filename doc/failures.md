@@ -67,7 +67,11 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **Run time.** With reltol = 1e-4 the whole converter took about 6 minutes for its first 200 ns, so a 64-point record would take hours. The transient benches of the stage pair and the converter run with reltol = 1e-3 and trtol = 20, which is about five times faster.
 
-**Supply ramp stops a stage-pair bench at ss_cold.** The memory bench stops with "timestep too small" at the VDDA bond wire 133 ns into the supply ramp at ss_cold, while the other four corners run (shift_lsb 0.005 to 0.023 LSB). The bond wires with their 400 fF pads and the undamped on-chip decoupling form a lightly damped LC network. Not fixed yet. The sampler bench shows the cure: pads to each pin's own ground, damped decoupling and a damped die-to-board path.
+**Supply ramp stops a stage-pair bench at ss_cold.** The memory bench stopped with "timestep too small" at the VDDA bond wire 133 ns into the supply ramp at ss_cold, while the other four corners ran (shift_lsb 0.005 to 0.023 LSB). We first took this for the lightly damped LC network of bond wires, pads and decoupling. Fix, first part: one bench network in benches/supplies.inc for every deck, with each pad on its own pin's ground, a damped path from each ground island to the board, and 20 Ohm across each wire for the package's loss. The runs still stopped, see the next entry.
+
+**Runs stopped where a latch decides.** With that network in place, settle, memory and conv at tt still stopped with "timestep too small" at the VDDA bond wire: at 129 ns and 1.48 us (settle), 98.6 ns (memory) and 226.5 ns (conv). The waveforms up to the failure showed the cause. In the last accepted step the clock generator's delay gates or the flash comparators' SR latches had moved by 0.7 V at once, because trtol = 20 let the step grow to 0.3 to 0.7 ns across a regenerative decision, and the solver then found no solution from there at any step size. The bond-wire node only reported it, as the most sensitive node to the chip's current. Fix: trtol back to the kit's default in the stage-pair and converter benches, and the bench clock starts once the supply ramp has ended. A scratch run of the settle deck to 1 us took 89 s with trtol = 20 and 127 s with the default, and passed.
+
+**Stage-pair benches too slow for CI.** Each bench spent about 1.5 us of warm-up before it measured, and the settle bench ran a second pair on a clock four times slower as its reference, so a corner took 16 to 19 minutes. The settle bench's waveforms show the residues within 0.01 mV of their final values 500 ns after the clock starts, while VCMI creeps on for microseconds without moving them. Fix: the benches measure from about 1 us, the settle bench reads each residue 49.5 ns into a phase that the bench clock stretches to 150 ns and again at its end, so one pair serves as its own reference, and the memory bench drives its full-scale samples one after the other into one pair instead of four pairs side by side.
 
 ## ota bench
 
