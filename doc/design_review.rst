@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by working concrete cases through it at the worst corner. Each finding below has its failing case, its severity, the fix built into the design, and the test or run in this project that covers it. A second review added C1 and C2.
+The plan was reviewed before design work by working concrete cases through it at the worst corner. Each finding below has its failing case, its severity, the fix built into the design, and the test or run in this project that covers it. A second review added C1 and C2, and a review of the first converter as built added D1 to D7.
 
 .. list-table::
    :header-rows: 1
@@ -67,3 +67,38 @@ The plan was reviewed before design work by working concrete cases through it at
      - serious
      - The startup bench also ramps the bias block over 10 ms, times from valid supply, takes the last crossing of half the current and requires it to stay above half until the end.
      - startup bench at every corner, the worse of the two ramps
+   * - D1
+     - On a clean clone with 8 cores, CI failed after 64 minutes. conv passed its 40-minute time-out at four corners and ota its 30 minutes, while memory and settle took 16 to 19 minutes a corner. Most of the time went into steps of a few ps around every clock edge and into 1.5 us of warm-up before each bench measured.
+     - serious
+     - One damped supply network for every deck, the kit's default trtol, the bench clock started after the supply ramp, and measurements from about 1 us, once the residues have settled within 0.01 mV. The settle bench stretches single phases of one pair instead of running a second pair four times slower, and the memory bench drives its full-scale samples in sequence into one pair. Every time-out is at least 2.5 times the measured CPU time.
+     - CPU time of every bench in the README, from the CI run
+   * - D2
+     - The memory bench stopped at ss_cold and the settle bench at ff_cold with "timestep too small" at a supply bond wire. Each of the ota, noise, startup and sampler decks wrote its own bond wire.
+     - serious
+     - benches/supplies.inc holds the one network, with pads on their own pin's ground, 20 Ohm of package loss across each wire and a damped die-to-board path, and the on-chip decoupling has a series rppd. The remaining stops came from trtol = 20, which stepped across latch decisions. See the failure log.
+     - every bench at every corner in signoff run
+   * - D3
+     - The comparators on the OTA outputs decide away from their thresholds. conversion gave 45.3 dB at ff_cold with the flash's outer thresholds tens of mV from +-200 mV and stage b's near +-60 mV.
+     - serious
+     - THRESHOLDS_FIX
+     - thresholds bench, rows stage_thresholds and flash_thresholds at every corner, and conversion
+   * - D4
+     - The ota bench's clocked copy loaded the OTA with ideal switches and held VCTRL with another, and its held-phase operating point failed at ss_hot and ss_cold, so five OTA rows had no value there.
+     - serious
+     - OTA_FIX
+     - ota bench, op_error_mv and the five OTA rows at every corner
+   * - D5
+     - The settle bench stepped the shared output by 0.3 V only, while the largest step in use is 0.8 V, from stage b's +Vref to stage a's -Vref and back.
+     - minor
+     - The settle bench adds the +-FS sequence, which steps the output by 0.8 V in both directions, and reports the worst of five cases.
+     - settle bench, error_lsb and fall_step_v, back_step_v
+   * - D6
+     - The noise estimate was 396 uV at ff_hot against 400 uV, and the drawn pair adds summing-node capacitance (R11).
+     - serious
+     - NOISE_FIX
+     - project row noise_margin (at most 360 uV) at every corner
+   * - D7
+     - cap_cmim mismatch moves each stage's DAC step against its gain, which leaves a step in the corrected transfer at each stage threshold. No run showed how much of the budget it takes.
+     - minor
+     - The transfer bench runs a staircase of held levels through one pair and fits the step at every threshold, with 10 mismatch samples at typical.
+     - project row transfer_step (at most 0.25 LSB, 10 samples)
