@@ -115,54 +115,54 @@ C {lab_pin.sym} 1320 1030 0 1 {name=l63 lab=VSS}
 C {lab_pin.sym} 1320 1000 0 1 {name=l64 lab=VSS}
 
 T {boosters of pair A: each holds its input drain at REFA by driving the cascode gate} 2000 -220 0 0 0.3 0.3 {}
-T {PMOS input pairs at 1.9 uA per side and minimum W, so their Vsg lets the gate reach X + Vgs} 2000 -190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 0 0 0 {name=M17 l=0.5u w=2u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+T {PMOS input pairs at 3.2 uA per side; 2.4/1.2 um for low flicker noise, W/L = 2 keeps the Vsg that lets the gate reach X + Vgs} 2000 -190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 0 0 0 {name=M17 l=0.5u w=2u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 -30 0 1 {name=l65 lab=VA}
 C {lab_pin.sym} 1980 0 0 0 {name=l66 lab=VBT}
 C {lab_pin.sym} 2020 30 0 1 {name=l67 lab=TAP}
 C {lab_pin.sym} 2020 0 0 1 {name=l68 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 200 0 0 {name=M18 l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 200 0 0 {name=M18 l=1.2u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 170 0 1 {name=l69 lab=TAP}
 C {lab_pin.sym} 1980 200 0 0 {name=l70 lab=XAP}
 C {lab_pin.sym} 2020 230 0 1 {name=l71 lab=GAP}
 C {lab_pin.sym} 2020 200 0 1 {name=l72 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2200 200 0 0 {name=M19 l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 200 0 0 {name=M19 l=1.2u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2220 170 0 1 {name=l73 lab=TAP}
 C {lab_pin.sym} 2180 200 0 0 {name=l74 lab=REFA}
 C {lab_pin.sym} 2220 230 0 1 {name=l75 lab=DAP}
 C {lab_pin.sym} 2220 200 0 1 {name=l76 lab=VDD}
-T {mirror: long L for the booster's gain} 2000 330 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 400 0 0 {name=M20 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {mirror: 4 um L for the booster's gain and a low gm against the input pair} 2000 330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 400 0 0 {name=M20 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 370 0 1 {name=l77 lab=GAP}
 C {lab_pin.sym} 1980 400 0 0 {name=l78 lab=DAP}
 C {lab_pin.sym} 2020 430 0 1 {name=l79 lab=VSS}
 C {lab_pin.sym} 2020 400 0 1 {name=l80 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 400 0 0 {name=M21 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 400 0 0 {name=M21 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2220 370 0 1 {name=l81 lab=DAP}
 C {lab_pin.sym} 2180 400 0 0 {name=l82 lab=DAP}
 C {lab_pin.sym} 2220 430 0 1 {name=l83 lab=VSS}
 C {lab_pin.sym} 2220 400 0 1 {name=l84 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2500 0 0 0 {name=M22 l=0.5u w=2u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2500 0 0 0 {name=M22 l=0.5u w=2u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2520 -30 0 1 {name=l85 lab=VA}
 C {lab_pin.sym} 2480 0 0 0 {name=l86 lab=VBT}
 C {lab_pin.sym} 2520 30 0 1 {name=l87 lab=TAN}
 C {lab_pin.sym} 2520 0 0 1 {name=l88 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2500 200 0 0 {name=M23 l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2500 200 0 0 {name=M23 l=1.2u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2520 170 0 1 {name=l89 lab=TAN}
 C {lab_pin.sym} 2480 200 0 0 {name=l90 lab=XAN}
 C {lab_pin.sym} 2520 230 0 1 {name=l91 lab=GAN}
 C {lab_pin.sym} 2520 200 0 1 {name=l92 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2700 200 0 0 {name=M24 l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 200 0 0 {name=M24 l=1.2u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2720 170 0 1 {name=l93 lab=TAN}
 C {lab_pin.sym} 2680 200 0 0 {name=l94 lab=REFA}
 C {lab_pin.sym} 2720 230 0 1 {name=l95 lab=DAN}
 C {lab_pin.sym} 2720 200 0 1 {name=l96 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2500 400 0 0 {name=M25 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 400 0 0 {name=M25 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2520 370 0 1 {name=l97 lab=GAN}
 C {lab_pin.sym} 2480 400 0 0 {name=l98 lab=DAN}
 C {lab_pin.sym} 2520 430 0 1 {name=l99 lab=VSS}
 C {lab_pin.sym} 2520 400 0 1 {name=l100 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2700 400 0 0 {name=M26 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 400 0 0 {name=M26 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2720 370 0 1 {name=l101 lab=DAN}
 C {lab_pin.sym} 2680 400 0 0 {name=l102 lab=DAN}
 C {lab_pin.sym} 2720 430 0 1 {name=l103 lab=VSS}
@@ -235,52 +235,52 @@ C {lab_pin.sym} 2720 1030 0 1 {name=l149 lab=QAN}
 C {lab_pin.sym} 2720 1000 0 1 {name=l150 lab=VSS}
 
 T {boosters of pair B, same sizes as pair A} 3500 -220 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3500 0 0 0 {name=M37 l=0.5u w=2u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3500 0 0 0 {name=M37 l=0.5u w=2u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3520 -30 0 1 {name=l151 lab=VB}
 C {lab_pin.sym} 3480 0 0 0 {name=l152 lab=VBT}
 C {lab_pin.sym} 3520 30 0 1 {name=l153 lab=TBP}
 C {lab_pin.sym} 3520 0 0 1 {name=l154 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3500 200 0 0 {name=M38 l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3500 200 0 0 {name=M38 l=1.2u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3520 170 0 1 {name=l155 lab=TBP}
 C {lab_pin.sym} 3480 200 0 0 {name=l156 lab=XBP}
 C {lab_pin.sym} 3520 230 0 1 {name=l157 lab=GBP}
 C {lab_pin.sym} 3520 200 0 1 {name=l158 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3700 200 0 0 {name=M39 l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3700 200 0 0 {name=M39 l=1.2u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3720 170 0 1 {name=l159 lab=TBP}
 C {lab_pin.sym} 3680 200 0 0 {name=l160 lab=REFB}
 C {lab_pin.sym} 3720 230 0 1 {name=l161 lab=DBP}
 C {lab_pin.sym} 3720 200 0 1 {name=l162 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3500 400 0 0 {name=M40 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3500 400 0 0 {name=M40 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3520 370 0 1 {name=l163 lab=GBP}
 C {lab_pin.sym} 3480 400 0 0 {name=l164 lab=DBP}
 C {lab_pin.sym} 3520 430 0 1 {name=l165 lab=VSS}
 C {lab_pin.sym} 3520 400 0 1 {name=l166 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3700 400 0 0 {name=M41 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3700 400 0 0 {name=M41 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3720 370 0 1 {name=l167 lab=DBP}
 C {lab_pin.sym} 3680 400 0 0 {name=l168 lab=DBP}
 C {lab_pin.sym} 3720 430 0 1 {name=l169 lab=VSS}
 C {lab_pin.sym} 3720 400 0 1 {name=l170 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4000 0 0 0 {name=M42 l=0.5u w=2u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4000 0 0 0 {name=M42 l=0.5u w=2u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4020 -30 0 1 {name=l171 lab=VB}
 C {lab_pin.sym} 3980 0 0 0 {name=l172 lab=VBT}
 C {lab_pin.sym} 4020 30 0 1 {name=l173 lab=TBN}
 C {lab_pin.sym} 4020 0 0 1 {name=l174 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4000 200 0 0 {name=M43 l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4000 200 0 0 {name=M43 l=1.2u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4020 170 0 1 {name=l175 lab=TBN}
 C {lab_pin.sym} 3980 200 0 0 {name=l176 lab=XBN}
 C {lab_pin.sym} 4020 230 0 1 {name=l177 lab=GBN}
 C {lab_pin.sym} 4020 200 0 1 {name=l178 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4200 200 0 0 {name=M44 l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4200 200 0 0 {name=M44 l=1.2u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4220 170 0 1 {name=l179 lab=TBN}
 C {lab_pin.sym} 4180 200 0 0 {name=l180 lab=REFB}
 C {lab_pin.sym} 4220 230 0 1 {name=l181 lab=DBN}
 C {lab_pin.sym} 4220 200 0 1 {name=l182 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4000 400 0 0 {name=M45 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4000 400 0 0 {name=M45 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4020 370 0 1 {name=l183 lab=GBN}
 C {lab_pin.sym} 3980 400 0 0 {name=l184 lab=DBN}
 C {lab_pin.sym} 4020 430 0 1 {name=l185 lab=VSS}
 C {lab_pin.sym} 4020 400 0 1 {name=l186 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4200 400 0 0 {name=M46 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4200 400 0 0 {name=M46 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4220 370 0 1 {name=l187 lab=DBN}
 C {lab_pin.sym} 4180 400 0 0 {name=l188 lab=DBN}
 C {lab_pin.sym} 4220 430 0 1 {name=l189 lab=VSS}
