@@ -13,25 +13,11 @@ pipe8 noise: input-referred kT/C and OTA noise, estimated from .noise in the sam
 * held at VIN + VDD by a bench source, because a bootstrap capacitor has no DC path and cannot
 * hold its boost in an operating point. The CMFB is the .ac model of the ota testbench.
 
-.subckt bondwire source pin
-rwire source wire 1
-lwire wire pin 2.5n
-cpad pin 0 400f
-.ends bondwire
+.param ramp=100n
+.include supplies.inc
+.include ../build/netlist/ladder.spice
 
-* supplies and references
-vsupply vdd_src 0 {vdd}
-vground vss_src 0 0
-vrefp vrefp_src 0 0.8
-vrefn vrefn_src 0 0.4
-vcommon vcm_src 0 dc 0.6 ac 1
-xwirevdd vdd_src vdd bondwire
-xwirevss vss_src vss bondwire
-xwirevrefp vrefp_src vrefp bondwire
-xwirevrefn vrefn_src vrefn bondwire
-xwirevcm vcm_src vcm bondwire
-vthp vthp 0 0.65
-vthn vthn 0 0.55
+xladder vrefp vrefn vssa t1 t2 t3 t4 t5 t6 t7 ladder
 
 * held switch controls, through 50 Ohm
 .param boost={vdd+0.6} boostout={vdd+0.63}
@@ -44,8 +30,8 @@ rlow low_src low 50
 rboost boost_src gin 50
 rboostout boostout_src gout 50
 
-xbias vdd vss vbn vbnc vbpc vbp vcmi vocm bias
-xdecouple vcmi vss cap_cmim w=25.8u l=25.8u m=6
+xbias vdda vssa vbn vbnc vbpc vbp vcmi vocm bias
+xdecouple vcmi vssa cap_cmim w=25.8u l=25.8u m=6
 
 * Sampling, P1 before P1E falls: input switches on, summing-node reset on, DAC switches
 * off. The source resistance belongs to the bench and is noiseless here.
@@ -53,18 +39,18 @@ vinp inp_src 0 dc 0.6 ac 1
 vinn inn_src 0 0.6
 rinp inp_src inp 25 noisy=0
 rinn inn_src inn 25 noisy=0
-xsw0p inp gin sap vss sg13_lv_nmos w=4u l=0.13u ng=2
-xsw1p inp gin sbp vss sg13_lv_nmos w=4u l=0.13u ng=2
-xsw2p inp gin sfp vss sg13_lv_nmos w=8u l=0.13u ng=4
-xsw0n inn gin san vss sg13_lv_nmos w=4u l=0.13u ng=2
-xsw1n inn gin sbn vss sg13_lv_nmos w=4u l=0.13u ng=2
-xsw2n inn gin sfn vss sg13_lv_nmos w=8u l=0.13u ng=4
-xmdacs vdd vss ssump ssumn sap sbp sfp san sbn sfn vrefp vrefn vcmi high low
+xsw0p inp gin sap vssa sg13_lv_nmos w=4u l=0.13u ng=2
+xsw1p inp gin sbp vssa sg13_lv_nmos w=4u l=0.13u ng=2
+xsw2p inp gin sfp vssa sg13_lv_nmos w=8u l=0.13u ng=4
+xsw0n inn gin san vssa sg13_lv_nmos w=4u l=0.13u ng=2
+xsw1n inn gin sbn vssa sg13_lv_nmos w=4u l=0.13u ng=2
+xsw2n inn gin sfn vssa sg13_lv_nmos w=8u l=0.13u ng=4
+xmdacs vdda vssa ssump ssumn sap sbp sfp san sbn sfn vrefp vrefn vcmi high low
 + high low high low high low high low mdac
 * output-node switch on Cf, off in P1, with the OTA output at VOCM
 voutput output 0 0.63
-xsoutp output low sfp vss sg13_lv_nmos w=8u l=0.13u ng=4
-xsoutn output low sfn vss sg13_lv_nmos w=8u l=0.13u ng=4
+xsoutp output low sfp vssa sg13_lv_nmos w=8u l=0.13u ng=4
+xsoutn output low sfn vssa sg13_lv_nmos w=8u l=0.13u ng=4
 * Sampled charge over the 400 fF of each side (Cs halves 100 fF, Cf 200 fF), as a voltage
 bsampled sampled 0 v='0.25*(v(sap) + v(sbp) - v(san) - v(sbn)) + 0.5*(v(sfp) - v(sfn)) - v(ssump) + v(ssumn)'
 bacrosscf acrosscf 0 v='v(sfp) - v(ssump) - v(sfn) + v(ssumn)'
@@ -74,46 +60,52 @@ cruler ruler 0 400f
 
 * Amplification, P2: pair A active with stage a flipped and D = 0, stage b sampling the
 * output with its summing nodes reset, the next stage a idle, stage b's comparators in reset
-xota vdd vss asumn asump bsumn bsump outp outn high low vbn vbnc vbpc vctrl ota_dual
+xota vdda vssa asumn asump bsumn bsump outp outn high low vbn vbnc vbpc vctrl ota_dual
 
 * The summing nodes of stage a float while it amplifies. 1 GOhm to VCMI sets their DC
 * level only, so it is noiseless.
 rdap asump vcmi 1g noisy=0
 rdan asumn vcmi 1g noisy=0
 
-xmdaca vdd vss asump asumn aap abp afp aan abn afn vrefp vrefn vcmi low high
+xmdaca vdda vssa asump asumn aap abp afp aan abn afn vrefp vrefn vcmi low high
 + low low high high low low high high mdac
-xsafp outp gout afp vss sg13_lv_nmos w=8u l=0.13u ng=4
-xsafn outn gout afn vss sg13_lv_nmos w=8u l=0.13u ng=4
-xsaap aap low vcm vss sg13_lv_nmos w=4u l=0.13u ng=2
-xsabp abp low vcm vss sg13_lv_nmos w=4u l=0.13u ng=2
-xsaip afp low vcm vss sg13_lv_nmos w=8u l=0.13u ng=4
-xsaan aan low vcm vss sg13_lv_nmos w=4u l=0.13u ng=2
-xsabn abn low vcm vss sg13_lv_nmos w=4u l=0.13u ng=2
-xsain afn low vcm vss sg13_lv_nmos w=8u l=0.13u ng=4
+xsafp outp gout afp vssa sg13_lv_nmos w=8u l=0.13u ng=4
+xsafn outn gout afn vssa sg13_lv_nmos w=8u l=0.13u ng=4
+xsaap aap low vcm vssa sg13_lv_nmos w=4u l=0.13u ng=2
+xsabp abp low vcm vssa sg13_lv_nmos w=4u l=0.13u ng=2
+xsaip afp low vcm vssa sg13_lv_nmos w=8u l=0.13u ng=4
+xsaan aan low vcm vssa sg13_lv_nmos w=4u l=0.13u ng=2
+xsabn abn low vcm vssa sg13_lv_nmos w=4u l=0.13u ng=2
+xsain afn low vcm vssa sg13_lv_nmos w=8u l=0.13u ng=4
 
 * stage b: Cf hard-wired to the output, Cs sampling it
-xmdacb vdd vss bsump bsumn bap bbp outp ban bbn outn vrefp vrefn vcmi high low
+xmdacb vdda vssa bsump bsumn bap bbp outp ban bbn outn vrefp vrefn vcmi high low
 + high low high low high low high low mdac
-xsbap outp gout bap vss sg13_lv_nmos w=4u l=0.13u ng=2
-xsbbp outp gout bbp vss sg13_lv_nmos w=4u l=0.13u ng=2
-xsban outn gout ban vss sg13_lv_nmos w=4u l=0.13u ng=2
-xsbbn outn gout bbn vss sg13_lv_nmos w=4u l=0.13u ng=2
+xsbap outp gout bap vssa sg13_lv_nmos w=4u l=0.13u ng=2
+xsbbp outp gout bbp vssa sg13_lv_nmos w=4u l=0.13u ng=2
+xsban outn gout ban vssa sg13_lv_nmos w=4u l=0.13u ng=2
+xsbbn outn gout bbn vssa sg13_lv_nmos w=4u l=0.13u ng=2
 
 * next pair's stage a, whose switches on the output are off in P2
-xmdacn vdd vss nsump nsumn nap nbp nfp nan nbn nfn vrefp vrefn vcmi low high
-+ high low high low high low high low mdac
-xsnap outp low nap vss sg13_lv_nmos w=4u l=0.13u ng=2
-xsnbp outp low nbp vss sg13_lv_nmos w=4u l=0.13u ng=2
-xsnfp outp low nfp vss sg13_lv_nmos w=8u l=0.13u ng=4
-xsnan outn low nan vss sg13_lv_nmos w=4u l=0.13u ng=2
-xsnbn outn low nbn vss sg13_lv_nmos w=4u l=0.13u ng=2
-xsnfn outn low nfn vss sg13_lv_nmos w=8u l=0.13u ng=4
+* In P2 its plates park on the references, as the flash's dummy load does, and its summing
+* nodes and Cf plates get 1 GOhm to VCMI. Left floating, they stopped the operating point.
+xmdacn vdda vssa nsump nsumn nap nbp nfp nan nbn nfn vrefp vrefn vcmi low high
++ low low high high high high low low mdac
+rnsp nsump vcmi 1g noisy=0
+rnsn nsumn vcmi 1g noisy=0
+rnfp nfp vcmi 1g noisy=0
+rnfn nfn vcmi 1g noisy=0
+xsnap outp low nap vssa sg13_lv_nmos w=4u l=0.13u ng=2
+xsnbp outp low nbp vssa sg13_lv_nmos w=4u l=0.13u ng=2
+xsnfp outp low nfp vssa sg13_lv_nmos w=8u l=0.13u ng=4
+xsnan outn low nan vssa sg13_lv_nmos w=4u l=0.13u ng=2
+xsnbn outn low nbn vssa sg13_lv_nmos w=4u l=0.13u ng=2
+xsnfn outn low nfn vssa sg13_lv_nmos w=8u l=0.13u ng=4
 
-xcomph vdd vss outp outn vthp vthn vss qh qhb comparator
-xcompl vdd vss outp outn vthn vthp vss ql qlb comparator
-xwirep outp vss cparasitic c=150f
-xwiren outn vss cparasitic c=150f
+xcomph vdda vssa outp outn t5 t3 vssa qh qhb comparator
+xcompl vdda vssa outp outn t3 t5 vssa ql qlb comparator
+xwirep outp vssa cparasitic c=150f
+xwiren outn vssa cparasitic c=150f
 
 * CMFB, .ac model: sense and refresh capacitors of the cell's size (30 fF) on the outputs,
 * and each of the four refresh branches as its switched-capacitor conductance f Cr, acting
@@ -133,6 +125,23 @@ brefc 0 vctrl i='4*gref*((v(outp)+v(outn))/2 - v(vctrl) - v(vocm) + v(vbp))'
 .control
 set num_threads=1
 set failed = 0
+
+* supply pins at their final levels
+let coeffs = @vvdda[pwl]
+let final = coeffs[length(coeffs)-1]
+alter vvdda dc = $&final
+let coeffs = @vvddd[pwl]
+let final = coeffs[length(coeffs)-1]
+alter vvddd dc = $&final
+let coeffs = @vvrefp[pwl]
+let final = coeffs[length(coeffs)-1]
+alter vvrefp dc = $&final
+let coeffs = @vvrefn[pwl]
+let final = coeffs[length(coeffs)-1]
+alter vvrefn dc = $&final
+let coeffs = @vvcm[pwl]
+let final = coeffs[length(coeffs)-1]
+alter vvcm dc = $&final
 op
 let common = (v(outp) + v(outn))/2 - v(vocm)
 let value = 1000*common
@@ -150,7 +159,7 @@ noise v(ruler) vinp dec 20 1k 1t
 * Amplification over the closed-loop band, from 1 kHz to include the flicker noise of the
 * OTA, up to 1 GHz. Above that the output noise comes from the switches on the output node,
 * whose kT/C is counted with stage b's sampling.
-noise v(outp, outn) vcommon dec 20 1k 1g
+noise v(outp, outn) vinp dec 20 1k 1g
 
 let sampling_uv = 1e6*noise2.onoise_total
 let sampling_cf_uv = 1e6*noise4.onoise_total
