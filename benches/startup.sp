@@ -1,16 +1,15 @@
 pipe8 startup: bias start-up from a fast and a slow supply ramp
 
 .include ../build/netlist/bias.spice
+.include ../spice/decoupling.spice
 
-* Each copy of the bias cell drives the tails, cascodes and references of three
-* stage pairs: six tails on VBN (their currents are read), VCMI with its 6 pF,
-* and the gate loads of the other outputs.
+* The bias cell drives the tails, cascodes and references of three stage pairs:
+* six tails on VBN (their currents are read), VCMI with its 6 pF, and the gate
+* loads of the other outputs. The supplies ramp in 1 us first; the control
+* section then sets ramp to 10 ms and reloads the deck for the slow case.
 
-.subckt bondwire source pin
-rwire source wire 1
-lwire wire pin 2.5n
-cpad pin 0 400f
-.ends bondwire
+.param ramp=1u
+.include supplies.inc
 
 * 'drain' is the tails' common drain, held at the input pairs' source level
 .subckt load vdd vss vbn vbnc vbpc vbp vcmi vocm drain
@@ -23,21 +22,12 @@ xvbp vbp vss cparasitic c=100f
 xvocm vocm vss cparasitic c=300f
 .ends load
 
-vground vss_src 0 0
-vfast fast_src 0 pwl(0 0 1u {vdd})
-vslow slow_src 0 pwl(0 0 10m {vdd})
-xwirefast fast_src vddf bondwire
-xwireslow slow_src vdds bondwire
-xwiref vss_src vssf bondwire
-xwires vss_src vsss bondwire
-xbiasf vddf vssf vbnf vbncf vbpcf vbpf vcmif vocmf bias
-xbiass vdds vsss vbns vbncs vbpcs vbps vcmis vocms bias
-xloadf vddf vssf vbnf vbncf vbpcf vbpf vcmif vocmf drainf load
-vtailf drainf 0 0.13
-xloads vdds vsss vbns vbncs vbpcs vbps vcmis vocms drains load
-vtails drains 0 0.13
+xbias vdda vssa vbn vbnc vbpc vbp vcmi vocm bias
+xload vdda vssa vbn vbnc vbpc vbp vcmi vocm drain load
+vtail drain vssa 0.13
+xdecoupling vdda vssa vddd vssd vrefp vrefn vcm decoupling
 
-.save v(vddf) v(vdds) vtailf#branch vtails#branch
+.save vtail#branch
 
 .control
 set num_threads=1
@@ -48,7 +38,7 @@ set num_threads=1
 
 * fast ramp: 1 us to full supply, run to 30 us
 tran 10n 30u uic
-let current = -vtailf#branch/6
+let current = -vtail#branch/6
 let crossing = 999
 meas tran crossing when current=29u rise=last
 let value = 30
@@ -66,8 +56,10 @@ end
 set fast_us = "$&value"
 
 * slow ramp: 10 ms to full supply, run to 30 us after it
+alterparam ramp=10m
+reset
 tran 1u 10.03m 0 5u uic
-let current = -vtails#branch/6
+let current = -vtail#branch/6
 let crossing = 999
 meas tran crossing when current=29u rise=last
 let value = 10030
