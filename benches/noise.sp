@@ -62,10 +62,11 @@ cruler ruler 0 400f
 * output with its summing nodes reset, the next stage a idle, stage b's comparators in reset
 xota vdda vssa asumn asump bsumn bsump outp outn high low vbn vbnc vbpc vctrl ota_dual
 
-* The summing nodes of stage a float while it amplifies. 1 GOhm to VCMI sets their DC
-* level only, so it is noiseless.
-rdap asump vcmi 1g noisy=0
-rdan asumn vcmi 1g noisy=0
+* The summing nodes of stage a float while it amplifies. A 1 GH inductor to VCMI sets their
+* DC level and is open from a few Hz up. A 1 GOhm resistor did the same at 27 C, but at
+* 105 C the reset switches' junction leakage lifted the nodes by up to 0.2 V through it.
+ldap asump vcmi 1g
+ldan asumn vcmi 1g
 
 xmdaca vdda vssa asump asumn aap abp afp aan abn afn vrefp vrefn vcmi low high
 + low low high high low low high high mdac
@@ -159,12 +160,39 @@ noise v(ruler) vinp dec 20 1k 1t
 * Amplification over the closed-loop band, from 1 kHz to include the flicker noise of the
 * OTA, up to 1 GHz. Above that the output noise comes from the switches on the output node,
 * whose kT/C is counted with stage b's sampling.
-noise v(outp, outn) vinp dec 20 1k 1g
+noise v(outp, outn) vinp dec 20 1k 1g 1
+
+* The shot noise of junction and gate leakage into stage a's summing nodes integrates on
+* them as long as they float. In the converter they float for one phase, 50 ns, which is
+* what an integral from 1/(2 pi^2 x 50 ns) = 1 MHz gives. The held circuit lets them float
+* for ever, so these sources are taken from a second run starting at 1 MHz.
+noise v(outp, outn) vinp dec 20 1meg 1g 1
+set leaky = ( xmdaca.xm1.nsg13_lv_nmos xmdaca.xm2.nsg13_lv_pmos xmdaca.xm7.nsg13_lv_nmos
++ xmdaca.xm8.nsg13_lv_pmos xota.xm7.nsg13_lv_nmos xota.xm8.nsg13_lv_nmos )
+setplot noise8
+let leak = 0
+foreach device $leaky
+  foreach part _ibd _ibs _igd _igs
+    let leak = leak + "onoise_total_n.$device$part"^2
+  end
+end
+set leak_held = "$&leak"
+setplot noise10
+let leak = 0
+foreach device $leaky
+  foreach part _ibd _ibs _igd _igs
+    let leak = leak + "onoise_total_n.$device$part"^2
+  end
+end
+set leak_phase = "$&leak"
 
 let sampling_uv = 1e6*noise2.onoise_total
 let sampling_cf_uv = 1e6*noise4.onoise_total
 let ktc_uv = 1e6*sqrt(2)*noise6.onoise_total
-let output_uv = 1e6*noise8.onoise_total
+let output_held_uv = 1e6*noise8.onoise_total
+let leakage_held_uv = 1e6*sqrt($leak_held)
+let leakage_uv = 1e6*sqrt($leak_phase)
+let output_uv = 1e6*sqrt(noise8.onoise_total^2 - $leak_held + $leak_phase)
 let amplification_uv = output_uv/2
 
 * Stages 2 to 6 use the same cells, so stage k + 1 adds the two stage-1 figures divided by 2^k.
@@ -174,6 +202,7 @@ if $failed > 0
   echo "error: no noise figure"
 else
   print input_uv sampling_uv amplification_uv later_uv sampling_cf_uv ktc_uv output_uv
+  print output_held_uv leakage_held_uv leakage_uv
 end
 echo "output_cm_mv = $output_cm_mv"
 .endc
