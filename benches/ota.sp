@@ -1,106 +1,47 @@
 pipe8 ota: loop gain, DC gain and CMFB margin of the shared OTA on the stage-pair load
 
-.include ../build/netlist/ota_dual.spice
-.include ../build/netlist/cmfb.spice
+.include ../spice/stage_pair.spice
+.include ../spice/flash2.spice
+.include ../build/netlist/clkgen.spice
 .include ../build/netlist/bias.spice
-.include ../build/netlist/mdac.spice
-.include ../build/netlist/comparator.spice
+.include ../build/netlist/ladder.spice
+.include ../spice/decoupling.spice
 
-* The deck holds two copies that share only the ideal sources. The clocked copy
-* runs the real cmfb cell and gives the operating point under switching. The .ac
-* copy holds every switch in one phase and carries the one idealisation: its
-* CMFB refresh branches become their switched-capacitor resistance.
+* Two copies share the supplies, references and ladder. The clocked copy is the
+* real stage pair with its next stage and gives the operating point under
+* switching. The .ac copy holds every switch in one phase and carries the one
+* idealisation: its CMFB refresh branches become their switched-capacitor resistance.
+* Only one copy is in the circuit at a time. The deck is read with clocked = 1 for the
+* transient and read again with clocked = 0 for the operating points and .ac runs: the
+* clocked copy's floating bootstrap plates stop the operating point, and the .ac copy
+* stopped the transient at the supply ramp.
 
-.subckt bondwire source pin
-rwire source wire 1
-lwire wire pin 2.5n
-cpad pin 0 400f
-.ends bondwire
+.option reltol=1e-3 trtol=20
+.param ramp=300n clocked=1
+.include supplies.inc
 
-* supplies and references
-vsupply vdd_src 0 {vdd}
-vsupplyac vddac_src 0 {vdd}
-vground vss_src 0 0
-vrefp vrefp_src 0 0.8
-vrefn vrefn_src 0 0.4
-vcommon vcm_src 0 0.6
-xwirevdd vdd_src vdd bondwire
-xwirevss vss_src vss bondwire
-xwirevddac vddac_src vddac bondwire
-xwirevssac vss_src vssac bondwire
-xwirevrefp vrefp_src vrefp bondwire
-xwirevrefn vrefn_src vrefn bondwire
-xwirevcm vcm_src vcm bondwire
-xwirevrefpac vrefp_src vrefpac bondwire
-xwirevrefnac vrefn_src vrefnac bondwire
-xwirevcmac vcm_src vcmac bondwire
+xladder vrefp vrefn vssa t1 t2 t3 t4 t5 t6 t7 ladder
+xdecoupling vdda vssa vddd vssd vrefp vrefn vcm decoupling
+
+.if (clocked == 1)
 
 *** clocked copy
 
-* non-overlapping phases at 10 MHz through 50 Ohm, 1 ns apart
-.param period=100n
-vck1 ck1_src 0 pulse(0 {vdd} 0.5n 100p 100p 48.9n {period})
-vck2 ck2_src 0 pulse(0 {vdd} 50.5n 100p 100p 48.9n {period})
-vck1b ck1b_src 0 pulse({vdd} 0 0.5n 100p 100p 48.9n {period})
-vck2b ck2b_src 0 pulse({vdd} 0 50.5n 100p 100p 48.9n {period})
-vck1e ck1e_src 0 pulse(0 {vdd} 0.5n 100p 100p 48.4n {period})
-vck2e ck2e_src 0 pulse(0 {vdd} 50.5n 100p 100p 48.4n {period})
-rck1 ck1_src p1 50
-rck2 ck2_src p2 50
-rck1b ck1b_src p1b 50
-rck2b ck2b_src p2b 50
-rck1e ck1e_src p1e 50
-rck2e ck2e_src p2e 50
+vclk clk_src 0 pulse(0 {vdd} 25n 100p 100p 49.9n 100n)
+rclk clk_src clk 50
+vinp inp_src 0 pwl(0 0 {ramp} 0.6)
+vinn inn_src 0 pwl(0 0 {ramp} 0.6)
+rinp inp_src inp 25
+rinn inn_src inn 25
 
-xbias vdd vss vbn vbnc vbpc vbp vcmi vocm bias
-xdecouple vcmi vss cap_cmim w=25.8u l=25.8u m=6
-xota vdd vss asumn asump bsumn bsump outp outn p2 p1 vbn vbnc vbpc vctrl ota_dual
-xcmfb vdd vss outp outn vctrl vocm vbp p1 p1b p2 p2b cmfb
+xclock vddd vssd clk p1 p1b p1e p1eb p2 p2b p2e p2eb clkgen
+xbias vdda vssa vbn vbnc vbpc vbp vcmi vocm bias
+xdeccmi vcmi vssa cap_cmim w=25.8u l=25.8u m=6
+xpair vdda vssa inp inn outp outn vrefp vrefn vcmi vocm t5 t3 vbn vbnc vbpc vbp
++ p1 p1b p1e p1eb p2 p2b p2e p2eb ah al bh bl stage_pair
+xnext vdda vssa outp outn vrefp vrefn vcmi t2 t4 t6 p1 p1b p1e p1eb p2 p2b f2 f1 f0 flash2
 
-* VCTRL has no DC path. It is held at the .ac copy's operating point for the first
-* period, so both refresh sets hold their charge before it is released.
-vinit init 0 0.8
-vrelease release 0 pwl(0 1 100n 1 100.1n 0)
-sinit init vctrl release 0 swinit
-.model swinit sw vt=0.5 vh=0.01 ron=100 roff=1e14
-
-* stage load with ideal switches: stage a flips Cf onto the output in P2,
-* stage b samples the output in P2 and amplifies in P1 with Cf hard-wired,
-* the next pair samples the output in P1
-.model swload sw vt=0.6 vh=0.01 ron=500 roff=1e13
-cfap asump fap 200f
-cfan asumn fan 200f
-sfap fap outp p2 0 swload
-sfan fan outn p2 0 swload
-sfap2 fap vcm p1 0 swload
-sfan2 fan vcm p1 0 swload
-csap asump vcm 200f
-csan asumn vcm 200f
-cpap asump 0 50f
-cpan asumn 0 50f
-srap asump vcmi p1e 0 swload
-sran asumn vcmi p1e 0 swload
-cfbp outp bsump 200f
-cfbn outn bsumn 200f
-cbsp bsp bsump 200f
-cbsn bsn bsumn 200f
-sbp outp bsp p2 0 swload
-sbn outn bsn p2 0 swload
-sbp2 bsp vcm p1 0 swload
-sbn2 bsn vcm p1 0 swload
-cpbp bsump 0 50f
-cpbn bsumn 0 50f
-srbp bsump vcmi p2e 0 swload
-srbn bsumn vcmi p2e 0 swload
-snp outp nsp p1 0 swload
-snn outn nsn p1 0 swload
-cnp nsp vcmi 400f
-cnn nsn vcmi 400f
-* two comparator inputs, wiring and drains
-xcompp outp vss cparasitic c=30f
-xcompn outn vss cparasitic c=30f
-xwirep outp vss cparasitic c=150f
-xwiren outn vss cparasitic c=150f
+.else
 
 *** .ac copy: sel = 1 holds P2 (pair A amplifies), sel = 0 holds P1 (pair B)
 vsel sel 0 1
@@ -112,9 +53,9 @@ bhp1b hp1b 0 v='{vdd}*v(sel)'
 bhs2 hs2 0 v='({vdd}+0.6)*v(sel)'
 bhs1 hs1 0 v='({vdd}+0.6)*(1-v(sel))'
 
-xbiasac vddac vssac vbnac vbncac vbpcac vbpac vcmiac vocmac bias
-xdecoupleac vcmiac vssac cap_cmim w=25.8u l=25.8u m=6
-xotaac vddac vssac gan gap gbn gbp outpac outnac hp2 hp1 vbnac vbncac vbpcac vctrlac ota_dual
+xbiasac vdda vssa vbnac vbncac vbpcac vbpac vcmiac vocmac bias
+xdecoupleac vcmiac vssa cap_cmim w=25.8u l=25.8u m=6
+xotaac vdda vssa gan gap gbn gbp outpac outnac hp2 hp1 vbnac vbncac vbpcac vctrlac ota_dual
 
 * differential loop probes between each summing node and its OTA input
 vpap gap asump_ac dc 0 ac 0
@@ -126,48 +67,56 @@ ipan 0 gan dc 0 ac 0
 ipbp 0 gbp dc 0 ac 0
 ipbn 0 gbn dc 0 ac 0
 
-* The summing nodes float in amplification. 1 GOhm to VCMI sets their DC level
-* and moves the loop gain below 1 kHz only.
-rdap asump_ac vcmiac 1g
-rdan asumn_ac vcmiac 1g
-rdbp bsump_ac vcmiac 1g
-rdbn bsumn_ac vcmiac 1g
+* The summing nodes float in amplification. A 1 GH inductor to VCMI sets their DC
+* level and moves the loop gain below 10 Hz only. A 1 GOhm resistor did the same at
+* 27 C, but at 105 C the reset switches' leakage lifted the inputs by up to 0.2 V
+* through it and took the stack's headroom.
+ldap asump_ac vcmiac 1g
+ldan asumn_ac vcmiac 1g
+ldbp bsump_ac vcmiac 1g
+ldbn bsumn_ac vcmiac 1g
 
 * stage a, D = 0 in P2: half A to VREFP, half B to VREFN
-xmdacaac vddac vssac asump_ac asumn_ac aabap aabbp aabfp aaban aabbn aabfn vrefpac vrefnac vcmiac
-+ hp1 hp1b hp2b 0 vddac hp2 hp2b 0 vddac hp2 mdac
-xsafp outpac hs2 aabfp vssac sg13_lv_nmos w=8u l=0.13u ng=4
-xsafn outnac hs2 aabfn vssac sg13_lv_nmos w=8u l=0.13u ng=4
-xsaap aabap hs1 vcmac vssac sg13_lv_nmos w=4u l=0.13u ng=2
-xsabp aabbp hs1 vcmac vssac sg13_lv_nmos w=4u l=0.13u ng=2
-xsaip aabfp hs1 vcmac vssac sg13_lv_nmos w=8u l=0.13u ng=4
-xsaan aaban hs1 vcmac vssac sg13_lv_nmos w=4u l=0.13u ng=2
-xsabn aabbn hs1 vcmac vssac sg13_lv_nmos w=4u l=0.13u ng=2
-xsain aabfn hs1 vcmac vssac sg13_lv_nmos w=8u l=0.13u ng=4
+xmdacaac vdda vssa asump_ac asumn_ac aabap aabbp aabfp aaban aabbn aabfn vrefp vrefn vcmiac
++ hp1 hp1b hp2b vssa vdda hp2 hp2b vssa vdda hp2 mdac
+xsafp outpac hs2 aabfp vssa sg13_lv_nmos w=8u l=0.13u ng=4
+xsafn outnac hs2 aabfn vssa sg13_lv_nmos w=8u l=0.13u ng=4
+xsaap aabap hs1 vcm vssa sg13_lv_nmos w=4u l=0.13u ng=2
+xsabp aabbp hs1 vcm vssa sg13_lv_nmos w=4u l=0.13u ng=2
+xsaip aabfp hs1 vcm vssa sg13_lv_nmos w=8u l=0.13u ng=4
+xsaan aaban hs1 vcm vssa sg13_lv_nmos w=4u l=0.13u ng=2
+xsabn aabbn hs1 vcm vssa sg13_lv_nmos w=4u l=0.13u ng=2
+xsain aabfn hs1 vcm vssa sg13_lv_nmos w=8u l=0.13u ng=4
 * stage b: Cs samples the output in P2, D = 0 in P1, Cf hard-wired
-xmdacbac vddac vssac bsump_ac bsumn_ac abbap abbbp outpac abban abbbn outnac vrefpac vrefnac vcmiac
-+ hp2 hp2b hp1b 0 vddac hp1 hp1b 0 vddac hp1 mdac
-xsbap outpac hs2 abbap vssac sg13_lv_nmos w=4u l=0.13u ng=2
-xsbbp outpac hs2 abbbp vssac sg13_lv_nmos w=4u l=0.13u ng=2
-xsban outnac hs2 abban vssac sg13_lv_nmos w=4u l=0.13u ng=2
-xsbbn outnac hs2 abbbn vssac sg13_lv_nmos w=4u l=0.13u ng=2
-* next pair's stage a samples the output in P1
-xmdacnac vddac vssac ansump ansumn anbap anbbp anbfp anban anbbn anbfn vrefpac vrefnac vcmiac
-+ hp1 hp1b vddac 0 vddac 0 vddac 0 vddac 0 mdac
-xsnap outpac hs1 anbap vssac sg13_lv_nmos w=4u l=0.13u ng=2
-xsnbp outpac hs1 anbbp vssac sg13_lv_nmos w=4u l=0.13u ng=2
-xsnfp outpac hs1 anbfp vssac sg13_lv_nmos w=8u l=0.13u ng=4
-xsnan outnac hs1 anban vssac sg13_lv_nmos w=4u l=0.13u ng=2
-xsnbn outnac hs1 anbbn vssac sg13_lv_nmos w=4u l=0.13u ng=2
-xsnfn outnac hs1 anbfn vssac sg13_lv_nmos w=8u l=0.13u ng=4
-* two comparators in reset, as in either amplification phase, at the stage thresholds
-vthp vthp 0 0.65
-vthn vthn 0 0.55
-xacomph vddac vssac outpac outnac vthp vthn vssac acqh acqhb comparator
-xacompl vddac vssac outpac outnac vthn vthp vssac acql acqlb comparator
-* wiring and drains
-xawirep outpac vssac cparasitic c=150f
-xawiren outnac vssac cparasitic c=150f
+xmdacbac vdda vssa bsump_ac bsumn_ac abbap abbbp outpac abban abbbn outnac vrefp vrefn vcmiac
++ hp2 hp2b hp1b vssa vdda hp1 hp1b vssa vdda hp1 mdac
+xsbap outpac hs2 abbap vssa sg13_lv_nmos w=4u l=0.13u ng=2
+xsbbp outpac hs2 abbbp vssa sg13_lv_nmos w=4u l=0.13u ng=2
+xsban outnac hs2 abban vssa sg13_lv_nmos w=4u l=0.13u ng=2
+xsbbn outnac hs2 abbbn vssa sg13_lv_nmos w=4u l=0.13u ng=2
+
+* The next pair's stage a samples the output in P1. In P2 its plates park on the
+* references as the flash's dummy load does, and its summing nodes and Cf plates
+* get 1 GOhm to VCMI: left floating, they stopped the operating point at tt.
+xmdacnac vdda vssa ansump ansumn anbap anbbp anbfp anban anbbn anbfn vrefp vrefn vcmiac
++ hp1 hp1b hp2b vssa vdda hp2 vdda hp2 hp2b vssa mdac
+rnsp ansump vcmiac 1g
+rnsn ansumn vcmiac 1g
+rnfp anbfp vcmiac 1g
+rnfn anbfn vcmiac 1g
+xsnap outpac hs1 anbap vssa sg13_lv_nmos w=4u l=0.13u ng=2
+xsnbp outpac hs1 anbbp vssa sg13_lv_nmos w=4u l=0.13u ng=2
+xsnfp outpac hs1 anbfp vssa sg13_lv_nmos w=8u l=0.13u ng=4
+xsnan outnac hs1 anban vssa sg13_lv_nmos w=4u l=0.13u ng=2
+xsnbn outnac hs1 anbbn vssa sg13_lv_nmos w=4u l=0.13u ng=2
+xsnfn outnac hs1 anbfn vssa sg13_lv_nmos w=8u l=0.13u ng=4
+
+* two comparators in reset, as in either amplification phase
+xacomph vdda vssa outpac outnac t5 t3 vssa acqh acqhb comparator
+xacompl vdda vssa outpac outnac t3 t5 vssa acql acqlb comparator
+* output wiring of the stage pair
+xawirep outpac vssa cparasitic c=50f
+xawiren outnac vssa cparasitic c=50f
 
 * CMFB of the .ac copy: the sense capacitors and the refresh set on the outputs
 * are capacitors of the cmfb cell's size (30 fF). Each of the four refresh
@@ -188,22 +137,85 @@ brefc 0 vctrlcm i='4*gref*((v(outpac)+v(outnac))/2 - v(vctrlcm) - v(vocmac) + v(
 vpcm vctrlac vctrlcm dc 0 ac 0
 ipcm 0 vctrlac dc 0 ac 0
 
-* floating bootstrap and refresh plates of the clocked copy need a DC path for its operating point
+* The idle pair's booster nodes float, and at ss_cold gmin stepping found no
+* operating point without a path for them.
 .option rshunt=1e12
+.endif
 
 .control
 set num_threads=1
-save v(outpac) v(outnac) v(vocmac) v(vctrlac) v(vctrlcm) v(gap) v(gan) v(gbp) v(gbn) v(vddac_src)
-+ v(asump_ac) v(asumn_ac) v(bsump_ac) v(bsumn_ac) vpap#branch vpan#branch vpbp#branch vpbn#branch vpcm#branch
-+ v(outp) v(outn) v(vocm) v(vctrl)
 set failed = 0
+save v(outp) v(outn) v(vocm) v(xpair.vctrl)
 
-* operating points of the .ac copy, clocked copy unpowered
-alter vsupply dc = 0
+* Clocked copy from the supply ramp. The CMFB warms up over the first microsecond,
+* and the last three periods are read at the end of each phase (P2 ends 25 ns and
+* P1 75 ns into a period).
+tran 0.5n 1.3u uic
+let last = time[length(time)-1]
+if last < 1.299u
+  echo "error: the clocked copy stopped at $&last s"
+  set failed = 1
+end
+let common = (v(outp) + v(outn))/2 - v(vocm)
+let cm_a_tr = 0
+let cm_b_tr = 0
+let vctrl_a_tr = 0
+let vctrl_b_tr = 0
+let cycle = 0
+repeat 3
+  let start = 1u + cycle*100n
+  let a1 = start + 20n
+  let a2 = start + 24n
+  let b1 = start + 70n
+  let b2 = start + 74n
+  let ea = 999
+  let eb = 999
+  let ca = 999
+  let cb = 999
+  meas tran ea avg common from=$&a1 to=$&a2
+  meas tran eb avg common from=$&b1 to=$&b2
+  meas tran ca find v(xpair.vctrl) at=$&a2
+  meas tran cb find v(xpair.vctrl) at=$&b2
+  if ea > 900 | eb > 900 | ca > 900 | cb > 900
+    set failed = 1
+  end
+  let cm_a_tr = cm_a_tr + ea/3
+  let cm_b_tr = cm_b_tr + eb/3
+  let vctrl_a_tr = vctrl_a_tr + ca/3
+  let vctrl_b_tr = vctrl_b_tr + cb/3
+  let cycle = cycle + 1
+end
+let value = 1000*cm_a_tr
+set cm_a_mv = "$&value"
+let value = 1000*cm_b_tr
+set cm_b_mv = "$&value"
+set vctrl_a_tr = "$&vctrl_a_tr"
+set vctrl_b_tr = "$&vctrl_b_tr"
+set cm_a_tr = "$&cm_a_tr"
+set cm_b_tr = "$&cm_b_tr"
+
+* the .ac copy, with the supply pins at their final levels
+alterparam clocked=0
+reset
+save v(outpac) v(outnac) v(vocmac) v(vctrlac) v(vctrlcm) v(gap) v(gan) v(gbp) v(gbn)
++ v(asump_ac) v(asumn_ac) v(bsump_ac) v(bsumn_ac) vpap#branch vpan#branch vpbp#branch vpbn#branch vpcm#branch
+let coeffs = @vvdda[pwl]
+let final = coeffs[length(coeffs)-1]
+alter vvdda dc = $&final
+let coeffs = @vvddd[pwl]
+let final = coeffs[length(coeffs)-1]
+alter vvddd dc = $&final
+let coeffs = @vvrefp[pwl]
+let final = coeffs[length(coeffs)-1]
+alter vvrefp dc = $&final
+let coeffs = @vvrefn[pwl]
+let final = coeffs[length(coeffs)-1]
+alter vvrefn dc = $&final
+let coeffs = @vvcm[pwl]
+let final = coeffs[length(coeffs)-1]
+alter vvcm dc = $&final
 alter vsel dc = 1
 op
-let value = v(vddac_src)
-set supply = "$&value"
 let value = (v(outpac) + v(outnac))/2 - v(vocmac)
 set cm_a_op = "$&value"
 let value = v(vctrlac)
@@ -219,58 +231,17 @@ if abs($cm_a_op) > 0.05 | abs($cm_b_op) > 0.05
   set failed = 1
 end
 
-* clocked copy, .ac copy unpowered; periods 3 to 5 are read
-alter vinit dc = $vctrl_a_op
-alter vsupply dc = $supply
-alter vsupplyac dc = 0
-tran 0.2n 0.5u
-let common = (v(outp) + v(outn))/2 - v(vocm)
-let cm_a_tr = 0
-let cm_b_tr = 0
-let vctrl_a_tr = 0
-let vctrl_b_tr = 0
-let cycle = 0
-repeat 3
-  let start = 0.2u + cycle*100n
-  let a1 = start + 94n
-  let a2 = start + 99n
-  let b1 = start + 44n
-  let b2 = start + 49n
-  let ea = 999
-  let eb = 999
-  let ca = 999
-  let cb = 999
-  meas tran ea avg common from=$&a1 to=$&a2
-  meas tran eb avg common from=$&b1 to=$&b2
-  meas tran ca find v(vctrl) at=$&a2
-  meas tran cb find v(vctrl) at=$&b2
-  if ea > 900 | eb > 900 | ca > 900 | cb > 900
-    set failed = 1
-  end
-  let cm_a_tr = cm_a_tr + ea/3
-  let cm_b_tr = cm_b_tr + eb/3
-  let vctrl_a_tr = vctrl_a_tr + ca/3
-  let vctrl_b_tr = vctrl_b_tr + cb/3
-  let cycle = cycle + 1
-end
-alter vsupply dc = 0
-alter vsupplyac dc = $supply
-
 * agreement: output common mode averaged over both phases, VCTRL at the end of each phase
-let error = 1000*abs((cm_a_tr + cm_b_tr)/2 - ($cm_a_op + $cm_b_op)/2)
-let other = 1000*abs(vctrl_a_tr - $vctrl_a_op)
+let error = 1000*abs(($cm_a_tr + $cm_b_tr)/2 - ($cm_a_op + $cm_b_op)/2)
+let other = 1000*abs($vctrl_a_tr - $vctrl_a_op)
 if other > error
   let error = other
 end
-let other = 1000*abs(vctrl_b_tr - $vctrl_b_op)
+let other = 1000*abs($vctrl_b_tr - $vctrl_b_op)
 if other > error
   let error = other
 end
 set op_error_mv = "$&error"
-let value = 1000*cm_a_tr
-set cm_a_mv = "$&value"
-let value = 1000*cm_b_tr
-set cm_b_mv = "$&value"
 if error > 5
   echo "error: the idealised refresh misses the clocked operating point by more than 5 mV"
   set failed = 1
