@@ -65,8 +65,11 @@ xota vdda vssa asumn asump bsumn bsump outp outn high low vbn vbnc vbpc vctrl ot
 * The summing nodes of stage a float while it amplifies. A 1 GH inductor to VCMI sets their
 * DC level and is open from a few Hz up. A 1 GOhm resistor did the same at 27 C, but at
 * 105 C the reset switches' junction leakage lifted the nodes by up to 0.2 V through it.
-ldap asump vcmi 1g
-ldan asumn vcmi 1g
+* The 1 MOhm in series lets gmin stepping find the operating point at ss_cold.
+ldap asump dcap 1g
+rdcap dcap vcmi 1meg noisy=0
+ldan asumn dcan 1g
+rdcan dcan vcmi 1meg noisy=0
 
 xmdaca vdda vssa asump asumn aap abp afp aan abn afn vrefp vrefn vcmi low high
 + low low high high low low high high mdac
