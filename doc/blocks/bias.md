@@ -37,7 +37,7 @@ Mirror sinks for the PMOS replicas and the VOCM buffer are cascoded with VBNC so
 
 ## Start-up
 
-A 0.15/20 um PMOS pulls the gate of M5 high while the core is off; M5 then pulls the PMOS mirror gate down and the core starts. Once the core conducts, M7 holds the start-up node low. The bench `startup` ramps the supply from 0 V in 1 us and in 10 ms, with the cell loaded by six tails, the 6 pF on VCMI and the gate loads of the other outputs. The tail current passes half its typical value (29 uA) during the ramp at every corner, at 0.4 to 0.8 us into the fast ramp and at 3.2 to 5.8 ms into the slow one, so the time from valid supply is 0 us.
+A 0.15/20 um PMOS pulls the gate of M5 high while the core is off; M5 then pulls the PMOS mirror gate down and the core starts. Once the core conducts, M7 holds the start-up node low. The bench `startup` ramps the supplies of `benches/supplies.inc` from 0 V in 1 us, then reads the deck again with the ramp set to 10 ms. The cell is loaded by six tails, the 6 pF on VCMI, the gate loads of the other outputs and the converter's on-chip decoupling. The tail current passes half its typical value (29 uA) during the ramp at every corner, at 0.4 to 0.8 us into the fast ramp and at 3.2 to 5.7 ms into the slow one, so the time from valid supply is 0 us. A corner takes about 5 s of CPU.
 
 | Corner | time_us | fast_us | slow_us |
 |---|---|---|---|

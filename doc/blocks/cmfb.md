@@ -33,14 +33,17 @@ The sense and refresh capacitors divide the output common mode onto VCTRL agains
 
 ## Results
 
-Figures from the schematic, bench `ota` (signoff sim, tt and ff_cold); cm_pm_deg is the lower of the two phases.
+Figures from the schematic, bench `ota`, signoff sim at each corner. cm_pm_deg is the lower of the two phases, read from the run log because the failed operating-point check voids it. cm_a_mv and cm_b_mv are the clocked stage pair's output common mode minus VOCM over the last 5 ns of P2 and of P1, averaged over three periods from 1 us.
 
-| Figure | tt | ff_cold | Limit |
-|---|---|---|---|
-| cm_pm_deg | 100.5 | 98.0 | at least 60 |
-| cm_ugf_mhz | 23.4 | 25.8 | |
-| op_error_mv | 2.0 | 2.8 | at most 5 |
-| cm_a_mv, cm_b_mv | -1.5, 4.7 | -7.3, 3.8 | output common mode minus VOCM at the end of P2 and P1 |
+| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | Limit |
+|---|---|---|---|---|---|---|
+| cm_pm_deg | 100.2 | 99.7 | 100.7 | 100.0 | 102.3 | at least 60 |
+| cm_ugf_mhz | 26.5 | 29.7 | 24.1 | 29.0 | 25.3 | |
+| cm_a_mv | 7.6 | 9.8 | 15.0 | 5.6 | 10.4 | |
+| cm_b_mv | 16.6 | 7.0 | 17.7 | 20.0 | 32.1 | |
+| op_error_mv | 8.8 | 7.3 | 10.3 | 11.7 | 14.9 | at most 5 |
+
+The operating-point check fails at every corner. VCTRL agrees with the held copy within 4 mV at every corner, but the real stage pair keeps its output common mode 6 to 32 mV above VOCM, while the held copy, whose refresh branches obey Vcm - VOCM = VCTRL - VBP exactly, sits within 1 to 6 mV of it. With the ideal switches of the former testbench the clocked common mode was -1.5 and 4.7 mV at tt. At the end of each phase the refresh set leaves with (Vcm - VCTRL) about 6 mV (P2) and 13 mV (P1) above (VOCM - VBP) at tt, so about 0.2 to 0.4 fC per side per phase reaches the VCTRL node from somewhere other than the refresh charge. A scratch run with 60 fF refresh capacitors cut the offset by only a third (10.2 mV average against 12.3 mV at tt), so it does not scale with Cr as the refresh switches' own channel charge would. The output bootstraps, which draw their gate charge from OUTP and OUTN at the start of P2 and pull the common mode down by about 40 mV, are the next suspect. This is open.
 
 ## Notes
 

@@ -20,7 +20,7 @@ The NMOS cascodes are gain-boosted because this kit's NMOS devices have an intri
 
 ## Operation
 
-In its active phase a pair works as an ordinary telescopic stage. Each input drain X is held at a reference REF by a booster that drives the cascode gate G. The booster is a 5-transistor PMOS-input amplifier (1.8 uA per side) with X on the input that drives the output and REF on the mirror side. REF is made from the tail node: a 1.9 uA copy of the bias current through 93 kOhm of rppd, about 0.17 V, which is five thermal voltages with some margin, so the input devices stay saturated from -40 C to 105 C. The boosters of the idle pair are switched off at their supply.
+In its active phase a pair works as an ordinary telescopic stage. Each input drain X is held at a reference REF by a booster that drives the cascode gate G. The booster is a 5-transistor PMOS-input amplifier (3.2 uA per side) with X on the input that drives the output and REF on the mirror side. REF is made from the tail node: a 1.9 uA copy of the bias current through 93 kOhm of rppd, about 0.17 V, which is five thermal voltages with some margin, so the input devices stay saturated from -40 C to 105 C. The boosters of the idle pair are switched off at their supply.
 
 The enables switch three things per pair:
 
@@ -34,11 +34,13 @@ At 29 uA per input device the L = 0.13 um inputs work at gm/Id of 20 (weak inver
 
 The gain follows from the small-signal values of the tt operating point:
 
-    R_NMOS = (1 + A_boost) (gm/gds)_cascode / gds_input = 14 x 16 / 66 uS = 3.4 MOhm
+    R_NMOS = (1 + A_boost) (gm/gds)_cascode / gds_input = 21 x 16 / 68 uS = 5.0 MOhm
     R_PMOS = (gm/gds)_cascode / gds_load = 73 / 17 uS = 4.2 MOhm
-    A = gm_input (R_NMOS || R_PMOS) = 0.58 mS x 1.9 MOhm = 1090, or 61 dB
+    A = gm_input (R_NMOS || R_PMOS) = 0.58 mS x 2.3 MOhm = 1320, or 62 dB
 
-Without the boosters R_NMOS is 0.24 MOhm and the gain 42 dB.
+Without the boosters R_NMOS is 0.24 MOhm and the gain 42 dB. The booster gain A_boost is about 20 at tt and falls to 15 at ss_hot, where the input device's Vsd leaves less room.
+
+The boosters also set much of the OTA's noise, because their inputs sit on X, where a booster's input noise moves the input device's drain. Their input devices are 2.4/1.2 um at 3.2 uA per side. The area keeps their flicker noise small (at 0.3/0.3 um it was the largest single contribution to the converter's noise), and W/L = 2 keeps a Vsg that lifts the booster's tail node high enough for the input device to stay saturated against the cascode gate it drives. A first trial with 4/1 um inputs lowered the Vsg and cost about 5 dB of gain at ff_hot. The mirrors are 1/4 um, so their gm stays low against the input devices'. Their 4 um length keeps the gain as well. The booster inputs add about 22 fF to X. From gm and the cascode gate capacitance, the booster's unity-gain frequency rose from about 100 MHz to about 180 MHz with the doubled current.
 
 The stack is budgeted at ss_hot (1.14 V, 105 C), where every device needs about 0.13 V. The tail gets 0.13 V from the VCMI replica, the inputs 0.17 V from REF, and the PMOS loads 0.19 V from the VBPC replica; what remains goes to the cascodes. With VOCM at 0.60 V (0.525 VDD) and the outputs at +-0.2 V the cascodes are left 0.11 V (NMOS) and 0.14 V (PMOS), so the gain at full swing drops by a few dB there but stays above 53 dB.
 
@@ -52,29 +54,29 @@ The tail is 19 fingers of the 5 um VBN reference finger (60 uA at tt), and the t
 | M5, M6, M11, M12 | 20/0.3 | 4 | NMOS cascodes |
 | M9, M15 | 95/0.5 | 19 | tails |
 | M10, M16 | 16/0.13 | 8 | tail switches |
-| M18, M19, ... | 0.3/0.3 | 1 | booster inputs |
-| M20, M21, ... | 1/2 | 1 | booster mirrors |
+| M17, M22, M37, M42 | 2/0.5 | 1, m = 4 | booster tails, 6.3 uA |
+| M18, M19, ... | 2.4/1.2 | 1 | booster inputs |
+| M20, M21, ... | 1/4 | 1 | booster mirrors |
 | C1 to C4 | 5.2 x 5.2 MIM | | gate precharge, about 40 fF |
 
-Supply current is 69 uA per OTA at tt (83 uW), including the boosters and their bias.
+Supply current is about 75 uA per OTA at tt (90 uW), including the boosters and their bias. The boosters take 6 uA of it more than before their resize. The main pair, tails, loads and cascodes are unchanged, so gm, tail current and output load are as before.
 
 ## Results
 
-Figures from the schematic, bench `ota` (signoff sim, tt and ff_cold). The bench holds the switches in each phase, breaks the loop at the inputs of the active pair with a voltage and a current probe, and reads the loop gain from both.
+Figures from the schematic, bench `ota`, signoff sim at each corner. The bench holds the switches in each phase, breaks the loop at the inputs of the active pair with a voltage and a current probe, and reads the loop gain from both. Its operating-point check against the clocked stage pair still fails at every corner (see `cmfb`), so the bench voids the five locked figures; the values below are the ones each run measured before voiding them, read from its log.
 
-| Figure | tt | ff_cold | Limit |
-|---|---|---|---|
-| gain_a_db | 61.4 | 62.7 | at least 56 |
-| gain_b_db | 61.4 | 62.7 | at least 56 |
-| pm_a_deg | 94.7 | 87.3 | at least 60 |
-| pm_b_deg | 95.0 | 87.5 | at least 60 |
-| gain_a_swing_db | 59.9 | 61.6 | design check, outputs at +-0.2 V |
-| gain_b_swing_db | 59.9 | 61.6 | design check |
-| ugf_a_mhz, ugf_b_mhz | 47.7, 47.9 | 55.0, 55.3 | loop crossover |
+| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | Limit |
+|---|---|---|---|---|---|---|
+| gain_a_db | 63.2 | 63.7 | 60.4 | 64.3 | 61.4 | at least 56 |
+| gain_b_db | 63.2 | 63.7 | 60.4 | 64.3 | 61.4 | at least 56 |
+| pm_a_deg | 87.1 | 92.7 | 88.2 | 86.4 | 83.7 | at least 60 |
+| pm_b_deg | 87.4 | 93.1 | 88.6 | 86.7 | 84.0 | at least 60 |
+| gain_a_swing_db, gain_b_swing_db | 61.4 | 61.8 | 55.2 | 62.9 | 58.8 | design check, outputs at +-0.2 V |
+| ugf_a_mhz | 53.1 | 56.0 | 44.9 | 63.6 | 56.7 | loop crossover |
 
-At ss_hot and ss_cold the bench does not yet give figures: at ss_hot its clocked run has not settled after five periods, so the operating-point check fails (24 mV), and at ss_cold the operating point of the held copy does not converge.
+Before the booster resize the same testbench gave 61.3 dB at tt and, computed from the operating point, 58.4 dB at ss_hot and 58.8 dB at ff_hot. The testbench used to hold the floating summing nodes with 1 GOhm resistors, and at 105 C the reset devices' leakage lifted the inputs by 0.2 V through them, which gave 52 to 54 dB at the hot corners. They are now held by inductors.
 
-During sizing, a bench with an ideal CMFB gave the lowest gains at the hot corners: 59.0 dB at ss_hot and 59.3 dB at ff_hot, with 53.9 dB at full swing at ss_hot. These are sizing figures, not signoff ones.
+At full swing the gain at ss_hot is 55.2 dB, against 53.9 dB from the sizing bench. Its effect on linearity is covered by the conv and sfdr rows.
 
 The loop phase margin is above 90 deg because the crossover lies well below the poles at the cascode nodes, and the feedforward through the input devices' overlap capacitance adds a zero above the crossover.
 
