@@ -14,10 +14,11 @@ pipe8 ota: loop gain, DC gain and CMFB margin of the shared OTA on the stage-pai
 * Only one copy is in the circuit at a time. The deck is read with clocked = 1 for the
 * transient and read again with clocked = 0 for the operating points and .ac runs: the
 * clocked copy's floating bootstrap plates stop the operating point, and the .ac copy
-* stopped the transient at the supply ramp.
+* would only cost time in the transient.
 
-.option reltol=1e-3 trtol=20
-.param ramp=300n clocked=1
+* reltol=1e-3 with the default trtol, as in the other stage-pair benches
+.option reltol=1e-3
+.param ramp=200n clocked=1
 .include supplies.inc
 
 xladder vrefp vrefn vssa t1 t2 t3 t4 t5 t6 t7 ladder
@@ -27,7 +28,8 @@ xdecoupling vdda vssa vddd vssd vrefp vrefn vcm decoupling
 
 *** clocked copy
 
-vclk clk_src 0 pulse(0 {vdd} 25n 100p 100p 49.9n 100n)
+* clock from the end of the supply ramp
+vclk clk_src 0 pulse(0 {vdd} 225n 100p 100p 49.9n 100n)
 rclk clk_src clk 50
 vinp inp_src 0 pwl(0 0 {ramp} 0.6)
 vinn inn_src 0 pwl(0 0 {ramp} 0.6)
