@@ -43,7 +43,7 @@ Figures from the schematic, bench `ota`, signoff sim at each corner. cm_pm_deg i
 | cm_b_mv | 16.6 | 7.0 | 17.7 | 20.0 | 32.1 | |
 | op_error_mv | 8.8 | 7.3 | 10.3 | 11.7 | 14.9 | at most 5 |
 
-The operating-point check fails at every corner. VCTRL agrees with the held copy within 4 mV at every corner, but the real stage pair keeps its output common mode 6 to 32 mV above VOCM, while the held copy, whose refresh branches obey Vcm - VOCM = VCTRL - VBP exactly, sits within 1 to 6 mV of it. With the ideal switches of the former testbench the clocked common mode was -1.5 and 4.7 mV at tt. At the end of each phase the refresh set leaves with (Vcm - VCTRL) about 6 mV (P2) and 13 mV (P1) above (VOCM - VBP) at tt, so about 0.2 to 0.4 fC per side per phase reaches the VCTRL node from somewhere other than the refresh charge. A scratch run with 60 fF refresh capacitors cut the offset by only a third (10.2 mV average against 12.3 mV at tt), so it does not scale with Cr as the refresh switches' own channel charge would. The output bootstraps, which draw their gate charge from OUTP and OUTN at the start of P2 and pull the common mode down by about 40 mV, are the next suspect. This is open.
+The operating-point check fails at every corner. VCTRL agrees with the held copy within 4 mV at every corner, but the real stage pair keeps its output common mode 6 to 32 mV above VOCM, while the held copy, whose refresh branches obey Vcm - VOCM = VCTRL - VBP exactly, sits within 1 to 6 mV of it. With the ideal switches of the former testbench the clocked common mode was -1.5 and 4.7 mV at tt. At the end of each phase the refresh set leaves with (Vcm - VCTRL) about 6 mV (P2) and 13 mV (P1) above (VOCM - VBP) at tt, so about 0.2 to 0.4 fC per side per phase reaches the VCTRL node from somewhere other than the refresh charge. A scratch run with 60 fF refresh capacitors cut the offset by only a third (10.2 mV average against 12.3 mV at tt), so it does not scale with Cr as the refresh switches' own channel charge would. Halving the width of all sixteen refresh switches left it unchanged (7.4 and 16.3 mV at tt), and halving only the four on VCTRL raised it (12.2 and 22.4 mV), so the switches' channel charge partly offsets the effect rather than causing it. The output bootstraps, which draw their gate charge from OUTP and OUTN at the start of P2 and pull the common mode down by about 40 mV, are the next suspect. This is open.
 
 ## Notes
 
