@@ -436,19 +436,21 @@ if $cm_pm_b < $cm_pm_a
   set cm_pm_deg = $cm_pm_b
 end
 
-* a failed step voids every locked figure
+* A failed step or an operating point that misses the clocked one withholds the
+* locked figures, so their rows have no value. They are still printed under other names.
 if $failed > 0
-  set gain_a_db = 0
-  set gain_b_db = 0
-  set pm_a_deg = 0
-  set pm_b_deg = 0
-  set cm_pm_deg = 0
+  echo "withheld_gain_a_db = $gain_a_db"
+  echo "withheld_gain_b_db = $gain_b_db"
+  echo "withheld_pm_a_deg = $pm_a_deg"
+  echo "withheld_pm_b_deg = $pm_b_deg"
+  echo "withheld_cm_pm_deg = $cm_pm_deg"
+else
+  echo "gain_a_db = $gain_a_db"
+  echo "gain_b_db = $gain_b_db"
+  echo "pm_a_deg = $pm_a_deg"
+  echo "pm_b_deg = $pm_b_deg"
+  echo "cm_pm_deg = $cm_pm_deg"
 end
-echo "gain_a_db = $gain_a_db"
-echo "gain_b_db = $gain_b_db"
-echo "pm_a_deg = $pm_a_deg"
-echo "pm_b_deg = $pm_b_deg"
-echo "cm_pm_deg = $cm_pm_deg"
 echo "gain_a_swing_db = $gain_a_swing_db"
 echo "gain_b_swing_db = $gain_b_swing_db"
 echo "op_error_mv = $op_error_mv"
