@@ -4,8 +4,9 @@ pipe8 conv: whole converter at transistor level, 64-point coherent record near N
 
 * Looser tolerance than the other benches: the record needs only 0.1 % accuracy,
 * and reltol=1e-4 would take hours. trtol stays at its default, because trtol = 20
-* stepped across latch decisions and stopped runs with "timestep too small".
-.option reltol=1e-3
+* stepped across latch decisions and stopped runs with "timestep too small". KLU takes
+* 12 % less CPU than the default solver here.
+.option reltol=1e-3 klu
 
 * record: 31 cycles in 64 samples at 10 MS/s, -1 dBFS
 .param period=100n

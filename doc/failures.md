@@ -56,16 +56,20 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **.noise stopped at once.** ngspice aborts with "Noise input source has no AC value" unless the named input source has `ac 1`.
 
-**Amplification noise over its budget.** Stage a's amplification gives 190 uV at the input at tt and 238 uV at ss_hot, against a 130 uV budget. The OTA's gain boosters set it: their 0.3/0.3 PMOS input pairs give 234 uV of the 379 uV at the output at tt, 172 uV of it flicker. The total (286 uV at tt, 350 uV at ss_hot) still meets the 400 uV limit, so the boosters are left as they are for now.
+**Amplification noise over its budget.** Stage a's amplification gives 190 uV at the input at tt and 238 uV at ss_hot, against a 130 uV budget. The OTA's gain boosters set it: their 0.3/0.3 PMOS input pairs give 234 uV of the 379 uV at the output at tt, 172 uV of it flicker. The total (286 uV at tt, 350 uV at ss_hot) still met the 400 uV limit, with 1 % of margin at ff_hot (396 uV). Fix: booster inputs of 2.4/1.2 um, mirrors of 1/4 um and twice the booster current. At tt the boosters' share of the output noise fell from 223 uV (161 uV flicker) to 144 uV (30 uV flicker), and ff_hot from 318 to 289 uV with the method of the next entry.
+
+**Held noise circuit counted leakage for ever.** The reset devices' junction and gate-leakage shot noise built up on the floating summing node of the held circuit from 1 kHz, and gave 431 uV of the 566 uV at the output at ff_hot. In the converter that node floats for one 50 ns phase. Fix: those sources are integrated from 1 MHz, which matches one phase, and the bench also prints the figure the old way (output_held_uv).
 
 ## converter top
 
 **Stage-b decisions wrong, SNDR 31.8 dB.** The first whole-converter record gave 31.8 dB (conv bench, tt, schematic). The stage residues were right to about 3 mV, but stage 2's comparators kept their old decision for residues under about 0.27 V. They strobed on P2 falling, the edge on which the output bootstrap opens Cf of stage a, so the OTA loop opened and the output moved while the comparators decided. Fix: every comparator strobes on its early phase (CK = P1EB or P2EB), 0.5 ns before the main edge, while the loop is still closed. This is also the stage's sampling instant.
 
 
-**Transient stopped on a clock edge.** The first whole-converter runs stopped with "timestep too small" at a bond-wire node, once with trtol = 50 during the supply ramp. With trtol = 20 the run goes on. We also added 20 pF of cap_cmim across VDDA and 40 pF across VDDD, because the clock drivers draw about 1 pC from VDDD at each edge and the bond wire alone let the supply bounce by 0.2 V.
+**Transient stopped on a clock edge.** The first whole-converter runs stopped with "timestep too small" at a bond-wire node, once with trtol = 50 during the supply ramp. With trtol = 20 the run went on at tt, and stopped at other corners (see below). We also added 20 pF of cap_cmim across VDDA and 40 pF across VDDD, because the clock drivers draw about 1 pC from VDDD at each edge and the bond wire alone let the supply bounce by 0.2 V.
 
-**Run time.** With reltol = 1e-4 the whole converter took about 6 minutes for its first 200 ns, so a 64-point record would take hours. The transient benches of the stage pair and the converter run with reltol = 1e-3 and trtol = 20, which is about five times faster.
+**Run time.** With reltol = 1e-4 the whole converter took about 6 minutes for its first 200 ns, so a 64-point record would take hours. The transient benches of the stage pair and the converter run with reltol = 1e-3, which is about five times faster. A later attempt with trtol = 20 as well is described below.
+
+**Whole converter still slow.** With the damped supply network, the default trtol and the record started 850 ns after the clock, the conv bench at tt had not finished after 40 CPU minutes. A 1.2 us scratch run of its deck took 4291 accepted steps and 20,093 solver iterations, 18 ms each, for 1424 transistors: about 92 steps within 2 ns of each clock edge and one per ns between edges. KLU cut the run by 12 %. The record itself (64 samples, 77 periods) and the transistor count set the rest, so the bench stays at about 35 CPU minutes a corner, three times the 12 minutes planned.
 
 **Supply ramp stops a stage-pair bench at ss_cold.** The memory bench stopped with "timestep too small" at the VDDA bond wire 133 ns into the supply ramp at ss_cold, while the other four corners ran (shift_lsb 0.005 to 0.023 LSB). We first took this for the lightly damped LC network of bond wires, pads and decoupling. Fix, first part: one bench network in benches/supplies.inc for every deck, with each pad on its own pin's ground, a damped path from each ground island to the board, and 20 Ohm across each wire for the package's loss. The runs still stopped, see the next entry.
 
@@ -75,4 +79,8 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 ## ota bench
 
-**Operating point fails.** In CI's run the ota bench's .op stops with "timestep too small" at the VDD bond wire at tt and ff_cold, and gives no gain at ss_hot, while ss_cold gives 62.9 dB, 92.0 deg and a CMFB margin of 97.7 deg. The held-mode operating point depends on the 1 GOhm resistors that set the floating summing nodes and on the CMFB's switched-capacitor resistors, and the inductive supply network makes the DC solution harder still. Not fixed yet.
+**Operating point fails.** In CI's run the ota bench's .op stopped with "timestep too small" at the VDD bond wire at tt and ff_cold, and gave no gain at ss_hot, while ss_cold gave 62.9 dB, 92.0 deg and a CMFB margin of 97.7 deg. Fix: both copies on the shared supply network, the held copy's next-stage plates parked on the references with 1 GOhm, and rshunt on the held copy, because at ss_cold gmin stepping failed and the transient fallback started from the ramp sources at 0 V.
+
+**OTA gain short at the hot corners.** The held copy's 1 GOhm summing-node resistors carried about 0.2 nA of reset-device leakage at 105 C, which lifted the OTA inputs by 0.2 V and squeezed the input devices and cascodes: 52.3 dB at ff_hot. Fix: 1 GH inductors set the DC level of the summing nodes in the held copy. The old design then read 58.8 dB at ff_hot and the present one 61.4 dB.
+
+**Clocked output common mode above VOCM.** With the clocked copy on the real stage pair, the output common mode at the end of each phase sits 6 to 32 mV above VOCM (7.6 and 16.6 mV at tt), while the held copy sits at VOCM, so op_error_mv is 7.3 to 14.9 mV against 5 and the locked OTA figures are withheld. VCTRL agrees within 4 mV. Attempt 1: refresh capacitors of 60 fF instead of 30 fF moved the offset by -30 %. Attempt 2: all refresh switches at half width moved it by 0. Attempt 3: the four switches on VCTRL at half width moved it by +40 %. So the switches' own channel charge is not the cause.
