@@ -80,39 +80,33 @@ C {lab_pin.sym} 380 400 0 0 {name=l38 lab=INN}
 C {lab_pin.sym} 420 430 0 1 {name=l39 lab=TAIL}
 C {lab_pin.sym} 420 400 0 1 {name=l40 lab=VSS}
 
-T {reference pair: two stacked devices of three input fingers each,} 560 620 0 0 0.25 0.25 {}
-T {same finger as the input pair so the gain ratio tracks over corners,} 560 640 0 0 0.25 0.25 {}
-T {six times the area so the taps add little offset} 560 660 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 400 0 0 {name=M3 l=0.4u w=7.5u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {reference pair: the signal pair's device, so the threshold is exact at} 560 620 0 0 0.25 0.25 {}
+T {equal common modes, on a tail of its own, so each pair's source follows} 560 640 0 0 0.25 0.25 {}
+T {its own gates when the OTA output sits 45 mV above the ladder} 560 660 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 400 0 0 {name=M3 l=0.4u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 370 0 1 {name=l41 lab=X}
 C {lab_pin.sym} 580 400 0 0 {name=l42 lab=REFN}
-C {lab_pin.sym} 620 430 0 1 {name=l43 lab=RA}
+C {lab_pin.sym} 620 430 0 1 {name=l43 lab=TAILR}
 C {lab_pin.sym} 620 400 0 1 {name=l44 lab=VSS}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 550 0 0 {name=M4 l=0.4u w=7.5u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 520 0 1 {name=l45 lab=RA}
-C {lab_pin.sym} 580 550 0 0 {name=l46 lab=REFN}
-C {lab_pin.sym} 620 580 0 1 {name=l47 lab=TAIL}
-C {lab_pin.sym} 620 550 0 1 {name=l48 lab=VSS}
-
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 400 0 0 {name=M13 l=0.4u w=7.5u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 400 0 0 {name=M13 l=0.4u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 370 0 1 {name=l49 lab=Y}
 C {lab_pin.sym} 780 400 0 0 {name=l50 lab=REFP}
-C {lab_pin.sym} 820 430 0 1 {name=l51 lab=RB}
+C {lab_pin.sym} 820 430 0 1 {name=l51 lab=TAILR}
 C {lab_pin.sym} 820 400 0 1 {name=l52 lab=VSS}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 550 0 0 {name=M14 l=0.4u w=7.5u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 520 0 1 {name=l53 lab=RB}
-C {lab_pin.sym} 780 550 0 0 {name=l54 lab=REFP}
-C {lab_pin.sym} 820 580 0 1 {name=l55 lab=TAIL}
-C {lab_pin.sym} 820 550 0 1 {name=l56 lab=VSS}
-
-T {tail, narrow: limits the current so the pairs run at higher gm/Id} 160 740 0 0 0.25 0.25 {}
+T {tails, narrow: limit the current so the pairs run at higher gm/Id} 160 740 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 700 0 0 {name=M15 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 670 0 1 {name=l57 lab=TAIL}
 C {lab_pin.sym} 180 700 0 0 {name=l58 lab=CK}
 C {lab_pin.sym} 220 730 0 1 {name=l59 lab=VSS}
 C {lab_pin.sym} 220 700 0 1 {name=l60 lab=VSS}
+
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 700 0 0 {name=M4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 670 0 1 {name=l45 lab=TAILR}
+C {lab_pin.sym} 580 700 0 0 {name=l46 lab=CK}
+C {lab_pin.sym} 620 730 0 1 {name=l47 lab=VSS}
+C {lab_pin.sym} 620 700 0 1 {name=l48 lab=VSS}
 
 T {equal inverter loads on OA and OB, whatever the latch state} 1060 -80 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 0 0 0 {name=M16 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
