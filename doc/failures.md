@@ -10,6 +10,10 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **Offset over target.** With 0.6 um2 input devices the offset sigma was 12.7 mV in a scratch run, against a 10 mV target. Fix: 1 um2 signal devices and six-finger reference branches, about 7 mV.
 
+**Thresholds off on an OTA output.** A single comparator at 0.63 V of input common mode read -7 mV on the comparator bench, but in the stage pair (thresholds bench, tt and ff_cold) stage b decided below 85 mV and the flash's outer thresholds sat near +-124 mV, which cost the converter 45.3 dB at ff_cold. The OTA outputs sit about 45 mV above the ladder's 0.6 V common mode, and with one tail for both pairs that extra overdrive moved current from the stacked reference branches to the signal pair. Fix: the reference pair is the signal pair's own 2.5/0.4 device on its own 1/0.13 tail. Stage thresholds are now within 15 mV of +-100 mV and flash thresholds within 13 mV of their targets, except F2 at ff_cold (176 mV). The offset sigma rose from 7.1 to 11.4 mV (30 samples, tt), within the 15 mV limit.
+
+**Flash F2 at ff_cold.** After the fix the flash's upper threshold reads 176.3 mV at ff_cold and 211 mV at ss_cold, so the flash and stage b thresholds drift outward by about 35 mV from fast to slow corners, against the direction that a single comparator shows with ideal references. Attempt 1: separate tails (above), 30.8 mV of error at ff_cold against 20. Attempt 2: a reference pair 5 % wider, in a shorter scratch run, gave 194 mV at ff_cold but over 213 mV at ss_cold. A size ratio cannot hold both ends. Kickback between comparators that share the OTA output is the next suspect, not yet tested.
+
 **First decision unreliable.** The first decision after the operating point can be wrong even 4 mV from the trip point. The comparator bench strobes twice well below each ramp before it starts.
 
 ## boot_switch
@@ -45,6 +49,12 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 ## ladder
 
 **Tap recovery slower than planned.** The plan took each tap as 9.4 kOhm into 1 pF and expected 10 ns. The neighbouring taps are capacitors too, so the string behaves as an RC line whose slowest time constant is near 33 ns, and the taps recover in 32 to 49 ns. The threshold T5 - T3 is still within 0.11 mV of 100 mV at every strobe, so this is left as it is. Reaching 10 ns would need 1.2 kOhm segments and about 42 uA.
+
+## thresholds bench
+
+**Run stopped on the ramp.** With trtol = 20 or 15 the bench stopped with "timestep too small" at the VDDA bond wire during the supply ramp or at a CLK rising edge. Fix: the default trtol and the clock starting after the ramp, as in the other stage-pair benches.
+
+**Control-language traps.** `let d = a > b` writes to a file named b (use `gt`), `compose v values 0.1 -0.1` joins the minus sign to the value before it, and vectors made before `tran` live in the constants plot, where assigning to their elements afterwards makes shorter copies.
 
 ## sampler bench
 
