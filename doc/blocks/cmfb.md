@@ -6,6 +6,8 @@
 
 so with VBP equal to the load-gate voltage that carries half a tail current, the outputs sit at VOCM.
 
+In the stage pair the cell runs on the early phases (CK1 = P1E, CK2 = P2E). The balance above holds for the voltages at the instant the refresh switches open, and the early edge is where the outputs get kicked (see Refresh timing below).
+
 ## Ports
 
 | Port | Direction | Function |
@@ -15,7 +17,7 @@ so with VBP equal to the load-gate voltage that carries half a tail current, the
 | VCTRL | out | PMOS load gate; no DC path |
 | VOCM | in | output common-mode reference, about 0.63 V |
 | VBP | in | load-gate replica from `bias` |
-| CK1, CK1B, CK2, CK2B | in | P1, P2 and complements; the cell uses only CK1B and CK2B |
+| CK1, CK1B, CK2, CK2B | in | P1E, P2E and complements in the stage pair; the cell uses only CK1B and CK2B |
 
 ## Switches and boosters
 
@@ -25,7 +27,13 @@ Each booster is a cross-coupled pair. A 38 fF capacitor per phase has its bottom
 
 Only the charge of the switch gates leaves the references, about 10 fC per phase and booster. For three stage pairs this is about 0.6 uA from each of VOCM and VBP, which the bias cell's buffer and replica absorb with a shift of 2 to 3 mV.
 
-The refresh switches are narrow so that the channel charge left on the refresh capacitors is small. In the clocked bench the output common mode and VCTRL differ from the balance above by less than 0.2 mV from this charge.
+The refresh switches are narrow so that the channel charge left on the refresh capacitors is small. At tt this charge still moves the output common mode by a few millivolts, in the opposite direction to the early-edge kick described below.
+
+## Refresh timing
+
+The early edge is the sampling instant of the stage that samples the outputs, and the comparators on the outputs strobe on it. Their kickback and the opening summing-node resets pull the output common mode down by about 13 mV (end of P2) and 24 mV (end of P1) within 0.4 ns of the early edge. While the refresh set is still connected, it takes this kick as part of (Vcm - VCTRL), because VCTRL follows the outputs through the sense capacitors by only about a third.
+
+On the main phases the refresh switches opened about 0.6 ns after the early edge, with most of the kick already in. In steady state the loop then balanced the kicked values, and the settled output common mode sat 8 to 15 mV above VOCM at tt. On the early phases the switch gates fall within about 0.1 ns of the early edge, before most of the kick has arrived. A load added later that kicks the outputs on the early edge shifts the output common mode in the same way, so the `ota` bench must be run again for it.
 
 ## Loop
 
@@ -33,17 +41,17 @@ The sense and refresh capacitors divide the output common mode onto VCTRL agains
 
 ## Results
 
-Figures from the schematic, bench `ota`, signoff sim at each corner. cm_pm_deg is the lower of the two phases, read from the run log because the failed operating-point check voids it. cm_a_mv and cm_b_mv are the clocked stage pair's output common mode minus VOCM over the last 5 ns of P2 and of P1, averaged over three periods from 1 us.
+Figures from the schematic, bench `ota`, signoff sim at each corner. cm_pm_deg is the lower of the two phases. cm_a_mv and cm_b_mv are the clocked stage pair's output common mode minus VOCM over the last 5 ns of P2 and of P1, averaged over three periods from 1 us.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | Limit |
 |---|---|---|---|---|---|---|
 | cm_pm_deg | 100.2 | 99.7 | 100.7 | 100.0 | 102.3 | at least 60 |
 | cm_ugf_mhz | 26.5 | 29.7 | 24.1 | 29.0 | 25.3 | |
-| cm_a_mv | 7.6 | 9.8 | 15.0 | 5.6 | 10.4 | |
-| cm_b_mv | 16.6 | 7.0 | 17.7 | 20.0 | 32.1 | |
-| op_error_mv | 8.8 | 7.3 | 10.3 | 11.7 | 14.9 | at most 5 |
+| cm_a_mv | -2.4 | 4.8 | 8.1 | -7.5 | -5.0 | |
+| cm_b_mv | 5.2 | 1.0 | 8.8 | 5.5 | 13.8 | |
+| op_error_mv | 1.9 | 2.7 | 3.0 | 2.1 | 3.0 | at most 5 |
 
-The operating-point check fails at every corner. VCTRL agrees with the held copy within 4 mV at every corner, but the real stage pair keeps its output common mode 6 to 32 mV above VOCM, while the held copy, whose refresh branches obey Vcm - VOCM = VCTRL - VBP exactly, sits within 1 to 6 mV of it. With the ideal switches of the former testbench the clocked common mode was -1.5 and 4.7 mV at tt. At the end of each phase the refresh set leaves with (Vcm - VCTRL) about 6 mV (P2) and 13 mV (P1) above (VOCM - VBP) at tt, so about 0.2 to 0.4 fC per side per phase reaches the VCTRL node from somewhere other than the refresh charge. A scratch run with 60 fF refresh capacitors cut the offset by only a third (10.2 mV average against 12.3 mV at tt), so it does not scale with Cr as the refresh switches' own channel charge would. Halving the width of all sixteen refresh switches left it unchanged (7.4 and 16.3 mV at tt), and halving only the four on VCTRL raised it (12.2 and 22.4 mV), so the switches' channel charge partly offsets the effect rather than causing it. The output bootstraps, which draw their gate charge from OUTP and OUTN at the start of P2 and pull the common mode down by about 40 mV, are the next suspect. This is open.
+With the refresh on the main phases the same bench gave op_error_mv of 8.8, 7.3, 10.3, 11.7 and 14.9 mV (tt, ss_cold, ss_hot, ff_cold, ff_hot), with the output common mode 6 to 32 mV above VOCM. Three earlier trials at tt did not find the cause: 60 fF refresh capacitors cut the offset by only 30 %, halving the width of all sixteen refresh switches left it unchanged, and halving only the four on VCTRL raised it by 40 %. The switches' own channel charge therefore pulls the other way and is not the cause. A scratch copy of the bench, with the output common mode and VCTRL saved every 0.25 ns around the phase ends, showed (Vcm - VCTRL) about 4.6 mV (P2) and 12 mV (P1) above (VOCM - VBP) just before the early edge, and about 9 and 16 mV lower by the time the refresh gates had fallen. The output bootstraps, the first suspect, were not the cause: their turn-on kick at the start of P2 has settled by the end of the phase, and they open on the main edge, after the refresh.
 
 ## Notes
 
