@@ -51,7 +51,7 @@ Figures from the schematic, bench `ota`, signoff sim at each corner. cm_pm_deg i
 | cm_b_mv | 5.2 | 1.0 | 8.8 | 5.5 | 13.8 | |
 | op_error_mv | 1.9 | 2.7 | 3.0 | 2.1 | 3.0 | at most 5 |
 
-With the refresh on the main phases the same bench gave op_error_mv of 8.8, 7.3, 10.3, 11.7 and 14.9 mV (tt, ss_cold, ss_hot, ff_cold, ff_hot), with the output common mode 6 to 32 mV above VOCM. Three earlier trials at tt did not find the cause: 60 fF refresh capacitors cut the offset by only 30 %, halving the width of all sixteen refresh switches left it unchanged, and halving only the four on VCTRL raised it by 40 %. The switches' own channel charge therefore pulls the other way and is not the cause. A scratch copy of the bench, with the output common mode and VCTRL saved every 0.25 ns around the phase ends, showed (Vcm - VCTRL) about 4.6 mV (P2) and 12 mV (P1) above (VOCM - VBP) just before the early edge, and about 9 and 16 mV lower by the time the refresh gates had fallen. The output bootstraps, the first suspect, were not the cause: their turn-on kick at the start of P2 has settled by the end of the phase, and they open on the main edge, after the refresh.
+With the refresh on the main phases the same bench gave op_error_mv of 8.8, 7.3, 10.3, 11.7 and 14.9 mV (tt, ss_cold, ss_hot, ff_cold, ff_hot), with the output common mode 6 to 32 mV above VOCM. Three earlier trials at tt did not find the cause: 60 fF refresh capacitors cut the offset by only 30 %, halving the width of all sixteen refresh switches left it unchanged, and halving only the four on VCTRL raised it by 40 %. The switches' own channel charge therefore pulls the other way and is not the cause. A scratch copy of the bench, with the output common mode and VCTRL saved every 0.25 ns around the phase ends, showed (Vcm - VCTRL) about 4.6 mV (P2) and 12 mV (P1) above (VOCM - VBP) just before the early edge, and about 9 and 16 mV lower by the time the refresh gates had fallen. With the five comparators on the outputs held in reset (scratch copy only), the early edge lifted the outputs by about 6 mV instead, and the settled common mode came to -3.5 mV (P2) and 3.1 mV (P1) on the main phases, so the comparators' kickback is most of the kick. The output bootstraps, the first suspect, were not the cause: their turn-on kick at the start of P2 has settled by the end of the phase, and they open on the main edge, after the refresh.
 
 ## Notes
 
