@@ -33,7 +33,7 @@ The refresh switches are narrow so that the channel charge left on the refresh c
 
 The early edge is the sampling instant of the stage that samples the outputs, and the comparators on the outputs strobe on it. On that edge the output common mode drops by about 13 mV (end of P2) and 24 mV (end of P1) within 0.4 ns, mostly from the comparators' kickback. While the refresh set is still connected, it takes this kick as part of (Vcm - VCTRL), because VCTRL follows the outputs through the sense capacitors by only about a third.
 
-On the main phases the refresh switches opened about 0.6 ns after the early edge, with most of the kick already in. In steady state the loop then balanced the kicked values, and the settled output common mode sat 8 to 15 mV above VOCM at tt. On the early phases the switch gates fall within about 0.1 ns of the early edge, before most of the kick has arrived. A load added later that kicks the outputs on the early edge shifts the output common mode in the same way, so the `ota` bench must be run again for it.
+On the main phases the refresh switches opened about 0.6 ns after the early edge, with most of the kick already in. In steady state the loop then balanced the kicked values, and the settled output common mode sat 8 to 15 mV above VOCM at tt. On the early phases the switch gates fall within about 0.1 ns of the early edge, before most of the kick has arrived. A change to the comparators, or any other load that kicks the outputs on the early edge, shifts the output common mode in the same way, so the `ota` bench must be run again after it.
 
 ## Loop
 
