@@ -28,8 +28,8 @@ xmdacb VDD VSS BSUMP BSUMN BBAP BBBP OUTP BBAN BBBN OUTN VREFP VREFN VCMI P2E P2
 * shared amplifier: a positive summing node feeds the inverting input
 xota VDD VSS ASUMN ASUMP BSUMN BSUMP OUTP OUTN P2 P1 VBN VBNC VBPC VCTRL ota_dual
 * The CMFB refresh runs on the early phases. Its charge balance is frozen when
-* the refresh switches open, and on the main phases they opened after the early
-* edge had kicked the outputs down (sampling resets and comparator strobes).
+* the refresh switches open, and on the main phases they opened after the
+* comparators strobing on the early edge had kicked the outputs down.
 xcmfb VDD VSS OUTP OUTN VCTRL VOCM VBP P1E P1EB P2E P2EB cmfb
 
 * Output wiring to the next pair and the comparators: about 300 um of Metal2
