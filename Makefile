@@ -41,6 +41,7 @@ switch-sweep: netlists
 
 # Each block's shortest bench at the crossed corners, outside CI
 CROSSED := ss_cold_high,ff_hot_low,ss_passives_fast,ff_passives_slow
+CROSSED_BENCHES := sampler settle ota noise startup comparator thresholds
 crossed: netlists
 	signoff sim checks/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED) --out build/signoff/crossed
 

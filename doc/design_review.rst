@@ -80,13 +80,13 @@ The plan was reviewed before design work by working concrete cases through it at
    * - D3
      - The comparators on the OTA outputs decide away from their thresholds. conversion gave 45.3 dB at ff_cold with the flash's outer thresholds tens of mV from +-200 mV and stage b's near +-60 mV.
      - serious
-     - THRESHOLDS_FIX
+     - The OTA outputs sit about 45 mV above the ladder's common mode, and with one tail for the signal pair and the stacked reference branches the threshold followed that common mode. The reference pair is now the signal device on its own tail, which puts stage thresholds within 15 mV of +-100 mV at every corner. The flash's upper threshold still reads 176 mV at ff_cold.
      - thresholds bench, rows stage_thresholds and flash_thresholds at every corner, and conversion
    * - D4
      - The ota bench's clocked copy loaded the OTA with ideal switches and held VCTRL with another, and its held-phase operating point failed at ss_hot and ss_cold, so five OTA rows had no value there.
      - serious
-     - OTA_FIX
-     - ota bench, op_error_mv and the five OTA rows at every corner
+     - The clocked copy is the real stage pair with flash2, clkgen, bias, ladder and decoupling, and the held copy sets its floating summing nodes with 1 GH inductors, which also removed a leakage-driven gain loss at 105 C. Both copies converge at every corner. The clocked output common mode then sat 6 to 32 mV above VOCM, because the comparators' kickback on the early edge pulled the outputs down just before the CMFB's refresh switches opened on the main edge. The CMFB now refreshes on the early phases, and the agreement is within 1.9 to 3.0 mV.
+     - ota bench, project row ota_operating_point (op_error_mv at most 5 mV) and the five OTA rows at every corner
    * - D5
      - The settle bench stepped the shared output by 0.3 V only, while the largest step in use is 0.8 V, from stage b's +Vref to stage a's -Vref and back.
      - minor
@@ -95,7 +95,7 @@ The plan was reviewed before design work by working concrete cases through it at
    * - D6
      - The noise estimate was 396 uV at ff_hot against 400 uV, and the drawn pair adds summing-node capacitance (R11).
      - serious
-     - NOISE_FIX
+     - Booster inputs of 2.4/1.2 um with 1/4 um mirrors and twice their current. The leakage shot noise on the floating summing node is now integrated over one phase, as in the converter, instead of for ever. The estimate is 219 to 294 uV over the corners.
      - project row noise_margin (at most 360 uV) at every corner
    * - D7
      - cap_cmim mismatch moves each stage's DAC step against its gain, which leaves a step in the corrected transfer at each stage threshold. No run showed how much of the budget it takes.
