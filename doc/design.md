@@ -25,9 +25,9 @@ CLK comes from the bench at 10 MHz. P1 is the CLK-high phase and P2 the CLK-low 
 |---|---|
 | CLK rising | P2E falls, then P2, then P1 and P1E rise |
 | CLK falling | P1E falls, then P1, then P2 and P2E rise |
-| P1E falling | stage 1, 3, 5 and the flash dummy take their sample (summing-node reset opens first), and their comparators strobe (CK is P1EB) |
+| P1E falling | stage 1, 3, 5 and the flash dummy take their sample (summing-node reset opens first), their comparators strobe (CK is P1EB), and the CMFB's P1 refresh set opens |
 | P1 falling | the bottom plates of stages 1, 3, 5 let go of their inputs |
-| P2E falling | stage 2, 4, 6 take their sample, and their comparators strobe (CK is P2EB) |
+| P2E falling | stage 2, 4, 6 take their sample, their comparators strobe (CK is P2EB), and the CMFB's P2 refresh set opens |
 | P2 falling | the output switches open, and stage a's loop opens |
 
 The comparators strobe on the early edge, not on the main one. At P2 falling the output switches open and the OTA loop opens with them, so a comparator strobed there decides while its input is moving (see the failure log).

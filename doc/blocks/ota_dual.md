@@ -63,7 +63,7 @@ Supply current is about 75 uA per OTA at tt (90 uW), including the boosters and 
 
 ## Results
 
-Figures from the schematic, bench `ota`, signoff sim at each corner. The bench holds the switches in each phase, breaks the loop at the inputs of the active pair with a voltage and a current probe, and reads the loop gain from both. Its operating-point check against the clocked stage pair still fails at every corner (see `cmfb`), so the bench voids the five locked figures; the values below are the ones each run measured before voiding them, read from its log.
+Figures from the schematic, bench `ota`, signoff sim at each corner. The bench holds the switches in each phase, breaks the loop at the inputs of the active pair with a voltage and a current probe, and reads the loop gain from both. Its operating point agrees with the clocked stage pair within 1.9 to 3.0 mV at every corner since the CMFB refreshes on the early phases (see `cmfb`).
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | Limit |
 |---|---|---|---|---|---|---|
