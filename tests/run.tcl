@@ -4,6 +4,7 @@ set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 source [file join $root scripts spectrum.tcl]
 source [file join $root scripts reconstruct.tcl]
+source [file join $root scripts transfer_post.tcl]
 source [file join $here encoder.tcl]
 
 set passed 0
@@ -191,6 +192,95 @@ set status [catch {exec tclsh [file join $root scripts sampler_post.tcl] $folder
 check sampler_post_runs [expr {$status == 0 && [regexp {thd_dbc = (\S+)} $output -> printed] && [near $printed -60.0 0.01]}] $output
 write_file [file join $folder samples.txt] [join [tones 64 {0.35 31 0.1}] \n]
 check sampler_post_fails_on_short_record [expr {[catch {exec tclsh [file join $root scripts sampler_post.tcl] $folder} output] != 0}]
+
+# transfer_post: staircases of an ideal stage pair with chosen DAC steps, in the bench's format.
+# Each stage decides on its input against +-0.1 V moved by "shift", and subtracts the
+# steps of the thresholds that it has passed.
+proc staircase {args} {
+    set setting [dict merge {gain_a 2.0 gain_b 2.0 steps_a {0.4 0.4} steps_b {0.4 0.4}
+        shift_a 0.0 shift_b 0.0 levels 42 span 0.4} $args]
+    dict with setting {}
+    set lines [list "# stage-pair transfer, one row per held input level" \
+        "level input residue_a residue_b ah al bh bl"]
+    for {set index 0} {$index < $levels} {incr index} {
+        set input [expr {-$span + 2.0 * $span * $index / ($levels - 1)}]
+        set al [expr {$input > -0.1 + $shift_a}]
+        set ah [expr {$input > 0.1 + $shift_a}]
+        set residue_a [expr {$gain_a * $input + 0.4 - [lindex $steps_a 0] * $al - [lindex $steps_a 1] * $ah}]
+        set bl [expr {$residue_a > -0.1 + $shift_b}]
+        set bh [expr {$residue_a > 0.1 + $shift_b}]
+        set residue_b [expr {$gain_b * $residue_a + 0.4 - [lindex $steps_b 0] * $bl - [lindex $steps_b 1] * $bh}]
+        lappend lines [format "%d %.9e %.9e %.9e %d %d %d %d" $index $input $residue_a $residue_b $ah $al $bh $bl]
+    }
+    return [join $lines \n]
+}
+
+proc transfer_of {args} {
+    global scratch
+    set path [file join $scratch staircase.txt]
+    write_file $path [staircase {*}$args]
+    return [transfer::analyse [transfer::read_levels $path]]
+}
+
+proc kept_steps {result stage} {
+    return [lmap threshold [dict get $result thresholds_$stage] {dict get $threshold kept_lsb}]
+}
+
+# transfer_post: exact DAC steps leave nothing, and the gains are read back
+set result [transfer_of]
+check transfer_ideal_step [expr {[dict get $result step_lsb] < 1e-6}] [dict get $result step_lsb]
+check transfer_ideal_gains [expr {[near [dict get $result gain_a] 2.0 1e-9] && [near [dict get $result gain_b] 2.0 1e-9]}]
+check transfer_threshold_count [expr {[llength [dict get $result thresholds_a]] == 2 && [llength [dict get $result thresholds_b]] == 6}]
+
+# transfer_post: stage a's upper step 2 mV short of Vref is +1 mV at the input, +0.32 LSB,
+# whatever the gain and the comparator offsets
+set result [transfer_of steps_a {0.4 0.398} gain_a 1.99 shift_a 0.013 shift_b -0.021]
+check transfer_known_step_a [near [dict get $result step_a_lsb] 0.32 1e-6] [dict get $result step_a_lsb]
+check transfer_known_step_a_place [expr {[near [lindex [kept_steps $result a] 0] 0.0 1e-6] && [near [lindex [kept_steps $result a] 1] 0.32 1e-6]}] [kept_steps $result a]
+check transfer_known_step_a_total [near [dict get $result step_lsb] 0.32 1e-6] [dict get $result step_lsb]
+check transfer_known_gain_a [near [dict get $result gain_a] 1.99 1e-9] [dict get $result gain_a]
+
+# transfer_post: stage b's lower step 1 mV over Vref is -0.25 mV at the input, -0.08 LSB,
+# at each of its three places
+set result [transfer_of steps_b {0.401 0.4} gain_b 2.01]
+check transfer_known_step_b [near [dict get $result step_b_lsb] -0.08 1e-6] [dict get $result step_b_lsb]
+set places [lmap step [kept_steps $result b] {expr {[near $step -0.08 1e-6] ? 1 : [near $step 0.0 1e-6] ? 0 : -1}}]
+check transfer_known_step_b_places [expr {[lsort $places] eq {0 0 0 1 1 1}}] [kept_steps $result b]
+check transfer_known_step_b_total [near [dict get $result step_lsb] 0.08 1e-6] [dict get $result step_lsb]
+
+# transfer_post: the worst threshold wins in either order, in either stage
+foreach steps {{0.399 0.397} {0.397 0.399}} {
+    set result [transfer_of steps_a $steps]
+    check "transfer_worst_a $steps" [near [dict get $result step_lsb] 0.48 1e-6] [dict get $result step_lsb]
+    set result [transfer_of steps_b $steps]
+    check "transfer_worst_b $steps" [near [dict get $result step_lsb] 0.24 1e-6] [dict get $result step_lsb]
+}
+set result [transfer_of steps_a {0.399 0.4} steps_b {0.4 0.396}]
+check transfer_worst_in_b [near [dict get $result step_lsb] 0.32 1e-6] [dict get $result step_lsb]
+set result [transfer_of steps_a {0.4 0.397} steps_b {0.398 0.4}]
+check transfer_worst_in_a [near [dict get $result step_lsb] 0.48 1e-6] [dict get $result step_lsb]
+
+# transfer_post: the bench's post script on a run folder
+set folder [file join $scratch transfer]
+file mkdir $folder
+write_file [file join $folder transfer.txt] [staircase steps_a {0.4 0.398} steps_b {0.401 0.4}]
+set status [catch {exec tclsh [file join $root scripts transfer_post.tcl] $folder} output]
+check transfer_post_runs [expr {$status == 0 && [regexp {step_lsb = (\S+)} $output -> printed] && [near $printed 0.32 1e-3]
+    && [regexp {gain_b = (\S+)} $output -> gain] && [near $gain 2.0 1e-4]}] $output
+
+# transfer_post: bad files fail
+file delete [file join $folder transfer.txt]
+check transfer_post_missing_file [expr {[catch {exec tclsh [file join $root scripts transfer_post.tcl] $folder} output] != 0
+    && [string match "*no file*" $output]}] $output
+foreach {name pattern} {transfer_garbled.txt "*not a number*" transfer_missing_column.txt "*no column*"
+        transfer_bad_decision.txt "*not 0 or 1*" empty.txt "*no levels*"} {
+    file copy -force [file join $here cases $name] [file join $folder transfer.txt]
+    check "transfer_post_fails $name" [expr {[catch {exec tclsh [file join $root scripts transfer_post.tcl] $folder} output] != 0
+        && [string match $pattern $output]}] $output
+}
+write_file [file join $folder transfer.txt] [staircase span 0.2 levels 21]
+check transfer_post_half_scale [expr {[catch {exec tclsh [file join $root scripts transfer_post.tcl] $folder} output] != 0
+    && [string match "*thresholds*" $output]}] $output
 
 file delete -force $scratch
 puts "$passed passed, $failed failed"

@@ -1,0 +1,110 @@
+pipe8 transfer: stage-pair residues and decisions over a staircase of input levels
+
+.include ../spice/stage_pair.spice
+.include ../spice/flash2.spice
+.include ../build/netlist/clkgen.spice
+.include ../build/netlist/bias.spice
+.include ../build/netlist/ladder.spice
+.include ../spice/decoupling.spice
+
+.option reltol=1e-3 trtol=20
+.param ramp=200n
+.include supplies.inc
+
+* Samples are taken at CLK falling edges, 75.05 ns + k x 100 ns
+vclk clk_src 0 pulse(0 {vdd} 25n 100p 100p 49.9n 100n)
+rclk clk_src clk 50
+
+* The inputs ramp up to level 0 with the supplies. The control section adds the staircase.
+vinp inp_src 0 pwl(0 0 {ramp} 0.4)
+vinn inn_src 0 pwl(0 0 {ramp} 0.8)
+rinp inp_src inp 25
+rinn inn_src inn 25
+
+xclock vddd vssd clk p1 p1b p1e p1eb p2 p2b p2e p2eb clkgen
+xbias vdda vssa vbn vbnc vbpc vbp vcmi vocm bias
+xladder vrefp vrefn vssa t1 t2 t3 t4 t5 t6 t7 ladder
+xdecoupling vdda vssa vddd vssd vrefp vrefn vcm decoupling
+xdeccmi vcmi vssa cap_cmim w=25.8u l=25.8u m=6
+
+xpair vdda vssa inp inn outp outn vrefp vrefn vcmi vocm t5 t3 vbn vbnc vbpc vbp
++ p1 p1b p1e p1eb p2 p2b p2e p2eb ah al bh bl stage_pair
+xload vdda vssa outp outn vrefp vrefn vcmi t2 t4 t6 p1 p1b p1e p1eb p2 p2b f2 f1 f0 flash2
+
+* correction logic inputs
+xwireah ah vssd cparasitic c=5f
+xwireal al vssd cparasitic c=5f
+xwirebh bh vssd cparasitic c=5f
+xwirebl bl vssd cparasitic c=5f
+xwiref2 f2 vssd cparasitic c=5f
+xwiref1 f1 vssd cparasitic c=5f
+xwiref0 f0 vssd cparasitic c=5f
+
+.save v(inp_src) v(inn_src) v(outp) v(outn) v(ah) v(al) v(bh) v(bl) v(vddd_src)
+
+.control
+* Level j runs from -0.4 V to +0.4 V and is sampled at 1.57505 us + j x 100 ns, that is
+* at sample 15 + j, after the CMFB warm-up. It changes at mid-P2, while no switch tracks.
+let levels = 42
+let positive = vector(4*levels)
+let negative = vector(4*levels)
+let ramp_p = @vinp[pwl]
+let ramp_n = @vinn[pwl]
+let k = 0
+while k < 4
+  let positive[k] = ramp_p[k]
+  let negative[k] = ramp_n[k]
+  let k = k + 1
+end
+let j = 1
+while j < levels
+  let change = 1.5u + j*100n
+  let before = -0.4 + 0.8*(j - 1)/(levels - 1)
+  let after = -0.4 + 0.8*j/(levels - 1)
+  let positive[4*j] = change - 0.5n
+  let positive[4*j + 1] = 0.6 + before/2
+  let positive[4*j + 2] = change + 0.5n
+  let positive[4*j + 3] = 0.6 + after/2
+  let negative[4*j] = change - 0.5n
+  let negative[4*j + 1] = 0.6 - before/2
+  let negative[4*j + 2] = change + 0.5n
+  let negative[4*j + 3] = 0.6 - after/2
+  let j = j + 1
+end
+alter @vinp[pwl] = positive
+alter @vinn[pwl] = negative
+
+tran 0.5n 5.78u 0 2n uic
+
+* Read on the 0.5 ns grid, where index 3200 + 200 j is 25 ns after level j's sample.
+* Stage a's residue is taken 0.5 ns before its P2 ends, stage b's 0.5 ns before its P1
+* ends, and each bit half a period after its strobe.
+let run_end = time[length(time) - 1]
+let input = v(inp_src) - v(inn_src)
+let residue = v(outp) - v(outn)
+linearize input residue v(ah) v(al) v(bh) v(bl) v(vddd_src)
+let half = v(vddd_src)[length(v(vddd_src)) - 1]/2
+shell rm -f transfer.txt
+if run_end gt 5.779u
+  echo "# stage-pair transfer, one row per held input level, volts differential" > transfer.txt
+  echo "# residue_a: stage a output at the end of its P2, residue_b: stage b output at the end of the next P1" >> transfer.txt
+  echo "# ah al bh bl: raw decisions taken on that sample, 1 when the comparator output is high" >> transfer.txt
+  echo "level input residue_a residue_b ah al bh bl" >> transfer.txt
+  let j = 0
+  while j < levels
+    let start = 3200 + 200*j
+    let level_input = input[start - 100]
+    let level_a = residue[start + 49]
+    let level_b = residue[start + 149]
+    let level_ah = v(ah)[start + 50] gt half
+    let level_al = v(al)[start + 50] gt half
+    let level_bh = v(bh)[start + 150] gt half
+    let level_bl = v(bl)[start + 150] gt half
+    echo "$&j $&level_input $&level_a $&level_b $&level_ah $&level_al $&level_bh $&level_bl" >> transfer.txt
+    let j = j + 1
+  end
+else
+  echo "error: the run stopped before the last level"
+end
+.endc
+.end
