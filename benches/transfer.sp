@@ -15,9 +15,9 @@ pipe8 transfer: stage-pair residues and decisions over a staircase of input leve
 vclk clk_src 0 pulse(0 {vdd} 25n 100p 100p 49.9n 100n)
 rclk clk_src clk 50
 
-* The inputs ramp up to level 0 with the supplies. The control section adds the staircase.
-vinp inp_src 0 pwl(0 0 {ramp} 0.4)
-vinn inn_src 0 pwl(0 0 {ramp} 0.8)
+* Mid-scale until the control section adds the staircase
+vinp inp_src 0 pwl(0 0.6 {ramp} 0.6)
+vinn inn_src 0 pwl(0 0.6 {ramp} 0.6)
 rinp inp_src inp 25
 rinn inn_src inn 25
 
@@ -43,11 +43,12 @@ xwiref0 f0 vssd cparasitic c=5f
 .save v(inp_src) v(inn_src) v(outp) v(outn) v(ah) v(al) v(bh) v(bl) v(vddd_src)
 
 .control
-* Level j runs from -0.4 V to +0.4 V and is sampled at 1.57505 us + j x 100 ns, that is
-* at sample 15 + j, after the CMFB warm-up. It changes at mid-P2, while no switch tracks.
+* The input waits at mid-scale through the CMFB warm-up. Level j then runs from -0.4 V
+* to +0.4 V and is sampled at 1.57505 us + j x 100 ns, that is at sample 15 + j. Each
+* level is set at mid-P2, while no switch tracks the input.
 let levels = 42
-let positive = vector(4*levels)
-let negative = vector(4*levels)
+let positive = vector(4*levels + 4)
+let negative = vector(4*levels + 4)
 let ramp_p = @vinp[pwl]
 let ramp_n = @vinn[pwl]
 let k = 0
@@ -56,19 +57,22 @@ while k < 4
   let negative[k] = ramp_n[k]
   let k = k + 1
 end
-let j = 1
+let j = 0
 while j < levels
   let change = 1.5u + j*100n
   let before = -0.4 + 0.8*(j - 1)/(levels - 1)
+  if j eq 0
+    let before = 0
+  end
   let after = -0.4 + 0.8*j/(levels - 1)
-  let positive[4*j] = change - 0.5n
-  let positive[4*j + 1] = 0.6 + before/2
-  let positive[4*j + 2] = change + 0.5n
-  let positive[4*j + 3] = 0.6 + after/2
-  let negative[4*j] = change - 0.5n
-  let negative[4*j + 1] = 0.6 - before/2
-  let negative[4*j + 2] = change + 0.5n
-  let negative[4*j + 3] = 0.6 - after/2
+  let positive[4*j + 4] = change - 0.5n
+  let positive[4*j + 5] = 0.6 + before/2
+  let positive[4*j + 6] = change + 0.5n
+  let positive[4*j + 7] = 0.6 + after/2
+  let negative[4*j + 4] = change - 0.5n
+  let negative[4*j + 5] = 0.6 - before/2
+  let negative[4*j + 6] = change + 0.5n
+  let negative[4*j + 7] = 0.6 - after/2
   let j = j + 1
 end
 alter @vinp[pwl] = positive
