@@ -83,13 +83,14 @@ tran 0.5n 5.78u 0 2n uic
 * Read on the 0.5 ns grid, where index 3200 + 200 j is 25 ns after level j's sample.
 * Stage a's residue is taken 0.5 ns before its P2 ends, stage b's 0.5 ns before its P1
 * ends, and each bit half a period after its strobe.
-let run_end = time[length(time) - 1]
+let last_time = time[length(time) - 1]
+set run_end = "$&last_time"
 let input = v(inp_src) - v(inn_src)
 let residue = v(outp) - v(outn)
 linearize input residue v(ah) v(al) v(bh) v(bl) v(vddd_src)
 let half = v(vddd_src)[length(v(vddd_src)) - 1]/2
 shell rm -f transfer.txt
-if run_end gt 5.779u
+if $run_end gt 5.779e-6
   echo "# stage-pair transfer, one row per held input level, volts differential" > transfer.txt
   echo "# residue_a: stage a output at the end of its P2, residue_b: stage b output at the end of the next P1" >> transfer.txt
   echo "# ah al bh bl: raw decisions taken on that sample, 1 when the comparator output is high" >> transfer.txt
