@@ -7,12 +7,14 @@ pipe8 transfer: stage-pair residues and decisions over a staircase of input leve
 .include ../build/netlist/ladder.spice
 .include ../spice/decoupling.spice
 
-.option reltol=1e-3 trtol=20
+* The default trtol keeps the step short across each latch decision
+.option reltol=1e-3
 .param ramp=200n
 .include supplies.inc
 
-* Samples are taken at CLK falling edges, 75.05 ns + k x 100 ns
-vclk clk_src 0 pulse(0 {vdd} 25n 100p 100p 49.9n 100n)
+* The clock starts once the supplies are up. Samples are taken at CLK falling edges,
+* 75.05 ns + k x 100 ns.
+vclk clk_src 0 pulse(0 {vdd} 225n 100p 100p 49.9n 100n)
 rclk clk_src clk 50
 
 * Mid-scale until the control section adds the staircase
@@ -43,8 +45,8 @@ xwiref0 f0 vssd cparasitic c=5f
 .save v(inp_src) v(inn_src) v(outp) v(outn) v(ah) v(al) v(bh) v(bl) v(vddd_src)
 
 .control
-* The input waits at mid-scale through the CMFB warm-up. Level j then runs from -0.4 V
-* to +0.4 V and is sampled at 1.57505 us + j x 100 ns, that is at sample 15 + j. Each
+* The input waits at mid-scale through the warm-up. Level j then runs from -0.4 V
+* to +0.4 V and is sampled at 1.07505 us + j x 100 ns, that is at sample 10 + j. Each
 * level is set at mid-P2, while no switch tracks the input.
 let levels = 42
 let positive = vector(4*levels + 4)
@@ -59,7 +61,7 @@ while k < 4
 end
 let j = 0
 while j < levels
-  let change = 1.5u + j*100n
+  let change = 1u + j*100n
   let before = -0.4 + 0.8*(j - 1)/(levels - 1)
   if j eq 0
     let before = 0
@@ -78,9 +80,9 @@ end
 alter @vinp[pwl] = positive
 alter @vinn[pwl] = negative
 
-tran 0.5n 5.78u 0 2n uic
+tran 0.5n 5.28u 0 2n uic
 
-* Read on the 0.5 ns grid, where index 3200 + 200 j is 25 ns after level j's sample.
+* Read on the 0.5 ns grid, where index 2200 + 200 j is 25 ns after level j's sample.
 * Stage a's residue is taken 0.5 ns before its P2 ends, stage b's 0.5 ns before its P1
 * ends, and each bit half a period after its strobe.
 let last_time = time[length(time) - 1]
@@ -90,14 +92,14 @@ let residue = v(outp) - v(outn)
 linearize input residue v(ah) v(al) v(bh) v(bl) v(vddd_src)
 let half = v(vddd_src)[length(v(vddd_src)) - 1]/2
 shell rm -f transfer.txt
-if $run_end gt 5.779e-6
+if $run_end gt 5.279e-6
   echo "# stage-pair transfer, one row per held input level, volts differential" > transfer.txt
   echo "# residue_a: stage a output at the end of its P2, residue_b: stage b output at the end of the next P1" >> transfer.txt
   echo "# ah al bh bl: raw decisions taken on that sample, 1 when the comparator output is high" >> transfer.txt
   echo "level input residue_a residue_b ah al bh bl" >> transfer.txt
   let j = 0
   while j < levels
-    let start = 3200 + 200*j
+    let start = 2200 + 200*j
     let level_input = input[start - 100]
     let level_a = residue[start + 49]
     let level_b = residue[start + 149]
