@@ -80,7 +80,9 @@ end
 alter @vinp[pwl] = positive
 alter @vinn[pwl] = negative
 
-tran 0.5n 5.28u 0 2n uic
+* Steps of at most 1 ns. With 2 ns, runs stopped at the first latch decisions after the
+* supply ramp or the clock start.
+tran 0.5n 5.28u 0 1n uic
 
 * Read on the 0.5 ns grid, where index 2200 + 200 j is 25 ns after level j's sample.
 * Stage a's residue is taken 0.5 ns before its P2 ends, stage b's 0.5 ns before its P1
