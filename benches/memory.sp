@@ -8,7 +8,7 @@ pipe8 memory: next residue after a full-scale previous sample, both stages of a 
 .include ../spice/decoupling.spice
 
 * reltol=1e-3 with the default trtol, as in the conv bench
-.option reltol=1e-3 klu
+.option reltol=1e-3
 .param ramp=200n v0=0 fullscale=0.4
 .include supplies.inc
 

@@ -8,7 +8,7 @@ pipe8 settle: stage-pair residues at the end of 45 ns amplification phases again
 .include ../spice/decoupling.spice
 
 * reltol=1e-3 with the default trtol, as in the conv bench
-.option reltol=1e-3 klu
+.option reltol=1e-3
 .param ramp=200n level=0.149 fullscale=0.4
 .include supplies.inc
 
