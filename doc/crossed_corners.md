@@ -1,0 +1,38 @@
+# Crossed corners
+
+The five locked corners pair slow devices with slow passives and low supply, and fast devices with fast passives and high supply. A block can also meet the crossings that the specification's ranges allow, so each block's shortest bench was run once at four more corners, outside CI. `make crossed` runs them from `checks/crossed.toml`, which holds the corners and the benches and judges nothing.
+
+| Corner | Devices | Supply | Temperature | rppd, cap_cmim |
+|---|---|---|---|---|
+| ss_cold_high | ss | 1.26 V | -40 C | wcs |
+| ff_hot_low | ff | 1.14 V | 105 C | bcs |
+| ss_passives_fast | ss | 1.14 V | -40 C | bcs |
+| ff_passives_slow | ff | 1.26 V | 105 C | wcs |
+
+## Results
+
+All figures come from the schematic, through `signoff sim checks/crossed.toml BENCH --corner ...`, with the circuits of commit b8196ff. The sampler ran on f2fa187, and its cells (boot_switch, mdac, clkgen) have not changed since. The limits are those of the locked rows and the project's own rows. The comparator bench reads an offset without mismatch too (-10 mV at ss_cold among the locked corners), which the 30-sample row includes in its mean and not in its sigma.
+
+| Bench (blocks) | Figure | ss_cold_high | ff_hot_low | ss_passives_fast | ff_passives_slow | Limit |
+|---|---|---|---|---|---|---|
+| sampler (boot_switch, mdac, clkgen) | thd_dbc | -94.5 | -98.6 | -100.9 | -112.7 | at most -60 |
+| settle (stage pair) | error_lsb | 0.0016 | 0.0049 | stopped | 0.0060 | at most 0.25 |
+| ota (ota_dual, cmfb) | gain_a_db, gain_b_db | 65.2, 65.2 | 59.9, 59.8 | 62.3, 62.3 | 62.4, 62.4 | at least 56 |
+| | pm_a_deg, pm_b_deg | 92.4, 92.8 | 84.0, 84.3 | 90.4, 90.9 | 85.6, 85.9 | at least 60 |
+| | cm_pm_deg | 99.7 | 102.8 | 100.6 | 100.6 | at least 60 |
+| | op_error_mv | 2.9 | 2.0 | 2.7 | 2.8 | at most 5 |
+| | gain_a_swing_db (design print) | 63.8 | 54.4 | 60.2 | 60.2 | |
+| noise (stage pair, bias) | input_uv | 227 | 296 | 256 | 259 | at most 360 |
+| startup (bias) | time_us, slow_us | 0, 0 | 0, 0 | 0, 0 | 0, 0 | at most 5 |
+| thresholds (comparators in the pair) | stage_error_mv | 15.2 | 15.0 | 15.0 | 15.2 | at most 30 |
+| | flash_error_mv | 30.6 | 12.2 | 21.0 | 11.7 | at most 20 |
+| comparator | offset_mv without mismatch | -10 | -3 | -10 | -4 | |
+| | tdecide_ns | 0.78 | 0.78 | 1.00 | 0.68 | under 2 |
+
+## What failed
+
+Three cases missed, and each stands on the pending list.
+
+- The flash's outer thresholds are the same fault that the locked corners show at ff_cold: F2 and F0 read +176 and -175 mV at ss_cold_high, and F2 lies beyond the bench's input range of 215 mV at ss_passives_fast. They move outward from fast to slow devices, as at the locked corners.
+- The settle bench stopped with "timestep too small" at the VDDA bond wire 128.6 ns into the supply ramp at ss_passives_fast, before the clock starts. The same deck passed in scratch runs with the rppd of the on-chip decoupling replaced by a plain resistor, with no damping resistor, with an rsil damping resistor, and with a 50 ns ramp, so the stop depends on the path that the solver takes through the ramp rather than on one element.
+- The OTA's gain at +-0.2 V per side, a design print and not a row, is 54.4 dB at ff_hot_low, against 55.2 dB at ss_hot among the locked corners. The conversion rows cover its effect.
