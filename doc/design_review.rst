@@ -80,7 +80,7 @@ The plan was reviewed before design work by working concrete cases through it at
    * - D3
      - The comparators on the OTA outputs decide away from their thresholds. conversion gave 45.3 dB at ff_cold with the flash's outer thresholds tens of mV from +-200 mV and stage b's near +-60 mV.
      - serious
-     - The OTA outputs sit about 45 mV above the ladder's common mode, and with one tail for the signal pair and the stacked reference branches the threshold followed that common mode. The reference pair is now the signal device on its own tail, which puts stage thresholds within 15 mV of +-100 mV at every corner. The flash's upper threshold still reads 176 mV at ff_cold.
+     - The OTA outputs sit about 45 mV above the ladder's common mode, and with one tail for the signal pair and the stacked reference branches the threshold followed that common mode. The reference pair is now the signal device on its own tail, which puts stage thresholds within 15 mV of +-100 mV at every corner and conversion at 48.5 dB or more. The flash's outer thresholds still miss by 21 mV at ss_cold.
      - thresholds bench, rows stage_thresholds and flash_thresholds at every corner, and conversion
    * - D4
      - The ota bench's clocked copy loaded the OTA with ideal switches and held VCTRL with another, and its held-phase operating point failed at ss_hot and ss_cold, so five OTA rows had no value there.

@@ -12,7 +12,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **Thresholds off on an OTA output.** A single comparator at 0.63 V of input common mode read -7 mV on the comparator bench, but in the stage pair (thresholds bench, tt and ff_cold) stage b decided below 85 mV and the flash's outer thresholds sat near +-124 mV, which cost the converter 45.3 dB at ff_cold. The OTA outputs sit about 45 mV above the ladder's 0.6 V common mode, and with one tail for both pairs that extra overdrive moved current from the stacked reference branches to the signal pair. Fix: the reference pair is the signal pair's own 2.5/0.4 device on its own 1/0.13 tail. Stage thresholds are now within 15 mV of +-100 mV and flash thresholds within 13 mV of their targets, except F2 at ff_cold (176 mV). The offset sigma rose from 7.1 to 11.4 mV (30 samples, tt), within the 15 mV limit.
 
-**Flash F2 at ff_cold.** After the fix the flash's upper threshold reads 176.3 mV at ff_cold and 211 mV at ss_cold, so the flash and stage b thresholds drift outward by about 35 mV from fast to slow corners, against the direction that a single comparator shows with ideal references. Attempt 1: separate tails (above), 30.8 mV of error at ff_cold against 20. Attempt 2: a reference pair 5 % wider, in a shorter scratch run, gave 194 mV at ff_cold but over 213 mV at ss_cold. A size ratio cannot hold both ends. Kickback between comparators that share the OTA output is the next suspect, not yet tested.
+**Flash F2 at ff_cold.** After the fix the flash's upper threshold reads 176.3 mV at ff_cold and 211 mV at ss_cold, so the flash and stage b thresholds drift outward by about 35 mV from fast to slow corners, against the direction that a single comparator shows with ideal references. Attempt 1: separate tails (above), 30.8 mV of error at ff_cold against 20. Attempt 2: a reference pair 5 % wider, in a shorter scratch run, gave 194 mV at ff_cold but over 213 mV at ss_cold. A size ratio cannot hold both ends. Kickback between comparators that share the OTA output is the next suspect, not yet tested. After the CMFB moved to the early phases, which lowered the output common mode, the CI record gives 16.1 mV at ff_cold and 21.0 mV at ss_cold, where F2 and F0 reach the bench's input limit of +-215 mV.
 
 **First decision unreliable.** The first decision after the operating point can be wrong even 4 mV from the trip point. The comparator bench strobes twice well below each ramp before it starts.
 
