@@ -79,7 +79,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **Run time.** With reltol = 1e-4 the whole converter took about 6 minutes for its first 200 ns, so a 64-point record would take hours. The transient benches of the stage pair and the converter run with reltol = 1e-3, which is about five times faster. A later attempt with trtol = 20 as well is described below.
 
-**Whole converter still slow.** With the damped supply network, the default trtol and the record started 850 ns after the clock, the conv bench at tt had not finished after 40 CPU minutes. A 1.2 us scratch run of its deck took 4291 accepted steps and 20,093 solver iterations, 18 ms each, for 1424 transistors: about 92 steps within 2 ns of each clock edge and one per ns between edges. KLU cut the run by 12 %. The record itself (64 samples, 77 periods) and the transistor count set the rest, so the bench stays at about 35 CPU minutes a corner, three times the 12 minutes planned.
+**Whole converter still slow.** With the damped supply network, the default trtol and the record started 850 ns after the clock, the conv bench at tt had not finished after 40 CPU minutes. A 1.2 us scratch run of its deck took 4291 accepted steps and 20,093 solver iterations, 18 ms each, for 1424 transistors: about 92 steps within 2 ns of each clock edge and one per ns between edges. KLU cut the run by 12 %. The record itself (64 samples, 77 periods) and the transistor count set the rest, so the bench takes 41 to 44 minutes a corner in the CI record, more than three times the 12 minutes planned. The three attempts so far: the damped supply network with the trtol and clock-start fixes, the record started 500 ns earlier, and KLU.
 
 **Supply ramp stops a stage-pair bench at ss_cold.** The memory bench stopped with "timestep too small" at the VDDA bond wire 133 ns into the supply ramp at ss_cold, while the other four corners ran (shift_lsb 0.005 to 0.023 LSB). We first took this for the lightly damped LC network of bond wires, pads and decoupling. Fix, first part: one bench network in benches/supplies.inc for every deck, with each pad on its own pin's ground, a damped path from each ground island to the board, and 20 Ohm across each wire for the package's loss. The runs still stopped, see the next entry.
 
