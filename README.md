@@ -45,7 +45,7 @@ The plot shows the differential output of each stage pair in the conv bench at t
 
 ### CPU time
 
-Each bench runs one ngspice thread a corner. The CPU minutes below are those of the same CI run, and each bench's time-out in `signoff/pipe8.toml` is at least 2.5 times its longest run.
+Each bench runs one ngspice thread a corner. The minutes below come from the same CI run, and each bench's time-out in `signoff/pipe8.toml` is at least 2.5 times its longest run.
 
 | Bench | Runs | Minutes a run | Time-out |
 |---|---|---|---|
