@@ -23,7 +23,7 @@ Each tap capacitor is a single 25.8 um square cap_cmim, 1.0 pF at 1.5 fF/um2.
 
 ## Kickback and recovery
 
-At each strobe the reference branches of the comparators draw charge from the taps, about 20 fC per comparator pin. T3 and T5 each carry six comparators of one clock phase, so they dip together by about 100 mV and recover through the string. The dip is almost entirely common mode, because every stage comparator pair loads T3 and T5 alike.
+At each strobe the reference branches of the comparators draw charge from the taps, about 20 fC per comparator pin. T3 and T5 each carry six comparators of one clock phase, so they dip together by about 100 mV and recover through the string. The dip is almost entirely common mode, because every stage comparator pair loads T3 and T5 alike. These kick figures were measured with the earlier comparator, whose reference branches were two stacked six-finger devices; the present one has a single 2.5/0.4 device per pin, and the ladder bench has not been run again with it. The thresholds bench measures the taps' effect in the stage pair with the present comparator.
 
 A tap does not recover with the 9.4 kOhm x 1 pF = 10 ns of its own Thevenin source. The neighbouring taps are capacitors too, so the string behaves as an RC line whose slowest mode has tau = R C / (4 sin^2(pi / 16)) = 33 ns, and the comparator gates add to that. What the comparators see is the difference T5 - T3, which recovers faster, and after half a period it is within a fraction of a millivolt.
 
