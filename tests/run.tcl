@@ -5,6 +5,8 @@ set root [file dirname $here]
 source [file join $root scripts spectrum.tcl]
 source [file join $root scripts reconstruct.tcl]
 source [file join $root scripts transfer_post.tcl]
+source [file join $root scripts replay.tcl]
+source [file join $root scripts logic.tcl]
 source [file join $here encoder.tcl]
 
 set passed 0
@@ -131,6 +133,41 @@ set codes [reconstruct::codes $table $first 64 100e-9 0.6]
 check codes_ideal_converter [expr {$codes eq $expected}] "first codes [lrange $codes 0 5] against [lrange $expected 0 5]"
 check codes_positive_input_high [expr {[lindex $codes [lsearch -real $inputs [tcl::mathfunc::max {*}$inputs]]] > 250}]
 check codes_negative_input_low [expr {[lindex $codes [lsearch -real $inputs [tcl::mathfunc::min {*}$inputs]]] < 5}]
+
+# replay: the ideal record through the correction RTL gives the ideal codes
+set table [reconstruct::read_table $table_path]
+set folder [file join $scratch replay]
+file mkdir $folder
+set codes [replay::codes $root $folder $table $first 64 100e-9 0.6]
+check replay_ideal_converter [expr {$codes eq $expected}] "first codes [lrange $codes 0 5] against [lrange $expected 0 5]"
+
+# replay: a record read one period late gives the neighbouring samples' codes
+set codes [replay::codes $root $folder $table [expr {$first + 100e-9}] 60 100e-9 0.6]
+check replay_one_period_late [expr {$codes eq [lrange $expected 1 60]}] "[lrange $codes 0 3] against [lrange $expected 1 4]"
+
+# replay: high and low comparators of every stage swapped keep the codes (D = H + L)
+set swapped {S1L S1H S2L S2H S3L S3H S4L S4H S5L S5H S6L S6H F2 F1 F0}
+write_file [file join $folder swapped.txt] [encoder::table $inputs $first 100e-9 1e-9 1.2 $swapped]
+set codes [replay::codes $root $folder [reconstruct::read_table [file join $folder swapped.txt]] $first 64 100e-9 0.6]
+check replay_pairs_swapped [expr {$codes eq $expected}]
+
+# replay: stage 1 and stage 2 bits exchanged give other codes
+set exchanged {S2H S2L S1H S1L S3H S3L S4H S4L S5H S5L S6H S6L F2 F1 F0}
+write_file [file join $folder exchanged.txt] [encoder::table $inputs $first 100e-9 1e-9 1.2 $exchanged]
+set codes [replay::codes $root $folder [reconstruct::read_table [file join $folder exchanged.txt]] $first 64 100e-9 0.6]
+check replay_stages_exchanged [expr {$codes ne $expected}]
+
+# replay: a missing column and a record too short for its samples fail
+set table [reconstruct::read_table [file join $here cases missing_column_table.txt]]
+check replay_missing_column [fails {replay::events $table 0.6} "*no column*"]
+set table [reconstruct::read_table $table_path]
+check replay_short_record [fails {replay::codes $root $folder $table [expr {$first + 10e-6}] 64 100e-9 0.6} "replay:*"]
+
+# logic: testbench figures are read strictly
+check logic_figures [expr {[logic::figures "x\nfailures = 3\nchecked = 10\n" {checked failures}] eq {failures 3 checked 10}}]
+check logic_figures_missing [fails {logic::figures "checked = 10" {checked failures}} "*gives no failures*"]
+check logic_figures_garbled [fails {logic::figures "failures = 1.5\nchecked = 2" {checked failures}} "*given as*"]
+check logic_figures_twice [fails {logic::figures "failures = 0\nfailures = 0\nchecked = 2" {checked failures}} "*twice*"]
 
 # reconstruct: a record whose stages are named in reverse gives other codes
 set reversed {S6H S6L S5H S5L S4H S4L S3H S3L S2H S2L S1H S1L F2 F1 F0}
