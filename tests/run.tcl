@@ -7,6 +7,7 @@ source [file join $root scripts reconstruct.tcl]
 source [file join $root scripts transfer_post.tcl]
 source [file join $root scripts replay.tcl]
 source [file join $root scripts logic.tcl]
+source [file join $root flow flow.tcl]
 source [file join $here encoder.tcl]
 
 set passed 0
@@ -168,6 +169,36 @@ check logic_figures [expr {[logic::figures "x\nfailures = 3\nchecked = 10\n" {ch
 check logic_figures_missing [fails {logic::figures "checked = 10" {checked failures}} "*gives no failures*"]
 check logic_figures_garbled [fails {logic::figures "failures = 1.5\nchecked = 2" {checked failures}} "*given as*"]
 check logic_figures_twice [fails {logic::figures "failures = 0\nfailures = 0\nchecked = 2" {checked failures}} "*twice*"]
+
+# flow: the router's last count, and sta's slacks read strictly
+proc read_case {name} {
+    global here
+    set handle [open [file join $here cases $name] r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+check flow_last_violation_count [expr {[flow::route_violations [file join $here cases route_log.txt]] == 3}]
+check flow_no_violation_count [fails {flow::route_violations [file join $here cases route_log_no_count.txt]} "*no violation count*"]
+check flow_missing_log [fails {flow::route_violations [file join $scratch none.log]} "*no file*"]
+set slacks [flow::slacks [read_case sta_slacks.txt]]
+check flow_negative_hold_kept [expr {[dict get $slacks hold_slack_ns] == -0.0312 && [dict get $slacks setup_slack_ns] == 44.2774}]
+check flow_garbled_slack [fails {flow::slacks [read_case sta_garbled.txt]} "*given as*"]
+check flow_missing_slack [fails {flow::slacks "setup_slack_ns 1.0"} "*0 values of hold_slack_ns*"]
+
+# conv_post: a whole record folder through the RTL gives the ideal codes' SNDR
+set folder [file join $scratch conv]
+file mkdir $folder
+set sine {}
+for {set index 0} {$index < 64} {incr index} {
+    lappend sine [expr {0.891 * sin(2.0 * $pi * 31 * $index / 64.0 + 0.3)}]
+}
+write_file [file join $folder decisions.txt] [encoder::table $sine 1.07505e-6 100e-9 1e-9 1.2]
+write_file [file join $folder record.txt] "first = 1.07505e-06\nperiod = 1e-07\ncount = 64\nbin = 31\n"
+set ideal [spectrum::analyse [lmap x $sine {encoder::code $x}] 31]
+set status [catch {exec env SIGNOFF_VDD=1.2 tclsh [file join $root scripts conv_post.tcl] $folder} output]
+check conv_post_through_rtl [expr {$status == 0 && [regexp {sndr_db = (\S+)} $output -> printed]
+    && [near $printed [dict get $ideal sndr_db] 0.01] && [string match "*rtl_mismatches = 0*" $output]}] $output
 
 # reconstruct: a record whose stages are named in reverse gives other codes
 set reversed {S6H S6L S5H S5L S4H S4L S3H S3L S2H S2L S1H S1L F2 F1 F0}
