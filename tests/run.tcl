@@ -183,7 +183,7 @@ check flow_no_violation_count [fails {flow::route_violations [file join $here ca
 check flow_missing_log [fails {flow::route_violations [file join $scratch none.log]} "*no file*"]
 set slacks [flow::slacks [read_case sta_slacks.txt]]
 check flow_negative_hold_kept [expr {[dict get $slacks hold_slack_ns] == -0.0312 && [dict get $slacks setup_slack_ns] == 44.2774}]
-check flow_garbled_slack [fails {flow::slacks [read_case sta_garbled.txt]} "*given as*"]
+check flow_garbled_slack [fails {flow::slacks [read_case sta_garbled.txt]} "*hold_slack_ns as INF*"]
 check flow_missing_slack [fails {flow::slacks "setup_slack_ns 1.0"} "*0 values of hold_slack_ns*"]
 
 # conv_post: a whole record folder through the RTL gives the ideal codes' SNDR
