@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by working concrete cases through it at the worst corner. Each finding below has its failing case, its severity, the fix built into the design, and the test or run in this project that covers it. A second review added C1 and C2, and a review of the first converter as built added D1 to D7.
+The plan was reviewed before design work by working concrete cases through it at the worst corner. Each finding below has its failing case, its severity, the fix built into the design, and the test or run in this project that covers it. A second review added C1 and C2, a review of the first converter as built added D1 to D7, and a review of the plan for the drawn pair, the model and the logic added R10 to R16.
 
 .. list-table::
    :header-rows: 1
@@ -61,7 +61,7 @@ The plan was reviewed before design work by working concrete cases through it at
      - The plan left the phases, the capture edge and each bit's delay unstated. Logic that captures every bit on rising CLK, with P1 on CLK high, takes stages 2, 4 and 6 from the wrong sample, while a bench built on the same assumption still passes.
      - serious
      - The clocking and raw decision timing are fixed in the design notes. Each bit is captured half a period after its strobe, stages 2, 4 and 6 on falling CLK. The conv bench reconstructs codes from the timed decisions with that table.
-     - conv bench and the reconstruction tests (misalignment case). Passing the timed decisions through the RTL waits for the logic
+     - conv bench, whose timed decisions now pass through rtl/pipe8_logic.sv in Icarus before the spectrum (rtl_mismatches against the table's own reconstruction), the replay tests, and the logic bench, which changes each bit at its strobe time
    * - C2
      - A start-up test with a fast supply ramp alone can pass a beta multiplier whose start-up circuit is too weak, because ramp coupling kicks the loop out of its zero-current state. With a 10 ms ramp the kick is a few pA.
      - serious
@@ -102,3 +102,8 @@ The plan was reviewed before design work by working concrete cases through it at
      - minor
      - The transfer bench runs a staircase of held levels through one pair and fits the step at every threshold, with 10 mismatch samples at typical.
      - project row transfer_step (at most 0.25 LSB, 10 samples)
+   * - R16
+     - Reset released as the supply settles lets DVALID rise 0.7 us later, while the CMFB needs about 1.5 us, so at least nine wrong codes leave flagged valid.
+     - minor
+     - DVALID rises on the 35th rising CLK edge after RST_N rises (a two-register reset synchroniser, then a count of 32), 3.4 us after release at 10 MS/s. The conv records start 0.85 us after the clock and are right at every corner, so the count has a margin of about four. The datasheet gives the count.
+     - logic bench (no valid code missing after the count) and the reset test (no unknown output, no valid flag before the count, after both a power-up and an asynchronous mid-period reset)
