@@ -94,3 +94,9 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 **OTA gain short at the hot corners.** The held copy's 1 GOhm summing-node resistors carried about 0.2 nA of reset-device leakage at 105 C, which lifted the OTA inputs by 0.2 V and squeezed the input devices and cascodes: 52.3 dB at ff_hot. Fix: 1 GH inductors set the DC level of the summing nodes in the held copy. The old design then read 58.8 dB at ff_hot and the present one 61.4 dB.
 
 **Clocked output common mode above VOCM.** With the clocked copy on the real stage pair, the output common mode at the end of each phase sits 6 to 32 mV above VOCM (7.6 and 16.6 mV at tt), while the held copy sits at VOCM, so op_error_mv is 7.3 to 14.9 mV against 5 and the locked OTA figures are withheld. VCTRL agrees within 4 mV. Attempt 1: refresh capacitors of 60 fF instead of 30 fF moved the offset by -30 %. Attempt 2: all refresh switches at half width moved it by 0. Attempt 3: the four switches on VCTRL at half width moved it by +40 %. So the switches' own channel charge is not the cause. The waveforms around each phase end showed it: the comparators strobing on the early edge kick the output common mode down by 13 to 24 mV within 0.4 ns, and the CMFB's refresh switches, on the main phases, opened about 0.6 ns later, so the loop balanced the kicked values. Fix (attempt 4): the CMFB refreshes on P1E and P2E, and op_error_mv is 1.9 to 3.0 mV at every corner. A further trial with 100 kOhm of rppd in series with each refresh capacitor made the common mode worse (+1.5 and +10.4 mV at tt) and was dropped.
+
+## correction logic and flow
+
+**Hold repair ran out of buffers.** The first flow run stopped in clock-tree synthesis with RSZ-0060 (maximum buffer count) after inserting 102 hold buffers: 92 endpoints missed hold by up to 0.71 ns. The worst was the removal check of the reset synchroniser's first register against RST_N, constrained with a minimum input delay of 0, and the rest were register-to-register paths that the 0.5 ns clock uncertainty and a 0.2 ns repair margin pushed under. Fix: RST_N is a false path (its assertion is asynchronous and its release passes the synchroniser), and the hold margin is 0.1 ns. The flow then closes with 0.07 ns of hold slack at the fast corner and 0.87 ns at the slow one.
+
+**Registers never reset in the testbench.** With RST_N low from time zero and released before the first clock edge, no register saw a reset edge, and D and DVALID stayed unknown. This is a testbench artefact, but a real one for a user too: the reset must span clock edges, so the datasheet asks for at least two rising edges of reset, and the benches hold it that long.
