@@ -10,7 +10,7 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 CONFIG := signoff/pipe8.toml
 
-.PHONY: all netlists test conv plots signoff switch-sweep crossed clean
+.PHONY: all netlists test conv plots datasheet-plots signoff switch-sweep crossed clean
 
 all: netlists
 
@@ -34,6 +34,12 @@ conv: netlists
 # Hand-over plot from the last conv run (gnuplot from Debian's gnuplot-nox)
 plots:
 	gnuplot scripts/handover.gp
+
+# Datasheet plots from the tt runs of a whole sign-off (gnuplot from Debian's gnuplot-nox)
+RUN ?= build/signoff/pipe8/spec
+datasheet-plots:
+	tclsh scripts/spectrum_table.tcl $(RUN)/conv/tt/codes.txt 10 > build/conv_spectrum.txt
+	gnuplot -e "spectrum='build/conv_spectrum.txt'; loop='$(RUN)/ota/tt/loop_a.txt'" scripts/datasheet.gp
 
 # Switch on-resistance and gate stress, a design check
 switch-sweep: netlists

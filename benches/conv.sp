@@ -66,6 +66,18 @@ meas tran power_w avg delivered from=$first to=$&stop
 let power_mw = power_w*1000
 print power_mw
 
+* the same split by pin, for the datasheet
+let pin_vdda = -v(vdda_src)*i(vvdda)
+let pin_vddd = -v(vddd_src)*i(vvddd)
+let pin_refs = -(v(vrefp_src)*i(vvrefp) + v(vrefn_src)*i(vvrefn) + v(vcm_src)*i(vvcm))
+meas tran vdda_w avg pin_vdda from=$first to=$&stop
+meas tran vddd_w avg pin_vddd from=$first to=$&stop
+meas tran refs_w avg pin_refs from=$first to=$&stop
+let power_vdda_mw = vdda_w*1000
+let power_vddd_mw = vddd_w*1000
+let power_refs_mw = refs_w*1000
+print power_vdda_mw power_vddd_mw power_refs_mw
+
 * decisions at 1 ns steps for the reconstruction
 linearize v(s1h) v(s1l) v(s2h) v(s2l) v(s3h) v(s3l) v(s4h) v(s4l) v(s5h) v(s5l) v(s6h) v(s6l) v(f2) v(f1) v(f0)
 set wr_singlescale

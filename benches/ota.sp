@@ -272,6 +272,9 @@ let ti = injected/(1 - injected)
 let loop = ({$vplot}.tv*ti - 1)/({$vplot}.tv + ti + 2)
 let loopmag = mag(loop)
 let loopphase = 180/pi*cph(loop)
+* loop gain of pair A for the datasheet plot (make datasheet-plots)
+set wr_singlescale
+wrdata loop_a.txt loopmag loopphase
 let ugf = 0
 let phase = -180
 meas ac ugf when loopmag=1 fall=1

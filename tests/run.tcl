@@ -8,6 +8,7 @@ source [file join $root scripts transfer_post.tcl]
 source [file join $root scripts replay.tcl]
 source [file join $root scripts logic.tcl]
 source [file join $root flow flow.tcl]
+source [file join $root scripts spectrum_table.tcl]
 source [file join $here encoder.tcl]
 
 set passed 0
@@ -199,6 +200,13 @@ set ideal [spectrum::analyse [lmap x $sine {encoder::code $x}] 31]
 set status [catch {exec env SIGNOFF_VDD=1.2 tclsh [file join $root scripts conv_post.tcl] $folder} output]
 check conv_post_through_rtl [expr {$status == 0 && [regexp {sndr_db = (\S+)} $output -> printed]
     && [near $printed [dict get $ideal sndr_db] 0.01] && [string match "*rtl_mismatches = 0*" $output]}] $output
+
+# spectrum_table: a full-scale sine reads 0 dBFS in its bin, half of it -6.02 dBFS
+set table [spectrum::dbfs_table [lmap x [tones 64 {127.5 5 0.2}] {expr {$x + 127.5}}] 10]
+check spectrum_table_full_scale [expr {[regexp -line {^5 0\.78125 (\S+)$} $table -> level] && [near $level 0.0 0.01]}] $level
+set table [spectrum::dbfs_table [lmap x [tones 64 {63.75 9 0.2}] {expr {$x + 127.5}}] 10]
+check spectrum_table_half_scale [expr {[regexp -line {^9 1\.40625 (\S+)$} $table -> level] && [near $level -6.02 0.01]}] $level
+check spectrum_table_bad_rate [fails {spectrum::dbfs_table {1 2 3 4} -10} "*positive*"]
 
 # reconstruct: a record whose stages are named in reverse gives other codes
 set reversed {S6H S6L S5H S5L S4H S4L S3H S3L S2H S2L S1H S1L F2 F1 F0}
