@@ -70,7 +70,9 @@ let nominal[2] = 0.1
 let nominal[3] = -0.1
 let nominal[4] = 0.2
 let nominal[6] = -0.2
-compose window values 0.03 0.03 0.03 0.03 0.02 0.02 0.02
+* The outer flash comparators search +-50 mV: at ss_cold their thresholds lie more
+* than 40 mV out, and a narrower window would only report its own edge.
+compose window values 0.03 0.03 0.03 0.03 0.05 0.02 0.05
 compose plan values 0 1 2 3 4 0 6 1 2 3 4 6 4 6
 let observed_x = vector(7*count)*0
 let observed_d = observed_x
