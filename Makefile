@@ -10,7 +10,7 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 CONFIG := signoff/pipe8.toml
 
-.PHONY: all netlists test conv plots signoff switch-sweep crossed clean
+.PHONY: all netlists test conv plots signoff switch-sweep crossed clean ota-layout
 
 all: netlists
 
@@ -51,3 +51,11 @@ signoff: netlists
 
 clean:
 	rm -rf build
+
+# Drawn OTA and CMFB cell, and its netlist for the match
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+ota-layout:
+	@mkdir -p build/layout build/scratch/part
+	OTA_CMFB_OUT=$(CURDIR)/build/layout OTA_CMFB_PART=$(CURDIR)/build/scratch/part/ota_cmfb.spice \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) layout/ota_cmfb.tcl > build/layout/magic.log 2>&1
+	@test -s build/layout/ota_cmfb.gds
