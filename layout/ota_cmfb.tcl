@@ -3,26 +3,101 @@
 # Devices of ota_dual and cmfb: name, kind, total w, l, fingers, D G S B
 proc ota_cmfb_devices {} {
     return {
-        M1  p 64  0.3  16 YP   VCTRL VDD  VDD
-        M2  p 64  0.3  16 YN   VCTRL VDD  VDD
-        M3  p 64  0.3  8  OUTP VBPC  YP   VDD
-        M4  p 64  0.3  8  OUTN VBPC  YN   VDD
-        M5  n 20  0.3  4  OUTP GAP   XAP  VSS
-        M6  n 20  0.3  4  OUTN GAN   XAN  VSS
-        M7a n 8   0.13 2  XAP  INAN  CSA  VSS
-        M7b n 8   0.13 2  XAP  INAN  CSA  VSS
-        M8a n 8   0.13 2  XAN  INAP  CSA  VSS
-        M8b n 8   0.13 2  XAN  INAP  CSA  VSS
-        DA1 n 4   0.13 1  VSS  VSS   VSS  VSS
-        DA2 n 4   0.13 1  VSS  VSS   VSS  VSS
+        M1  p 64  0.3  16 YP    VCTRL VDD  VDD
+        M2  p 64  0.3  16 YN    VCTRL VDD  VDD
+        M3  p 64  0.3  8  OUTP  VBPC  YP   VDD
+        M4  p 64  0.3  8  OUTN  VBPC  YN   VDD
+        M5  n 20  0.3  4  OUTP  GAP   XAP  VSS
+        M6  n 20  0.3  4  OUTN  GAN   XAN  VSS
+        M7a n 8   0.13 2  XAP   INAN  CSA  VSS
+        M7b n 8   0.13 2  XAP   INAN  CSA  VSS
+        M8a n 8   0.13 2  XAN   INAP  CSA  VSS
+        M8b n 8   0.13 2  XAN   INAP  CSA  VSS
+        DA1 n 4   0.13 1  VSS   VSS   VSS  VSS
+        DA2 n 4   0.13 1  VSS   VSS   VSS  VSS
+        M9  n 95  0.5  19 CSA   VBN   SA   VSS
+        M10 n 16  0.13 8  SA    ENBN  VSS  VSS
+        M11 n 20  0.3  4  OUTP  GBP   XBP  VSS
+        M12 n 20  0.3  4  OUTN  GBN   XBN  VSS
+        M13a n 8  0.13 2  XBP   INBN  CSB  VSS
+        M13b n 8  0.13 2  XBP   INBN  CSB  VSS
+        M14a n 8  0.13 2  XBN   INBP  CSB  VSS
+        M14b n 8  0.13 2  XBN   INBP  CSB  VSS
+        DB1 n 4   0.13 1  VSS   VSS   VSS  VSS
+        DB2 n 4   0.13 1  VSS   VSS   VSS  VSS
+        M15 n 95  0.5  19 CSB   VBN   SB   VSS
+        M16 n 16  0.13 8  SB    ENBD  VSS  VSS
+        M17 p 8   0.5  4  TAP   VBT   VA   VDD
+        M18 p 2.4 1.2  1  GAP   XAP   TAP  VDD
+        M19 p 2.4 1.2  1  DAP   REFA  TAP  VDD
+        M20 n 1   4    1  GAP   DAP   VSS  VSS
+        M21 n 1   4    1  DAP   DAP   VSS  VSS
+        M22 p 8   0.5  4  TAN   VBT   VA   VDD
+        M23 p 2.4 1.2  1  GAN   XAN   TAN  VDD
+        M24 p 2.4 1.2  1  DAN   REFA  TAN  VDD
+        M25 n 1   4    1  GAN   DAN   VSS  VSS
+        M26 n 1   4    1  DAN   DAN   VSS  VSS
+        M27 p 2   0.5  1  REFA  VBT   VA   VDD
+        M28 p 2   0.13 1  VA    ENAN  VDD  VDD
+        M29 n 1   0.13 1  GAP   ENBD  VSS  VSS
+        M30 n 1   0.13 1  GAN   ENBD  VSS  VSS
+        M31 p 0.5 0.13 1  QAP   ENBN  VDD  VDD
+        M32 p 1   0.13 1  GAP   NOVN  QAP  VDD
+        M33 n 0.5 0.13 1  GAP   NOV   QAP  VSS
+        M34 p 0.5 0.13 1  QAN   ENBN  VDD  VDD
+        M35 p 1   0.13 1  GAN   NOVN  QAN  VDD
+        M36 n 0.5 0.13 1  GAN   NOV   QAN  VSS
+        M37 p 8   0.5  4  TBP   VBT   VB   VDD
+        M38 p 2.4 1.2  1  GBP   XBP   TBP  VDD
+        M39 p 2.4 1.2  1  DBP   REFB  TBP  VDD
+        M40 n 1   4    1  GBP   DBP   VSS  VSS
+        M41 n 1   4    1  DBP   DBP   VSS  VSS
+        M42 p 8   0.5  4  TBN   VBT   VB   VDD
+        M43 p 2.4 1.2  1  GBN   XBN   TBN  VDD
+        M44 p 2.4 1.2  1  DBN   REFB  TBN  VDD
+        M45 n 1   4    1  GBN   DBN   VSS  VSS
+        M46 n 1   4    1  DBN   DBN   VSS  VSS
+        M47 p 2   0.5  1  REFB  VBT   VB   VDD
+        M48 p 2   0.13 1  VB    ENBN  VDD  VDD
+        M49 n 1   0.13 1  GBP   ENAD  VSS  VSS
+        M50 n 1   0.13 1  GBN   ENAD  VSS  VSS
+        M51 p 0.5 0.13 1  QBP   ENAN  VDD  VDD
+        M52 p 1   0.13 1  GBP   NOVN  QBP  VDD
+        M53 n 0.5 0.13 1  GBP   NOV   QBP  VSS
+        M54 p 0.5 0.13 1  QBN   ENAN  VDD  VDD
+        M55 p 1   0.13 1  GBN   NOVN  QBN  VDD
+        M56 n 0.5 0.13 1  GBN   NOV   QBN  VSS
+        M57 p 2   0.13 1  ENAN  ENA   VDD  VDD
+        M58 n 1   0.13 1  ENAN  ENA   VSS  VSS
+        M59 p 4   0.13 1  ENAD  ENAN  VDD  VDD
+        M60 n 2   0.13 1  ENAD  ENAN  VSS  VSS
+        M61 p 2   0.13 1  ENBN  ENB   VDD  VDD
+        M62 n 1   0.13 1  ENBN  ENB   VSS  VSS
+        M63 p 4   0.13 1  ENBD  ENBN  VDD  VDD
+        M64 n 2   0.13 1  ENBD  ENBN  VSS  VSS
+        M65 p 2   0.13 1  NG    ENA   VDD  VDD
+        M66 p 2   0.13 1  NOV   ENB   NG   VDD
+        M67 n 0.5 0.13 1  NOV   ENA   VSS  VSS
+        M68 n 0.5 0.13 1  NOV   ENB   VSS  VSS
+        M69 p 1   0.13 1  NOVN  NOV   VDD  VDD
+        M70 n 0.5 0.13 1  NOVN  NOV   VSS  VSS
+        M71 p 4   0.5  2  VBT   VBT   VDD  VDD
+        M72 n 5   0.5  1  VBT   VBNC  VBX  VSS
+        M73 n 5   0.5  1  VBX   VBN   VSS  VSS
     }
 }
 
 # Rows from the bottom up, devices from left to right
 proc ota_cmfb_floorplan {} {
     return {
+        {M72 M73 M57 M58 M59 M60 M61 M62 M63 M64 M65 M66 M67 M68 M69 M70}
+        {M10 M9 M15 M16}
+        {DB1 M13a M14a M14b M13b DB2}
         {DA1 M7a M8a M8b M7b DA2}
-        {M5 M6}
+        {M29 M33 M20 M21 M49 M53 M40 M41 M11 M5 M6 M12 M46 M45 M56 M50 M26 M25 M36 M30}
+        {M28 M27 M17 M18 M19 M31 M32 M37 M38 M39 M47 M48 M71 M42 M43 M44 M51 M52 M22 M23 M24 M34 M35 M54 M55}
+        {M3 M4}
+        {M1 M2}
     }
 }
 
@@ -67,13 +142,16 @@ proc ota_cmfb {} {
         set diffBottom [expr {$rowBase + 2.6}]
         set rowTop $diffBottom
         set pieces {}
+        set lastKind ""
         foreach name $row {
             lassign $device($name) kind w l nf drain gate source body
+            if {$lastKind ne "" && $lastKind ne $kind} {set x [expr {$x + 1.0}]}
+            set lastKind $kind
             set finger [expr {double($w) / $nf}]
             set cellType [expr {$kind eq "n" ? "sg13_lv_nmos" : "sg13_lv_pmos"}]
             box 0 0 0 0
             magic::gencell sg13g2::$cellType $name w $finger l $l nf $nf \
-                guard 0 topc 1 botc 0
+                guard 0 topc 1 botc 0 viagate 0
             # the instance lands with its corner at the origin
             if {$nf == 1} {
                 set first [apply $where $name/D]
@@ -108,17 +186,20 @@ proc ota_cmfb {} {
             set right [expr {$xS + 0.45}]
 
             # gate strap, out to its via stack on the right
-            if {$nf > 1} {
-                apply $rect $um metal1 [expr {$gateX0 - 0.215}] [expr {$gateY - 0.105}] \
-                    [expr {$gateXn + 0.215}] [expr {$gateY + 0.105}]
-            }
-            apply $rect $um metal2 [expr {$gateX0 - 0.25}] [expr {$gateY - 0.145}] \
-                [expr {$xG + 0.15}] [expr {$gateY + 0.145}]
-            apply $via $um $rect via2 $xG $gateY
-            apply $rect $um metal3 [expr {$xG - 0.2}] [expr {$gateY - 0.2}] \
-                [expr {$xG + 0.2}] [expr {$gateY + 0.2}]
-            apply $via $um $rect via3 $xG $gateY
-            lappend pieces [list $gate $xG $gateY]
+            # The strap sits 0.45 um above the gate contacts because the
+            # generator's gate vias come too close to the drain and source
+            # vias of narrow fingers.
+            set strapY [expr {$gateY + 0.45}]
+            apply $rect $um metal1 [expr {$gateX0 - 0.215}] [expr {$gateY - 0.105}] \
+                [expr {$gateXn + 0.215}] [expr {$strapY + 0.15}]
+            apply $via $um $rect via1 $gateXn $strapY
+            apply $rect $um metal2 [expr {$gateXn - 0.15}] [expr {$strapY - 0.15}] \
+                [expr {$xG + 0.15}] [expr {$strapY + 0.15}]
+            apply $via $um $rect via2 $xG $strapY
+            apply $rect $um metal3 [expr {$xG - 0.2}] [expr {$strapY - 0.2}] \
+                [expr {$xG + 0.2}] [expr {$strapY + 0.2}]
+            apply $via $um $rect via3 $xG $strapY
+            lappend pieces [list $gate $xG $strapY]
 
             # drain and source strips down to their bars
             for {set k 0} {$k <= $nf} {incr k} {
@@ -154,11 +235,12 @@ proc ota_cmfb {} {
             apply $via $um $rect via3 $xB $tapY
             lappend pieces [list $body $xB $tapY]
             if {$kind eq "p"} {
-                apply $rect $um nwell $left [expr {$tapY - 0.5}] $right \
+                apply $rect $um nwell [expr {$left - 0.35}] [expr {$tapY - 0.5}] \
+                    [expr {$right + 0.35}] \
                     [expr {$yc + $finger / 2.0 + 0.4}]
             }
 
-            if {$gateY + 0.5 > $rowTop} {set rowTop [expr {$gateY + 0.5}]}
+            if {$gateY + 0.9 > $rowTop} {set rowTop [expr {$gateY + 0.9}]}
             set x [expr {$right + $gap}]
         }
 
@@ -251,7 +333,7 @@ if {[info exists ::env(OTA_CMFB_OUT)]} {
         set order {}
         set nets {}
         foreach {name kind w l nf drain gate source body} [ota_cmfb_devices] {
-            if {[lsearch -exact $drawn $name] < 0 || $drain eq $gate} continue
+            if {[lsearch -exact $drawn $name] < 0 || ($drain eq $gate && $gate eq $source)} continue
             regsub {[a-z]$} $name {} base
             if {![info exists total($base)]} {
                 lappend order $base
