@@ -84,6 +84,46 @@ proc ota_cmfb_devices {} {
         M71 p 4   0.5  2  VBT   VBT   VDD  VDD
         M72 n 5   0.5  1  VBT   VBNC  VBX  VSS
         M73 n 5   0.5  1  VBX   VBN   VSS  VSS
+        CM1  n 0.3 0.13 1 TXP   GO1   VOCM  VSS
+        CM2  n 0.3 0.13 1 TXP   GO2   OUTP  VSS
+        CM3  n 0.3 0.13 1 BXP   GC1   VBP   VSS
+        CM4  n 0.3 0.13 1 BXP   GC2   VCTRL VSS
+        CM5  n 0.3 0.13 1 TXN   GO1   VOCM  VSS
+        CM6  n 0.3 0.13 1 TXN   GO2   OUTN  VSS
+        CM7  n 0.3 0.13 1 BXN   GC1   VBP   VSS
+        CM8  n 0.3 0.13 1 BXN   GC2   VCTRL VSS
+        CM9  n 0.3 0.13 1 TYP   GO2   VOCM  VSS
+        CM10 n 0.3 0.13 1 TYP   GO1   OUTP  VSS
+        CM11 n 0.3 0.13 1 BYP   GC2   VBP   VSS
+        CM12 n 0.3 0.13 1 BYP   GC1   VCTRL VSS
+        CM13 n 0.3 0.13 1 TYN   GO2   VOCM  VSS
+        CM14 n 0.3 0.13 1 TYN   GO1   OUTN  VSS
+        CM15 n 0.3 0.13 1 BYN   GC2   VBP   VSS
+        CM16 n 0.3 0.13 1 BYN   GC1   VCTRL VSS
+        CM17 p 2   0.13 1 BOT1  CK1B  VDD   VDD
+        CM18 n 1   0.13 1 BOT1  CK1B  VSS   VSS
+        CM19 p 2   0.13 1 BOT2  CK2B  VDD   VDD
+        CM20 n 1   0.13 1 BOT2  CK2B  VSS   VSS
+        CM21 n 0.3 0.13 1 TO1   TO2   VOCM  VSS
+        CM22 n 0.3 0.13 1 TO2   TO1   VOCM  VSS
+        CM23 p 0.5 0.13 1 QO1   TO2   TO1   TO1
+        CM24 p 0.5 0.13 1 QO2   TO1   TO2   TO2
+        CM25 p 0.5 0.13 1 GO1   VOCM  QO1   TO1
+        CM26 p 0.5 0.13 1 GO2   VOCM  QO2   TO2
+        CM27 n 0.3 0.13 1 GO1   VDD   MO1   VSS
+        CM28 n 0.3 0.13 1 GO2   VDD   MO2   VSS
+        CM29 n 0.3 0.13 1 MO1   CK1B  VSS   VSS
+        CM30 n 0.3 0.13 1 MO2   CK2B  VSS   VSS
+        CM31 n 0.3 0.13 1 TC1   TC2   VBP   VSS
+        CM32 n 0.3 0.13 1 TC2   TC1   VBP   VSS
+        CM33 p 0.5 0.13 1 QC1   TC2   TC1   TC1
+        CM34 p 0.5 0.13 1 QC2   TC1   TC2   TC2
+        CM35 p 0.5 0.13 1 GC1   VBP   QC1   TC1
+        CM36 p 0.5 0.13 1 GC2   VBP   QC2   TC2
+        CM37 n 0.3 0.13 1 GC1   VDD   MC1   VSS
+        CM38 n 0.3 0.13 1 GC2   VDD   MC2   VSS
+        CM39 n 0.3 0.13 1 MC1   CK1B  VSS   VSS
+        CM40 n 0.3 0.13 1 MC2   CK2B  VSS   VSS
     }
 }
 
@@ -98,6 +138,8 @@ proc ota_cmfb_floorplan {} {
         {M28 M27 M17 M18 M19 M31 M32 M37 M38 M39 M47 M48 M71 M42 M43 M44 M51 M52 M22 M23 M24 M34 M35 M54 M55}
         {M3 M4}
         {M1 M2}
+        {CM1 CM2 CM5 CM6 CM9 CM10 CM13 CM14 CM3 CM4 CM7 CM8 CM11 CM12 CM15 CM16 CM21 CM22 CM27 CM28 CM29 CM30 CM31 CM32 CM37 CM38 CM39 CM40 CM18 CM20}
+        {CM17 CM19 CM23 CM25 CM24 CM26 CM33 CM35 CM34 CM36}
     }
 }
 
@@ -145,13 +187,22 @@ proc ota_cmfb {} {
         set lastKind ""
         foreach name $row {
             lassign $device($name) kind w l nf drain gate source body
+            # wells of different bodies stay 1.8 um apart
             if {$lastKind ne "" && $lastKind ne $kind} {set x [expr {$x + 1.0}]}
+            if {$lastKind eq "p" && $kind eq "p" && $lastBody ne $body} {
+                set x [expr {$x + 2.2}]
+            }
             set lastKind $kind
+            set lastBody $body
             set finger [expr {double($w) / $nf}]
             set cellType [expr {$kind eq "n" ? "sg13_lv_nmos" : "sg13_lv_pmos"}]
+            # Fingers under 0.45 um get their gate contact drawn here, away
+            # from the diffusion, since the generator's contact sits 0.16 um
+            # from the drain and source Metal1.
+            set narrow [expr {$finger < 0.45}]
             box 0 0 0 0
             magic::gencell sg13g2::$cellType $name w $finger l $l nf $nf \
-                guard 0 topc 1 botc 0 viagate 0
+                guard 0 topc [expr {!$narrow}] botc 0 viagate 0
             # the instance lands with its corner at the origin
             if {$nf == 1} {
                 set first [apply $where $name/D]
@@ -170,13 +221,31 @@ proc ota_cmfb {} {
             set x0 [expr {[lindex $first 0] + $dx}]
             set yc [expr {[lindex $first 1] + $dy}]
             set xn [expr {$x0 + $nf * $fingerPitch}]
-            if {$nf == 1} {
+            set gateX0 [expr {$x0 + $fingerPitch / 2.0}]
+            set gateXn [expr {$xn - $fingerPitch / 2.0}]
+            if {$narrow} {
+                set diffTop [expr {$yc + $finger / 2.0}]
+                set gateY [expr {$diffTop + 0.55}]
+                for {set k 0} {$k < $nf} {incr k} {
+                    set xk [expr {$gateX0 + $k * $fingerPitch}]
+                    apply $rect $um poly [expr {$xk - $l / 2.0}] $diffTop \
+                        [expr {$xk + $l / 2.0}] $gateY
+                    apply $rect $um poly [expr {$xk - 0.15}] [expr {$gateY - 0.15}] \
+                        [expr {$xk + 0.15}] [expr {$gateY + 0.15}]
+                    apply $rect $um polycont [expr {$xk - 0.08}] [expr {$gateY - 0.08}] \
+                        [expr {$xk + 0.08}] [expr {$gateY + 0.08}]
+                }
+                # drain and source pads too small for the Metal1 area rule
+                for {set k 0} {$k <= $nf} {incr k} {
+                    set xk [expr {$x0 + $k * $fingerPitch}]
+                    apply $rect $um metal1 [expr {$xk - 0.1}] [expr {$yc - 0.45}] \
+                        [expr {$xk + 0.1}] $yc
+                }
+            } elseif {$nf == 1} {
                 set gateY [expr {[lindex [apply $where $name/G] 1]}]
             } else {
                 set gateY [expr {[lindex [apply $where $name/G0] 1]}]
             }
-            set gateX0 [expr {$x0 + $fingerPitch / 2.0}]
-            set gateXn [expr {$xn - $fingerPitch / 2.0}]
 
             set xB [expr {$x0 - 0.6}]
             set xG [expr {$xn + 0.6}]
