@@ -84,6 +84,22 @@ proc ota_cmfb_devices {} {
         M71 p 4   0.5  2  VBT   VBT   VDD  VDD
         M72 n 5   0.5  1  VBT   VBNC  VBX  VSS
         M73 n 5   0.5  1  VBX   VBN   VSS  VSS
+        C1  c 5.2 5.2 1  QAP   VSS   -     -
+        C2  c 5.2 5.2 1  QAN   VSS   -     -
+        C3  c 5.2 5.2 1  QBP   VSS   -     -
+        C4  c 5.2 5.2 1  QBN   VSS   -     -
+        R1a r 0.5 30  1  REFA  R1n1  -     -
+        R1b r 0.5 30  1  R1n1  R1n2  -     -
+        R1c r 0.5 30  1  R1n2  R1n3  -     -
+        R1d r 0.5 30  1  R1n3  R1n4  -     -
+        R1e r 0.5 30  1  R1n4  R1n5  -     -
+        R1f r 0.5 30  1  R1n5  CSA   -     -
+        R2a r 0.5 30  1  REFB  R2n1  -     -
+        R2b r 0.5 30  1  R2n1  R2n2  -     -
+        R2c r 0.5 30  1  R2n2  R2n3  -     -
+        R2d r 0.5 30  1  R2n3  R2n4  -     -
+        R2e r 0.5 30  1  R2n4  R2n5  -     -
+        R2f r 0.5 30  1  R2n5  CSB   -     -
         CM1  n 0.3 0.13 1 TXP   GO1   VOCM  VSS
         CM2  n 0.3 0.13 1 TXP   GO2   OUTP  VSS
         CM3  n 0.3 0.13 1 BXP   GC1   VBP   VSS
@@ -130,6 +146,7 @@ proc ota_cmfb_devices {} {
 # Rows from the bottom up, devices from left to right
 proc ota_cmfb_floorplan {} {
     return {
+        {R1a R1b R1c R1d R1e R1f C1 C2 C3 C4 R2a R2b R2c R2d R2e R2f}
         {M72 M73 M57 M58 M59 M60 M61 M62 M63 M64 M65 M66 M67 M68 M69 M70}
         {M10 M9 M15 M16}
         {DB1 M13a M14a M14b M13b DB2}
@@ -143,7 +160,39 @@ proc ota_cmfb_floorplan {} {
     }
 }
 
-proc ota_cmfb {} {
+# Straight rppd segment from the kit's KLayout PCell, read into Magic as it is.
+# Magic's own rppd generator leaves EXTBlock out of the GDS, and the match then
+# finds no resistor there.
+proc ota_cmfb_resistor {length folder} {
+    set cellName ota_cmfb_rppd_[string map {. p} $length]
+    if {[lsearch -exact [cellname list allcells] $cellName] >= 0} {return $cellName}
+    set pcells $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/python
+    # Magic copies the segment from this GDS whenever it writes GDS, so it stays
+    set gds [file normalize [file join $folder $cellName.gds]]
+    set channel [file tempfile script /tmp/ota_cmfb_rppd.py]
+    puts $channel [string map [list @PCELLS@ $pcells @CELL@ $cellName @LENGTH@ $length @GDS@ $gds] {
+import sys
+import pya
+sys.path.append('@PCELLS@')
+sys.path.append('@PCELLS@/pycell4klayout-api/source/python/')
+import sg13g2_pycell_lib
+layout = pya.Layout()
+top = layout.create_cell('@CELL@')
+segment = layout.create_cell('rppd', 'SG13_dev', {'w': '0.5u', 'l': '@LENGTH@u', 'b': 0})
+top.insert(pya.CellInstArray(segment.cell_index(), pya.Trans()))
+top.flatten(True)
+layout.write('@GDS@')
+}]
+    close $channel
+    exec klayout -b -r $script
+    gds readonly true
+    gds read $gds
+    gds readonly false
+    file delete $script
+    return $cellName
+}
+
+proc ota_cmfb {{resistorFolder .}} {
     load ota_cmfb
     set grid 0.005
     set um {{value} {format %.3fum [expr {round($value / 0.005) * 0.005}]}}
@@ -194,6 +243,72 @@ proc ota_cmfb {} {
             }
             set lastKind $kind
             set lastBody $body
+
+            # MIM capacitor: top plate out on TopMetal1 to the left, bottom
+            # plate out on Metal5 to the right, both down to Metal4
+            if {$kind eq "c"} {
+                set half [expr {$w / 2.0}]
+                set plate [expr {$half + 0.6}]
+                set xTop [expr {$x + 1.0}]
+                set xc [expr {$xTop + 1.6 + $half}]
+                set yc [expr {$rowBase + 0.8 + $plate}]
+                box 0 0 0 0
+                magic::gencell sg13g2::cap_cmim $name w $w l $l
+                set center [apply $where $name/C1]
+                select cell $name
+                move [apply $um [expr {$xc - [lindex $center 0]}]] \
+                    [apply $um [expr {$yc - [lindex $center 1]}]]
+                set xTab [expr {$xc + $half + 1.3}]
+                apply $rect $um metal5 [expr {$xc + $plate - 0.1}] [expr {$yc - 0.3}] \
+                    [expr {$xTab + 0.3}] [expr {$yc + 0.3}]
+                apply $via $um $rect via4 $xTab $yc
+                lappend pieces [list $gate $xTab $yc]
+                # TopVia1 keeps 1.17 um from the capacitor contact
+                apply $rect $um metal6 [expr {$xTop - 0.9}] [expr {$yc - 0.9}] \
+                    [expr {$xc - $half + 0.2}] [expr {$yc + 0.9}]
+                apply $rect $um metal5 [expr {$xTop - 0.45}] [expr {$yc - 0.45}] \
+                    [expr {$xTop + 0.45}] [expr {$yc + 0.45}]
+                apply $rect $um via5 [expr {$xTop - 0.31}] [expr {$yc - 0.31}] \
+                    [expr {$xTop + 0.31}] [expr {$yc + 0.31}]
+                apply $via $um $rect via4 $xTop $yc
+                lappend pieces [list $drain $xTop $yc]
+                if {$yc + $plate + 0.5 > $rowTop} {set rowTop [expr {$yc + $plate + 0.5}]}
+                set x [expr {$xTab + 0.4 + $gap}]
+                continue
+            }
+
+            # poly resistor segment, upright, ends wired in series by tracks
+            if {$kind eq "r"} {
+                set xc [expr {$x + 0.5}]
+                # contacts 0.28 um beyond each end of the body
+                set segment [ota_cmfb_resistor $l $resistorFolder]
+                load ota_cmfb
+                set x0 [expr {$xc - 0.25}]
+                set y0 [expr {$rowBase + 0.8 + 0.28}]
+                box [apply $um $x0] [apply $um $y0] [apply $um $x0] [apply $um $y0]
+                getcell $segment child 0 0
+                identify $name
+                set yBottom [expr {$y0 - 0.28}]
+                set yTop [expr {$y0 + $l + 0.28}]
+                foreach yEnd [list $yTop $yBottom] {
+                    apply $via $um $rect via1 $xc $yEnd
+                    apply $rect $um metal2 [expr {$xc - 0.2}] [expr {$yEnd - 0.25}] \
+                        [expr {$xc + 0.2}] [expr {$yEnd + 0.25}]
+                    apply $via $um $rect via2 $xc $yEnd
+                }
+                apply $rect $um metal3 [expr {$xc - 0.2}] [expr {$yTop - 0.2}] \
+                    [expr {$xc + 0.2}] [expr {$yTop + 0.2}]
+                apply $via $um $rect via3 $xc $yTop
+                lappend pieces [list $drain $xc $yTop]
+                apply $rect $um metal3 [expr {$xc - 0.2}] [expr {$yBottom - 0.2}] \
+                    [expr {$xc + 0.8}] [expr {$yBottom + 0.2}]
+                apply $via $um $rect via3 [expr {$xc + 0.6}] $yBottom
+                lappend pieces [list $gate [expr {$xc + 0.6}] $yBottom]
+                if {$yTop + 0.6 > $rowTop} {set rowTop [expr {$yTop + 0.6}]}
+                set x [expr {$xc + 0.95 + $gap}]
+                continue
+            }
+
             set finger [expr {double($w) / $nf}]
             set cellType [expr {$kind eq "n" ? "sg13_lv_nmos" : "sg13_lv_pmos"}]
             # Fingers under 0.45 um get their gate contact drawn here, away
@@ -389,7 +504,7 @@ proc ota_cmfb {} {
 if {[info exists ::env(OTA_CMFB_OUT)]} {
     set out $::env(OTA_CMFB_OUT)
     file mkdir $out
-    ota_cmfb
+    ota_cmfb $out
     load ota_cmfb
     cd $out
     writeall force
@@ -399,10 +514,22 @@ if {[info exists ::env(OTA_CMFB_OUT)]} {
     if {[info exists ::env(OTA_CMFB_PART)]} {
         set drawn [concat {*}[ota_cmfb_floorplan]]
         array set total {}
+        set capacitors {}
         set order {}
         set nets {}
         foreach {name kind w l nf drain gate source body} [ota_cmfb_devices] {
             if {[lsearch -exact $drawn $name] < 0 || ($drain eq $gate && $gate eq $source)} continue
+            if {$kind eq "c"} {
+                lappend capacitors "X$name $drain $gate cap_cmim w=${w}e-6 l=${l}e-6 m=1"
+                continue
+            }
+            if {$kind eq "r"} {
+                regsub {[a-z]$} $name {} base
+                if {![info exists resistor($base)]} {set resistor($base) [list $drain $drain 0]}
+                lassign $resistor($base) first last length
+                set resistor($base) [list $first $gate [expr {$length + $l}]]
+                continue
+            }
             regsub {[a-z]$} $name {} base
             if {![info exists total($base)]} {
                 lappend order $base
@@ -421,6 +548,11 @@ if {[info exists ::env(OTA_CMFB_OUT)]} {
             foreach net [list $d $g $s $b] {
                 if {[lsearch -exact $ports $net] >= 0 && [lsearch -exact $used $net] < 0} {lappend used $net}
             }
+        }
+        set lines [concat $lines $capacitors]
+        foreach base [array names resistor] {
+            lassign $resistor($base) first last length
+            lappend lines "X$base $first $last VSS rppd w=0.5e-6 l=${length}e-6 m=1 b=0"
         }
         set file [open $::env(OTA_CMFB_PART) w]
         puts $file "* devices of ota_cmfb drawn so far, written by layout/ota_cmfb.tcl"
