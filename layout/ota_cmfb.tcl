@@ -100,6 +100,16 @@ proc ota_cmfb_devices {} {
         R2d r 0.5 30  1  R2n3  R2n4  -     -
         R2e r 0.5 30  1  R2n4  R2n5  -     -
         R2f r 0.5 30  1  R2n5  CSB   -     -
+        CC1  c 4.5 4.5 1  OUTP  VCTRL -     -
+        CC2  c 4.5 4.5 1  OUTN  VCTRL -     -
+        CC3  c 4.5 4.5 1  TXP   BXP   -     -
+        CC4  c 4.5 4.5 1  TXN   BXN   -     -
+        CC5  c 4.5 4.5 1  TYP   BYP   -     -
+        CC6  c 4.5 4.5 1  TYN   BYN   -     -
+        CC7  c 5   5   1  TO1   BOT1  -     -
+        CC8  c 5   5   1  TO2   BOT2  -     -
+        CC9  c 5   5   1  TC1   BOT1  -     -
+        CC10 c 5   5   1  TC2   BOT2  -     -
         CM1  n 0.3 0.13 1 TXP   GO1   VOCM  VSS
         CM2  n 0.3 0.13 1 TXP   GO2   OUTP  VSS
         CM3  n 0.3 0.13 1 BXP   GC1   VBP   VSS
@@ -157,6 +167,7 @@ proc ota_cmfb_floorplan {} {
         {M1 M2}
         {CM1 CM2 CM5 CM6 CM9 CM10 CM13 CM14 CM3 CM4 CM7 CM8 CM11 CM12 CM15 CM16 CM21 CM22 CM27 CM28 CM29 CM30 CM31 CM32 CM37 CM38 CM39 CM40 CM18 CM20}
         {CM17 CM19 CM23 CM25 CM24 CM26 CM33 CM35 CM34 CM36}
+        {CC7 CC9 CC10 CC8 CC3 CC5 CC6 CC4 CC1 CC2}
     }
 }
 
@@ -225,6 +236,7 @@ proc ota_cmfb {{resistorFolder .}} {
     set verticals {}
     set channels {}
     set rowIndex 0
+    set rowsRight 0.0
     foreach row [ota_cmfb_floorplan] {
         set x $xStart
         set sBar [expr {$rowBase + 0.35}]
@@ -428,6 +440,8 @@ proc ota_cmfb {{resistorFolder .}} {
             set x [expr {$right + $gap}]
         }
 
+        if {$x > $rowsRight} {set rowsRight $x}
+
         # one channel of Metal5 tracks above the row, one track a net
         set nets {}
         foreach piece $pieces {
@@ -453,21 +467,38 @@ proc ota_cmfb {{resistorFolder .}} {
         incr rowIndex
     }
 
-    # spines on Metal4 left of the rows, one per net met in several channels
-    set spineX [expr {$xStart - 0.8}]
-    set spineOf {}
+    # Metal4 spines beside the rows, for nets that meet several channels or
+    # leave the cell at the top or bottom
+    set leftPorts {INAP INAN}
+    set rightPorts {INBP INBN OUTP OUTN}
+    set topPorts {VDD CK1 CK1B CK2 CK2B}
+    set bottomPorts {VSS VBN VBNC VBPC VBP VOCM ENA ENB}
     set netChannels {}
     foreach channel $channels {
         lassign $channel index trackY
         foreach net [dict keys $trackY] {dict lappend netChannels $net $index}
     }
-    set ports {VDD VSS INAP INAN INBP INBN OUTP OUTN ENA ENB VBN VBNC VBPC VOCM VBP CK1 CK1B CK2 CK2B}
-    foreach net [lsort [dict keys $netChannels]] {
-        if {[llength [dict get $netChannels $net]] > 1 || [lsearch -exact $ports $net] >= 0} {
-            dict set spineOf $net $spineX
-            set spineX [expr {$spineX - $pitch}]
+    set leftX [expr {$xStart - 0.8}]
+    set rightX [expr {$rowsRight + 0.8}]
+    set spineOf {}
+    foreach net [lsort [concat [dict keys $netChannels] CK1 CK2]] {
+        set count [expr {[dict exists $netChannels $net] ? [llength [dict get $netChannels $net]] : 0}]
+        if {$count > 1 || $net in $topPorts || $net in $bottomPorts} {
+            if {$net in $rightPorts} {
+                dict set spineOf $net $rightX
+                set rightX [expr {$rightX + $pitch}]
+            } else {
+                dict set spineOf $net $leftX
+                set leftX [expr {$leftX - $pitch}]
+            }
         }
     }
+    set leftEdge [expr {$leftX + $pitch - 0.15}]
+    set rightEdge [expr {$rightX - $pitch + 0.15}]
+    set bottomEdge -0.6
+    set topEdge $rowBase
+    set portAt {}
+
     foreach channel $channels {
         lassign $channel index trackY
         dict for {net yTrack} $trackY {
@@ -480,31 +511,50 @@ proc ota_cmfb {{resistorFolder .}} {
             # short tracks are stretched to the minimum Metal5 area
             set x0 [expr {[lindex $xs 0] - 0.15}]
             set x1 [expr {max([lindex $xs end] + 0.15, $x0 + 0.6)}]
+            if {$net in $leftPorts} {set x0 $leftEdge}
+            if {$net in $rightPorts} {set x1 $rightEdge}
             apply $rect $um metal5 $x0 [expr {$yTrack - 0.15}] $x1 [expr {$yTrack + 0.15}]
             if {[dict exists $spineOf $net]} {
                 dict lappend spineYs $net $yTrack
             }
+            if {($net in $leftPorts || $net in $rightPorts) && ![dict exists $portAt $net]} {
+                set xLabel [expr {$net in $leftPorts ? $x0 + 0.15 : $x1 - 0.15}]
+                apply $um $xLabel
+                box [apply $um [expr {$xLabel - 0.15}]] [apply $um [expr {$yTrack - 0.15}]] \
+                    [apply $um [expr {$xLabel + 0.15}]] [apply $um [expr {$yTrack + 0.15}]]
+                label $net c metal5
+                dict set portAt $net [list $xLabel $yTrack metal5]
+            }
         }
     }
     dict for {net xSpine} $spineOf {
-        set ys [lsort -real [dict get $spineYs $net]]
+        set ys [expr {[dict exists $spineYs $net] ? [lsort -real [dict get $spineYs $net]] : {}}]
+        if {$net in $bottomPorts} {lappend ys [expr {$bottomEdge + 0.15}]}
+        if {$net in $topPorts} {lappend ys [expr {$topEdge - 0.15}]}
+        set ys [lsort -real $ys]
         set y0 [expr {[lindex $ys 0] - 0.15}]
         set y1 [expr {max([lindex $ys end] + 0.15, $y0 + 0.6)}]
         apply $rect $um metal4 [expr {$xSpine - 0.15}] $y0 [expr {$xSpine + 0.15}] $y1
-        if {[lsearch -exact $ports $net] >= 0} {
-            box [apply $um [expr {$xSpine - 0.15}]] [apply $um [expr {[lindex $ys 0] - 0.15}]] \
-                [apply $um [expr {$xSpine + 0.15}]] [apply $um [expr {[lindex $ys 0] + 0.15}]]
+        if {$net in $bottomPorts || $net in $topPorts} {
+            set yLabel [expr {$net in $bottomPorts ? $bottomEdge + 0.15 : $topEdge - 0.15}]
+            box [apply $um [expr {$xSpine - 0.15}]] [apply $um [expr {$yLabel - 0.15}]] \
+                [apply $um [expr {$xSpine + 0.15}]] [apply $um [expr {$yLabel + 0.15}]]
             label $net c metal4
+            dict set portAt $net [list $xSpine $yLabel metal4]
         }
     }
     select top cell
+    return $portAt
 }
 
 # batch check, run by make ota-layout
 if {[info exists ::env(OTA_CMFB_OUT)]} {
     set out $::env(OTA_CMFB_OUT)
     file mkdir $out
-    ota_cmfb $out
+    set ports [ota_cmfb $out]
+    set file [open [file join $out ota_cmfb.ports] w]
+    dict for {net place} $ports {puts $file "$net $place"}
+    close $file
     load ota_cmfb
     cd $out
     writeall force
