@@ -52,10 +52,15 @@ signoff: netlists
 clean:
 	rm -rf build
 
-# Drawn OTA and CMFB cell, and its netlist for the match
+# Drawn OTA and CMFB cell, and the netlist that its match is checked against
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-ota-layout:
-	@mkdir -p build/layout build/scratch/part
-	OTA_CMFB_OUT=$(CURDIR)/build/layout OTA_CMFB_PART=$(CURDIR)/build/scratch/part/ota_cmfb.spice \
+ota-layout: build/netlist/ota_dual.spice build/netlist/cmfb.spice
+	@mkdir -p build/layout build/scratch
+	OTA_CMFB_OUT=$(CURDIR)/build/layout \
 	  magic -dnull -noconsole -rcfile $(MAGICRC) layout/ota_cmfb.tcl > build/layout/magic.log 2>&1
 	@test -s build/layout/ota_cmfb.gds
+	{ echo '* ota_cmfb for the layout match, written by make ota-layout'; \
+	  echo '.subckt ota_cmfb VDD VSS INAP INAN INBP INBN OUTP OUTN ENA ENB VBN VBNC VBPC VOCM VBP CK1 CK1B CK2 CK2B'; \
+	  echo 'xota VDD VSS INAP INAN INBP INBN OUTP OUTN ENA ENB VBN VBNC VBPC VCTRL ota_dual'; \
+	  echo 'xcmfb VDD VSS OUTP OUTN VCTRL VOCM VBP CK1 CK1B CK2 CK2B cmfb'; \
+	  echo '.ends'; cat build/netlist/ota_dual.spice build/netlist/cmfb.spice; } > build/scratch/ota_cmfb.spice

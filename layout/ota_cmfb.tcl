@@ -228,17 +228,22 @@ proc ota_cmfb {{resistorFolder .}} {
         set device($name) [list $kind $w $l $nf $drain $gate $source $body]
     }
 
-    # placement, row by row
+    # Rows are drawn twice: once in a scratch cell to learn their widths, then
+    # centred on one vertical axis in ota_cmfb.
     set pitch 0.6
     set gap 1.0
-    set rowBase 0.0
     set xStart 0.0
-    set verticals {}
+    set shifts {}
+    foreach cell {ota_cmfb_measure ota_cmfb} {
+    load $cell
+    set rowBase 0.0
     set channels {}
+    set spans {}
+    set bands {}
     set rowIndex 0
     set rowsRight 0.0
     foreach row [ota_cmfb_floorplan] {
-        set x $xStart
+        set x [expr {$xStart + ([dict exists $shifts $rowIndex] ? [dict get $shifts $rowIndex] : 0.0)}]
         set sBar [expr {$rowBase + 0.35}]
         set dBar [expr {$rowBase + 0.95}]
         set tapY [expr {$rowBase + 1.55}]
@@ -294,7 +299,7 @@ proc ota_cmfb {{resistorFolder .}} {
                 set xc [expr {$x + 0.5}]
                 # contacts 0.28 um beyond each end of the body
                 set segment [ota_cmfb_resistor $l $resistorFolder]
-                load ota_cmfb
+                load $cell
                 set x0 [expr {$xc - 0.25}]
                 set y0 [expr {$rowBase + 0.8 + 0.28}]
                 box [apply $um $x0] [apply $um $y0] [apply $um $x0] [apply $um $y0]
@@ -448,6 +453,20 @@ proc ota_cmfb {{resistorFolder .}} {
             set net [lindex $piece 0]
             if {[lsearch -exact $nets $net] < 0} {lappend nets $net}
         }
+        # the two sides of a signal take the outer tracks, positive on top
+        set first {}
+        set last {}
+        set middle {}
+        foreach net $nets {
+            if {$net in {INAP INBP OUTP}} {
+                lappend first $net
+            } elseif {$net in {INAN INBN OUTN}} {
+                lappend last $net
+            } else {
+                lappend middle $net
+            }
+        }
+        set nets [concat $last $middle $first]
         set trackY {}
         set k 0
         foreach net $nets {
@@ -463,8 +482,19 @@ proc ota_cmfb {{resistorFolder .}} {
             dict lappend spans $rowIndex,$net $xT
         }
         lappend channels [list $rowIndex $trackY]
-        set rowBase [expr {$rowTop + 0.35 + [llength $nets] * $pitch + 0.3}]
+        set rowEnd [expr {$rowTop + 0.35 + [llength $nets] * $pitch + 0.3}]
+        lappend bands [list $rowIndex $rowBase $rowEnd [expr {$x - $gap}]]
+        set rowBase $rowEnd
         incr rowIndex
+    }
+    if {$cell eq "ota_cmfb_measure"} {
+        foreach band $bands {
+            lassign $band index yLow yHigh xEnd
+            dict set shifts $index [expr {round(($rowsRight - $gap - $xEnd) / 2.0 / 0.01) * 0.01}]
+        }
+        load ota_cmfb
+        cellname delete ota_cmfb_measure
+    }
     }
 
     # Metal4 spines beside the rows, for nets that meet several channels or
@@ -486,7 +516,7 @@ proc ota_cmfb {{resistorFolder .}} {
         if {$count > 1 || $net in $topPorts || $net in $bottomPorts} {
             if {$net in $rightPorts} {
                 dict set spineOf $net $rightX
-                set rightX [expr {$rightX + $pitch}]
+                set rightX [expr {$rightX + 3 * $pitch}]
             } else {
                 dict set spineOf $net $leftX
                 set leftX [expr {$leftX - $pitch}]
@@ -494,7 +524,7 @@ proc ota_cmfb {{resistorFolder .}} {
         }
     }
     set leftEdge [expr {$leftX + $pitch - 0.15}]
-    set rightEdge [expr {$rightX - $pitch + 0.15}]
+    set rightEdge [expr {$rightX - 3 * $pitch + 0.15}]
     set bottomEdge -0.6
     set topEdge $rowBase
     set portAt {}
@@ -553,63 +583,15 @@ if {[info exists ::env(OTA_CMFB_OUT)]} {
     file mkdir $out
     set ports [ota_cmfb $out]
     set file [open [file join $out ota_cmfb.ports] w]
-    dict for {net place} $ports {puts $file "$net $place"}
+    dict for {net place} $ports {
+        lassign $place x y layer
+        puts $file [format "%-5s %8.2f %8.2f %s" $net $x $y $layer]
+    }
     close $file
     load ota_cmfb
     cd $out
     writeall force
     gds write ota_cmfb.gds
 
-    # devices drawn so far, as a netlist for a partial match
-    if {[info exists ::env(OTA_CMFB_PART)]} {
-        set drawn [concat {*}[ota_cmfb_floorplan]]
-        array set total {}
-        set capacitors {}
-        set order {}
-        set nets {}
-        foreach {name kind w l nf drain gate source body} [ota_cmfb_devices] {
-            if {[lsearch -exact $drawn $name] < 0 || ($drain eq $gate && $gate eq $source)} continue
-            if {$kind eq "c"} {
-                lappend capacitors "X$name $drain $gate cap_cmim w=${w}e-6 l=${l}e-6 m=1"
-                continue
-            }
-            if {$kind eq "r"} {
-                regsub {[a-z]$} $name {} base
-                if {![info exists resistor($base)]} {set resistor($base) [list $drain $drain 0]}
-                lassign $resistor($base) first last length
-                set resistor($base) [list $first $gate [expr {$length + $l}]]
-                continue
-            }
-            regsub {[a-z]$} $name {} base
-            if {![info exists total($base)]} {
-                lappend order $base
-                set total($base) [list $kind 0 $l 0 $drain $gate $source $body]
-            }
-            lassign $total($base) k wSum l nfSum d g s b
-            set total($base) [list $k [expr {$wSum + $w}] $l [expr {$nfSum + $nf}] $d $g $s $b]
-        }
-        set ports {VDD VSS INAP INAN INBP INBN OUTP OUTN ENA ENB VBN VBNC VBPC VOCM VBP CK1 CK1B CK2 CK2B}
-        set used {}
-        set lines {}
-        foreach base $order {
-            lassign $total($base) k w l nf d g s b
-            set model [expr {$k eq "n" ? "sg13_lv_nmos" : "sg13_lv_pmos"}]
-            lappend lines "X$base $d $g $s $b $model w=${w}u l=${l}u ng=$nf m=1"
-            foreach net [list $d $g $s $b] {
-                if {[lsearch -exact $ports $net] >= 0 && [lsearch -exact $used $net] < 0} {lappend used $net}
-            }
-        }
-        set lines [concat $lines $capacitors]
-        foreach base [array names resistor] {
-            lassign $resistor($base) first last length
-            lappend lines "X$base $first $last VSS rppd w=0.5e-6 l=${length}e-6 m=1 b=0"
-        }
-        set file [open $::env(OTA_CMFB_PART) w]
-        puts $file "* devices of ota_cmfb drawn so far, written by layout/ota_cmfb.tcl"
-        puts $file ".subckt ota_cmfb [lsort $used]"
-        puts $file [join $lines \n]
-        puts $file ".ends"
-        close $file
-    }
     quit -noprompt
 }
