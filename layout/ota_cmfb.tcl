@@ -233,276 +233,290 @@ proc ota_cmfb {{resistorFolder .}} {
     set pitch 0.6
     set gap 1.0
     set xStart 0.0
-    set shifts {}
-    foreach cell {ota_cmfb_measure ota_cmfb} {
-    load $cell
-    set rowBase 0.0
-    set channels {}
-    set spans {}
-    set bands {}
-    set rowIndex 0
-    set rowsRight 0.0
-    foreach row [ota_cmfb_floorplan] {
-        set x [expr {$xStart + ([dict exists $shifts $rowIndex] ? [dict get $shifts $rowIndex] : 0.0)}]
-        set sBar [expr {$rowBase + 0.35}]
-        set dBar [expr {$rowBase + 0.95}]
-        set tapY [expr {$rowBase + 1.55}]
-        set diffBottom [expr {$rowBase + 2.6}]
-        set rowTop $diffBottom
-        set pieces {}
-        set lastKind ""
-        foreach name $row {
-            lassign $device($name) kind w l nf drain gate source body
-            # wells of different bodies stay 1.8 um apart
-            if {$lastKind ne "" && $lastKind ne $kind} {set x [expr {$x + 1.0}]}
-            if {$lastKind eq "p" && $kind eq "p" && $lastBody ne $body} {
-                set x [expr {$x + 2.2}]
-            }
-            set lastKind $kind
-            set lastBody $body
-
-            # MIM capacitor: top plate out on TopMetal1 to the left, bottom
-            # plate out on Metal5 to the right, both down to Metal4
-            if {$kind eq "c"} {
-                set half [expr {$w / 2.0}]
-                set plate [expr {$half + 0.6}]
-                set xTop [expr {$x + 1.0}]
-                set xc [expr {$xTop + 1.6 + $half}]
-                set yc [expr {$rowBase + 0.8 + $plate}]
-                box 0 0 0 0
-                magic::gencell sg13g2::cap_cmim $name w $w l $l
-                set center [apply $where $name/C1]
-                select cell $name
-                move [apply $um [expr {$xc - [lindex $center 0]}]] \
-                    [apply $um [expr {$yc - [lindex $center 1]}]]
-                set xTab [expr {$xc + $half + 1.3}]
-                apply $rect $um metal5 [expr {$xc + $plate - 0.1}] [expr {$yc - 0.3}] \
-                    [expr {$xTab + 0.3}] [expr {$yc + 0.3}]
-                apply $via $um $rect via4 $xTab $yc
-                lappend pieces [list $gate $xTab $yc]
-                # TopVia1 keeps 1.17 um from the capacitor contact
-                apply $rect $um metal6 [expr {$xTop - 0.9}] [expr {$yc - 0.9}] \
-                    [expr {$xc - $half + 0.2}] [expr {$yc + 0.9}]
-                apply $rect $um metal5 [expr {$xTop - 0.45}] [expr {$yc - 0.45}] \
-                    [expr {$xTop + 0.45}] [expr {$yc + 0.45}]
-                apply $rect $um via5 [expr {$xTop - 0.31}] [expr {$yc - 0.31}] \
-                    [expr {$xTop + 0.31}] [expr {$yc + 0.31}]
-                apply $via $um $rect via4 $xTop $yc
-                lappend pieces [list $drain $xTop $yc]
-                if {$yc + $plate + 0.5 > $rowTop} {set rowTop [expr {$yc + $plate + 0.5}]}
-                set x [expr {$xTab + 0.4 + $gap}]
-                continue
-            }
-
-            # poly resistor segment, upright, ends wired in series by tracks
-            if {$kind eq "r"} {
-                set xc [expr {$x + 0.5}]
-                # contacts 0.28 um beyond each end of the body
-                set segment [ota_cmfb_resistor $l $resistorFolder]
-                load $cell
-                set x0 [expr {$xc - 0.25}]
-                set y0 [expr {$rowBase + 0.8 + 0.28}]
-                box [apply $um $x0] [apply $um $y0] [apply $um $x0] [apply $um $y0]
-                getcell $segment child 0 0
-                identify $name
-                set yBottom [expr {$y0 - 0.28}]
-                set yTop [expr {$y0 + $l + 0.28}]
-                foreach yEnd [list $yTop $yBottom] {
-                    apply $via $um $rect via1 $xc $yEnd
-                    apply $rect $um metal2 [expr {$xc - 0.2}] [expr {$yEnd - 0.25}] \
-                        [expr {$xc + 0.2}] [expr {$yEnd + 0.25}]
-                    apply $via $um $rect via2 $xc $yEnd
-                }
-                apply $rect $um metal3 [expr {$xc - 0.2}] [expr {$yTop - 0.2}] \
-                    [expr {$xc + 0.2}] [expr {$yTop + 0.2}]
-                apply $via $um $rect via3 $xc $yTop
-                lappend pieces [list $drain $xc $yTop]
-                apply $rect $um metal3 [expr {$xc - 0.2}] [expr {$yBottom - 0.2}] \
-                    [expr {$xc + 0.8}] [expr {$yBottom + 0.2}]
-                apply $via $um $rect via3 [expr {$xc + 0.6}] $yBottom
-                lappend pieces [list $gate [expr {$xc + 0.6}] $yBottom]
-                if {$yTop + 0.6 > $rowTop} {set rowTop [expr {$yTop + 0.6}]}
-                set x [expr {$xc + 0.95 + $gap}]
-                continue
-            }
-
-            set finger [expr {double($w) / $nf}]
-            set cellType [expr {$kind eq "n" ? "sg13_lv_nmos" : "sg13_lv_pmos"}]
-            # Fingers under 0.45 um get their gate contact drawn here, away
-            # from the diffusion, since the generator's contact sits 0.16 um
-            # from the drain and source Metal1.
-            set narrow [expr {$finger < 0.45}]
-            box 0 0 0 0
-            magic::gencell sg13g2::$cellType $name w $finger l $l nf $nf \
-                guard 0 topc [expr {!$narrow}] botc 0 viagate 0
-            # the instance lands with its corner at the origin
-            if {$nf == 1} {
-                set first [apply $where $name/D]
-                set second [apply $where $name/S]
-            } else {
-                set first [apply $where $name/D0]
-                set second [apply $where $name/S1]
-            }
-            set fingerPitch [expr {[lindex $second 0] - [lindex $first 0]}]
-            set dx [expr {$x + 0.75 - [lindex $first 0]}]
-            set dy [expr {$diffBottom + $finger / 2.0 - [lindex $first 1]}]
-            set dx [expr {round($dx / $grid) * $grid}]
-            set dy [expr {round($dy / $grid) * $grid}]
-            select cell $name
-            move [apply $um $dx] [apply $um $dy]
-            set x0 [expr {[lindex $first 0] + $dx}]
-            set yc [expr {[lindex $first 1] + $dy}]
-            set xn [expr {$x0 + $nf * $fingerPitch}]
-            set gateX0 [expr {$x0 + $fingerPitch / 2.0}]
-            set gateXn [expr {$xn - $fingerPitch / 2.0}]
-            if {$narrow} {
-                set diffTop [expr {$yc + $finger / 2.0}]
-                set gateY [expr {$diffTop + 0.55}]
-                for {set k 0} {$k < $nf} {incr k} {
-                    set xk [expr {$gateX0 + $k * $fingerPitch}]
-                    apply $rect $um poly [expr {$xk - $l / 2.0}] $diffTop \
-                        [expr {$xk + $l / 2.0}] $gateY
-                    apply $rect $um poly [expr {$xk - 0.15}] [expr {$gateY - 0.15}] \
-                        [expr {$xk + 0.15}] [expr {$gateY + 0.15}]
-                    apply $rect $um polycont [expr {$xk - 0.08}] [expr {$gateY - 0.08}] \
-                        [expr {$xk + 0.08}] [expr {$gateY + 0.08}]
-                }
-                # drain and source pads too small for the Metal1 area rule
-                for {set k 0} {$k <= $nf} {incr k} {
-                    set xk [expr {$x0 + $k * $fingerPitch}]
-                    apply $rect $um metal1 [expr {$xk - 0.1}] [expr {$yc - 0.45}] \
-                        [expr {$xk + 0.1}] $yc
-                }
-            } elseif {$nf == 1} {
-                set gateY [expr {[lindex [apply $where $name/G] 1]}]
-            } else {
-                set gateY [expr {[lindex [apply $where $name/G0] 1]}]
-            }
-
-            set xB [expr {$x0 - 0.6}]
-            set xG [expr {$xn + 0.6}]
-            set xD [expr {$xn + 1.2}]
-            set xS [expr {$xn + 1.8}]
-            set left [expr {$xB - 0.45}]
-            set right [expr {$xS + 0.45}]
-
-            # gate strap, out to its via stack on the right
-            # The strap sits 0.45 um above the gate contacts because the
-            # generator's gate vias come too close to the drain and source
-            # vias of narrow fingers.
-            set strapY [expr {$gateY + 0.45}]
-            apply $rect $um metal1 [expr {$gateX0 - 0.215}] [expr {$gateY - 0.105}] \
-                [expr {$gateXn + 0.215}] [expr {$strapY + 0.15}]
-            apply $via $um $rect via1 $gateXn $strapY
-            apply $rect $um metal2 [expr {$gateXn - 0.15}] [expr {$strapY - 0.15}] \
-                [expr {$xG + 0.15}] [expr {$strapY + 0.15}]
-            apply $via $um $rect via2 $xG $strapY
-            apply $rect $um metal3 [expr {$xG - 0.2}] [expr {$strapY - 0.2}] \
-                [expr {$xG + 0.2}] [expr {$strapY + 0.2}]
-            apply $via $um $rect via3 $xG $strapY
-            lappend pieces [list $gate $xG $strapY]
-
-            # drain and source strips down to their bars
-            for {set k 0} {$k <= $nf} {incr k} {
-                set xk [expr {$x0 + $k * $fingerPitch}]
-                set isDrain [expr {$k % 2 == 0}]
-                set bar [expr {$isDrain ? $dBar : $sBar}]
-                apply $rect $um metal2 [expr {$xk - 0.1}] [expr {$bar - 0.15}] \
-                    [expr {$xk + 0.1}] $yc
-                apply $via $um $rect via2 $xk $bar
-            }
-            foreach {bar terminal xT} [list $dBar $drain $xD $sBar $source $xS] {
-                apply $rect $um metal3 [expr {$x0 - 0.15}] [expr {$bar - 0.15}] \
-                    [expr {$xT + 0.15}] [expr {$bar + 0.15}]
-                apply $via $um $rect via3 $xT $bar
-                lappend pieces [list $terminal $xT $bar]
-            }
-
-            # body tap under the device
-            set tapDiff [expr {$kind eq "n" ? "psubdiff" : "nsubdiff"}]
-            set tapCont [expr {$kind eq "n" ? "psubdiffcont" : "nsubdiffcont"}]
-            apply $rect $um $tapDiff [expr {$left + 0.1}] [expr {$tapY - 0.22}] \
-                [expr {$right - 0.1}] [expr {$tapY + 0.22}]
-            apply $rect $um metal1 [expr {$left + 0.1}] [expr {$tapY - 0.15}] \
-                [expr {$right - 0.1}] [expr {$tapY + 0.15}]
-            apply $rect $um $tapCont [expr {$left + 0.22}] [expr {$tapY - 0.08}] \
-                [expr {$right - 0.22}] [expr {$tapY + 0.08}]
-            apply $via $um $rect via1 $xB $tapY
-            apply $rect $um metal2 [expr {$xB - 0.2}] [expr {$tapY - 0.2}] \
-                [expr {$xB + 0.2}] [expr {$tapY + 0.2}]
-            apply $via $um $rect via2 $xB $tapY
-            apply $rect $um metal3 [expr {$xB - 0.2}] [expr {$tapY - 0.2}] \
-                [expr {$xB + 0.2}] [expr {$tapY + 0.2}]
-            apply $via $um $rect via3 $xB $tapY
-            lappend pieces [list $body $xB $tapY]
-            if {$kind eq "p"} {
-                apply $rect $um nwell [expr {$left - 0.35}] [expr {$tapY - 0.5}] \
-                    [expr {$right + 0.35}] \
-                    [expr {$yc + $finger / 2.0 + 0.4}]
-            }
-
-            if {$gateY + 0.9 > $rowTop} {set rowTop [expr {$gateY + 0.9}]}
-            set x [expr {$right + $gap}]
-        }
-
-        if {$x > $rowsRight} {set rowsRight $x}
-
-        # one channel of Metal5 tracks above the row, one track a net
-        set nets {}
-        foreach piece $pieces {
-            set net [lindex $piece 0]
-            if {[lsearch -exact $nets $net] < 0} {lappend nets $net}
-        }
-        # the two sides of a signal take the outer tracks, positive on top
-        set first {}
-        set last {}
-        set middle {}
-        foreach net $nets {
-            if {$net in {INAP INBP OUTP}} {
-                lappend first $net
-            } elseif {$net in {INAN INBN OUTN}} {
-                lappend last $net
-            } else {
-                lappend middle $net
-            }
-        }
-        set nets [concat $last $middle $first]
-        set trackY {}
-        set k 0
-        foreach net $nets {
-            dict set trackY $net [expr {$rowTop + 0.35 + $k * $pitch}]
-            incr k
-        }
-        foreach piece $pieces {
-            lassign $piece net xT yT
-            set yTrack [dict get $trackY $net]
-            apply $rect $um metal4 [expr {$xT - 0.15}] [expr {$yT - 0.15}] \
-                [expr {$xT + 0.15}] [expr {$yTrack + 0.15}]
-            apply $via $um $rect via4 $xT $yTrack
-            dict lappend spans $rowIndex,$net $xT
-        }
-        lappend channels [list $rowIndex $trackY]
-        set rowEnd [expr {$rowTop + 0.35 + [llength $nets] * $pitch + 0.3}]
-        lappend bands [list $rowIndex $rowBase $rowEnd [expr {$x - $gap}]]
-        set rowBase $rowEnd
-        incr rowIndex
-    }
-    if {$cell eq "ota_cmfb_measure"} {
-        foreach band $bands {
-            lassign $band index yLow yHigh xEnd
-            dict set shifts $index [expr {round(($rowsRight - $gap - $xEnd) / 2.0 / 0.01) * 0.01}]
-        }
-        load ota_cmfb
-        cellname delete ota_cmfb_measure
-    }
-    }
-
-    # Metal4 spines beside the rows, for nets that meet several channels or
-    # leave the cell at the top or bottom
     set leftPorts {INAP INAN}
     set rightPorts {INBP INBN OUTP OUTN}
     set topPorts {VDD CK1 CK1B CK2 CK2B}
     set bottomPorts {VSS VBN VBNC VBPC VBP VOCM ENA ENB}
+    set shifts {}
+    foreach cell {ota_cmfb_measure ota_cmfb} {
+        load $cell
+        set rowBase 0.6
+        set channels {}
+        set spans {}
+        set bands {}
+        set rowIndex 0
+        set rowsRight 0.0
+        foreach row [ota_cmfb_floorplan] {
+            set x [expr {$xStart + ([dict exists $shifts $rowIndex] ? [dict get $shifts $rowIndex] : 0.0)}]
+            set sBar [expr {$rowBase + 0.35}]
+            set dBar [expr {$rowBase + 0.95}]
+            set tapY [expr {$rowBase + 1.55}]
+            set diffBottom [expr {$rowBase + 2.6}]
+            set rowTop $diffBottom
+            set pieces {}
+            set lastKind ""
+            foreach name $row {
+                lassign $device($name) kind w l nf drain gate source body
+                # wells of different bodies stay 1.8 um apart
+                if {$lastKind ne "" && $lastKind ne $kind} {set x [expr {$x + 1.0}]}
+                if {$lastKind eq "p" && $kind eq "p" && $lastBody ne $body} {
+                    set x [expr {$x + 2.2}]
+                }
+                set lastKind $kind
+                set lastBody $body
+
+                # MIM capacitor: top plate out on TopMetal1 to the left, bottom
+                # plate out on Metal5 to the right, both down to Metal4
+                if {$kind eq "c"} {
+                    set half [expr {$w / 2.0}]
+                    set plate [expr {$half + 0.6}]
+                    set xTop [expr {$x + 1.0}]
+                    set xc [expr {$xTop + 1.6 + $half}]
+                    set yc [expr {$rowBase + 0.8 + $plate}]
+                    box 0 0 0 0
+                    magic::gencell sg13g2::cap_cmim $name w $w l $l
+                    set center [apply $where $name/C1]
+                    select cell $name
+                    move [apply $um [expr {$xc - [lindex $center 0]}]] \
+                        [apply $um [expr {$yc - [lindex $center 1]}]]
+                    set xTab [expr {$xc + $half + 1.3}]
+                    apply $rect $um metal5 [expr {$xc + $plate - 0.1}] [expr {$yc - 0.3}] \
+                        [expr {$xTab + 0.3}] [expr {$yc + 0.3}]
+                    apply $via $um $rect via4 $xTab $yc
+                    lappend pieces [list $gate $xTab $yc]
+                    # TopVia1 keeps 1.17 um from the capacitor contact
+                    apply $rect $um metal6 [expr {$xTop - 0.9}] [expr {$yc - 0.9}] \
+                        [expr {$xc - $half + 0.2}] [expr {$yc + 0.9}]
+                    apply $rect $um metal5 [expr {$xTop - 0.45}] [expr {$yc - 0.45}] \
+                        [expr {$xTop + 0.45}] [expr {$yc + 0.45}]
+                    apply $rect $um via5 [expr {$xTop - 0.31}] [expr {$yc - 0.31}] \
+                        [expr {$xTop + 0.31}] [expr {$yc + 0.31}]
+                    apply $via $um $rect via4 $xTop $yc
+                    lappend pieces [list $drain $xTop $yc]
+                    if {$yc + $plate + 0.5 > $rowTop} {set rowTop [expr {$yc + $plate + 0.5}]}
+                    set x [expr {$xTab + 0.4 + $gap}]
+                    continue
+                }
+
+                # poly resistor segment, upright, ends wired in series by tracks
+                if {$kind eq "r"} {
+                    set xc [expr {$x + 0.5}]
+                    # contacts 0.28 um beyond each end of the body
+                    set segment [ota_cmfb_resistor $l $resistorFolder]
+                    load $cell
+                    set x0 [expr {$xc - 0.25}]
+                    set y0 [expr {$rowBase + 0.8 + 0.28}]
+                    box [apply $um $x0] [apply $um $y0] [apply $um $x0] [apply $um $y0]
+                    getcell $segment child 0 0
+                    identify $name
+                    set yBottom [expr {$y0 - 0.28}]
+                    set yTop [expr {$y0 + $l + 0.28}]
+                    foreach yEnd [list $yTop $yBottom] {
+                        apply $via $um $rect via1 $xc $yEnd
+                        apply $rect $um metal2 [expr {$xc - 0.2}] [expr {$yEnd - 0.25}] \
+                            [expr {$xc + 0.2}] [expr {$yEnd + 0.25}]
+                        apply $via $um $rect via2 $xc $yEnd
+                    }
+                    apply $rect $um metal3 [expr {$xc - 0.2}] [expr {$yTop - 0.2}] \
+                        [expr {$xc + 0.2}] [expr {$yTop + 0.2}]
+                    apply $via $um $rect via3 $xc $yTop
+                    lappend pieces [list $drain $xc $yTop]
+                    apply $rect $um metal3 [expr {$xc - 0.2}] [expr {$yBottom - 0.2}] \
+                        [expr {$xc + 0.8}] [expr {$yBottom + 0.2}]
+                    apply $via $um $rect via3 [expr {$xc + 0.6}] $yBottom
+                    lappend pieces [list $gate [expr {$xc + 0.6}] $yBottom]
+                    if {$yTop + 0.6 > $rowTop} {set rowTop [expr {$yTop + 0.6}]}
+                    set x [expr {$xc + 0.95 + $gap}]
+                    continue
+                }
+
+                set finger [expr {double($w) / $nf}]
+                set cellType [expr {$kind eq "n" ? "sg13_lv_nmos" : "sg13_lv_pmos"}]
+                # Fingers under 0.45 um get their gate contact drawn here, away
+                # from the diffusion, since the generator's contact sits 0.16 um
+                # from the drain and source Metal1.
+                set narrow [expr {$finger < 0.45}]
+                box 0 0 0 0
+                magic::gencell sg13g2::$cellType $name w $finger l $l nf $nf \
+                    guard 0 topc [expr {!$narrow}] botc 0 viagate 0
+                # the instance lands with its corner at the origin
+                if {$nf == 1} {
+                    set first [apply $where $name/D]
+                    set second [apply $where $name/S]
+                } else {
+                    set first [apply $where $name/D0]
+                    set second [apply $where $name/S1]
+                }
+                set fingerPitch [expr {[lindex $second 0] - [lindex $first 0]}]
+                set dx [expr {$x + 0.75 - [lindex $first 0]}]
+                set dy [expr {$diffBottom + $finger / 2.0 - [lindex $first 1]}]
+                set dx [expr {round($dx / $grid) * $grid}]
+                set dy [expr {round($dy / $grid) * $grid}]
+                select cell $name
+                move [apply $um $dx] [apply $um $dy]
+                set x0 [expr {[lindex $first 0] + $dx}]
+                set yc [expr {[lindex $first 1] + $dy}]
+                set xn [expr {$x0 + $nf * $fingerPitch}]
+                set gateX0 [expr {$x0 + $fingerPitch / 2.0}]
+                set gateXn [expr {$xn - $fingerPitch / 2.0}]
+                if {$narrow} {
+                    set diffTop [expr {$yc + $finger / 2.0}]
+                    set gateY [expr {$diffTop + 0.55}]
+                    for {set k 0} {$k < $nf} {incr k} {
+                        set xk [expr {$gateX0 + $k * $fingerPitch}]
+                        apply $rect $um poly [expr {$xk - $l / 2.0}] $diffTop \
+                            [expr {$xk + $l / 2.0}] $gateY
+                        apply $rect $um poly [expr {$xk - 0.15}] [expr {$gateY - 0.15}] \
+                            [expr {$xk + 0.15}] [expr {$gateY + 0.15}]
+                        apply $rect $um polycont [expr {$xk - 0.08}] [expr {$gateY - 0.08}] \
+                            [expr {$xk + 0.08}] [expr {$gateY + 0.08}]
+                    }
+                    # drain and source pads too small for the Metal1 area rule
+                    for {set k 0} {$k <= $nf} {incr k} {
+                        set xk [expr {$x0 + $k * $fingerPitch}]
+                        apply $rect $um metal1 [expr {$xk - 0.1}] [expr {$yc - 0.45}] \
+                            [expr {$xk + 0.1}] $yc
+                    }
+                } elseif {$nf == 1} {
+                    set gateY [expr {[lindex [apply $where $name/G] 1]}]
+                } else {
+                    set gateY [expr {[lindex [apply $where $name/G0] 1]}]
+                }
+
+                set xB [expr {$x0 - 0.6}]
+                set xG [expr {$xn + 0.6}]
+                set xD [expr {$xn + 1.2}]
+                set xS [expr {$xn + 1.8}]
+                set left [expr {$xB - 0.45}]
+                set right [expr {$xS + 0.45}]
+
+                # gate strap, out to its via stack on the right
+                # The strap sits 0.45 um above the gate contacts because the
+                # generator's gate vias come too close to the drain and source
+                # vias of narrow fingers.
+                set strapY [expr {$gateY + 0.45}]
+                apply $rect $um metal1 [expr {$gateX0 - 0.215}] [expr {$gateY - 0.105}] \
+                    [expr {$gateXn + 0.215}] [expr {$strapY + 0.15}]
+                apply $via $um $rect via1 $gateXn $strapY
+                apply $rect $um metal2 [expr {$gateXn - 0.15}] [expr {$strapY - 0.15}] \
+                    [expr {$xG + 0.15}] [expr {$strapY + 0.15}]
+                apply $via $um $rect via2 $xG $strapY
+                apply $rect $um metal3 [expr {$xG - 0.2}] [expr {$strapY - 0.2}] \
+                    [expr {$xG + 0.2}] [expr {$strapY + 0.2}]
+                apply $via $um $rect via3 $xG $strapY
+                lappend pieces [list $gate $xG $strapY]
+
+                # drain and source strips down to their bars
+                for {set k 0} {$k <= $nf} {incr k} {
+                    set xk [expr {$x0 + $k * $fingerPitch}]
+                    set isDrain [expr {$k % 2 == 0}]
+                    set bar [expr {$isDrain ? $dBar : $sBar}]
+                    apply $rect $um metal2 [expr {$xk - 0.1}] [expr {$bar - 0.15}] \
+                        [expr {$xk + 0.1}] $yc
+                    apply $via $um $rect via2 $xk $bar
+                }
+                foreach {bar terminal xT} [list $dBar $drain $xD $sBar $source $xS] {
+                    apply $rect $um metal3 [expr {$x0 - 0.15}] [expr {$bar - 0.15}] \
+                        [expr {$xT + 0.15}] [expr {$bar + 0.15}]
+                    apply $via $um $rect via3 $xT $bar
+                    lappend pieces [list $terminal $xT $bar]
+                }
+
+                # body tap under the device
+                set tapDiff [expr {$kind eq "n" ? "psubdiff" : "nsubdiff"}]
+                set tapCont [expr {$kind eq "n" ? "psubdiffcont" : "nsubdiffcont"}]
+                apply $rect $um $tapDiff [expr {$left + 0.1}] [expr {$tapY - 0.22}] \
+                    [expr {$right - 0.1}] [expr {$tapY + 0.22}]
+                apply $rect $um metal1 [expr {$left + 0.1}] [expr {$tapY - 0.15}] \
+                    [expr {$right - 0.1}] [expr {$tapY + 0.15}]
+                apply $rect $um $tapCont [expr {$left + 0.22}] [expr {$tapY - 0.08}] \
+                    [expr {$right - 0.22}] [expr {$tapY + 0.08}]
+                apply $via $um $rect via1 $xB $tapY
+                apply $rect $um metal2 [expr {$xB - 0.2}] [expr {$tapY - 0.2}] \
+                    [expr {$xB + 0.2}] [expr {$tapY + 0.2}]
+                apply $via $um $rect via2 $xB $tapY
+                apply $rect $um metal3 [expr {$xB - 0.2}] [expr {$tapY - 0.2}] \
+                    [expr {$xB + 0.2}] [expr {$tapY + 0.2}]
+                apply $via $um $rect via3 $xB $tapY
+                lappend pieces [list $body $xB $tapY]
+                if {$kind eq "p"} {
+                    apply $rect $um nwell [expr {$left - 0.35}] [expr {$tapY - 0.5}] \
+                        [expr {$right + 0.35}] \
+                        [expr {$yc + $finger / 2.0 + 0.4}]
+                }
+
+                if {$gateY + 0.9 > $rowTop} {set rowTop [expr {$gateY + 0.9}]}
+                set x [expr {$right + $gap}]
+            }
+
+            if {$x > $rowsRight} {set rowsRight $x}
+
+            # one channel of Metal5 tracks above the row, one track a net
+            set nets {}
+            foreach piece $pieces {
+                set net [lindex $piece 0]
+                if {[lsearch -exact $nets $net] < 0} {lappend nets $net}
+            }
+            # the two sides of a signal take the outer tracks, positive on top
+            set first {}
+            set last {}
+            set middle {}
+            foreach net $nets {
+                if {$net in {INAP INBP OUTP}} {
+                    lappend first $net
+                } elseif {$net in {INAN INBN OUTN}} {
+                    lappend last $net
+                } else {
+                    lappend middle $net
+                }
+            }
+            set nets [concat $last $middle $first]
+            set trackY {}
+            set k 0
+            foreach net $nets {
+                dict set trackY $net [expr {$rowTop + 0.35 + $k * $pitch}]
+                incr k
+            }
+            foreach piece $pieces {
+                lassign $piece net xT yT
+                set yTrack [dict get $trackY $net]
+                apply $rect $um metal4 [expr {$xT - 0.15}] [expr {$yT - 0.15}] \
+                    [expr {$xT + 0.15}] [expr {$yTrack + 0.15}]
+                apply $via $um $rect via4 $xT $yTrack
+                dict lappend spans $rowIndex,$net $xT
+            }
+            lappend channels [list $rowIndex $trackY]
+            set rowEnd [expr {$rowTop + 0.35 + [llength $nets] * $pitch + 0.3}]
+            lappend bands [list $rowIndex $rowBase $rowEnd [expr {$x - $gap}]]
+            set rowBase $rowEnd
+            incr rowIndex
+        }
+        if {$cell eq "ota_cmfb_measure"} {
+            foreach band $bands {
+                lassign $band index yLow yHigh xEnd
+                dict set shifts $index [expr {round(($rowsRight - $gap - $xEnd) / 2.0 / 0.01) * 0.01}]
+            }
+            # left spines counted so that the cell starts at the origin
+            set leftCount 0
+            set seen {}
+            foreach channel $channels {
+                lassign $channel index trackY
+                foreach net [dict keys $trackY] {dict incr seen $net}
+            }
+            foreach net [lsort -unique [concat [dict keys $seen] CK1 CK2]] {
+                set count [expr {[dict exists $seen $net] ? [dict get $seen $net] : 0}]
+                if {($count > 1 || $net in $topPorts || $net in $bottomPorts) && $net ni $rightPorts} {
+                    incr leftCount
+                }
+            }
+            set xStart [expr {0.95 + ($leftCount - 1) * $pitch}]
+            load ota_cmfb
+            cellname delete ota_cmfb_measure
+        }
+    }
+
+    # Metal4 spines beside the rows, for nets that meet several channels or
+    # leave the cell at the top or bottom
     set netChannels {}
     foreach channel $channels {
         lassign $channel index trackY
@@ -525,7 +539,7 @@ proc ota_cmfb {{resistorFolder .}} {
     }
     set leftEdge [expr {$leftX + $pitch - 0.15}]
     set rightEdge [expr {$rightX - 3 * $pitch + 0.15}]
-    set bottomEdge -0.6
+    set bottomEdge 0.0
     set topEdge $rowBase
     set portAt {}
 
