@@ -506,7 +506,7 @@ proc ota_cmfb {{resistorFolder .}} {
             foreach net [lsort -unique [concat [dict keys $seen] CK1 CK2]] {
                 set count [expr {[dict exists $seen $net] ? [dict get $seen $net] : 0}]
                 if {($count > 1 || $net in $topPorts || $net in $bottomPorts) && $net ni $rightPorts} {
-                    incr leftCount
+                    incr leftCount [expr {$net in {VDD VSS} ? 3 : 1}]
                 }
             }
             set xStart [expr {0.95 + ($leftCount - 1) * $pitch}]
@@ -531,6 +531,10 @@ proc ota_cmfb {{resistorFolder .}} {
             if {$net in $rightPorts} {
                 dict set spineOf $net $rightX
                 set rightX [expr {$rightX + 3 * $pitch}]
+            } elseif {$net in {VDD VSS}} {
+                # supplies get 1.2 um spines, three slots wide
+                dict set spineOf $net [expr {$leftX - $pitch}]
+                set leftX [expr {$leftX - 3 * $pitch}]
             } else {
                 dict set spineOf $net $leftX
                 set leftX [expr {$leftX - $pitch}]
@@ -578,7 +582,8 @@ proc ota_cmfb {{resistorFolder .}} {
         set ys [lsort -real $ys]
         set y0 [expr {[lindex $ys 0] - 0.15}]
         set y1 [expr {max([lindex $ys end] + 0.15, $y0 + 0.6)}]
-        apply $rect $um metal4 [expr {$xSpine - 0.15}] $y0 [expr {$xSpine + 0.15}] $y1
+        set half [expr {$net in {VDD VSS} ? 0.6 : 0.15}]
+        apply $rect $um metal4 [expr {$xSpine - $half}] $y0 [expr {$xSpine + $half}] $y1
         if {$net in $bottomPorts || $net in $topPorts} {
             set yLabel [expr {$net in $bottomPorts ? $bottomEdge + 0.15 : $topEdge - 0.15}]
             box [apply $um [expr {$xSpine - 0.15}]] [apply $um [expr {$yLabel - 0.15}]] \
