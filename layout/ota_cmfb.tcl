@@ -161,8 +161,8 @@ proc ota_cmfb_floorplan {} {
         {M10 M9 M15 M16}
         {DB1 M13a M14a M14b M13b DB2}
         {DA1 M7a M8a M8b M7b DA2}
-        {M29 M33 M20 M21 M49 M53 M40 M41 M11 M5 M6 M12 M46 M45 M56 M50 M26 M25 M36 M30}
-        {M28 M27 M17 M18 M19 M31 M32 M37 M38 M39 M47 M48 M71 M42 M43 M44 M51 M52 M22 M23 M24 M34 M35 M54 M55}
+        {M29 M33 M20 M21 M5 M49 M53 M40 M41 M11 M12 M46 M45 M56 M50 M6 M26 M25 M36 M30}
+        {M28 M27 M17 M18 M19 M31 M32 M37 M38 M39 M51 M52 M71 M55 M54 M44 M43 M42 M35 M34 M24 M23 M22 M47 M48}
         {CM17 CM19 CM23 CM25 CM24 CM26 M1 M3 M4 M2 CM33 CM35 CM34 CM36}
         {CM21 CM27 CM29 CM31 CM37 CM39 CM18 CM1 CM3 CM4 CM9 CM11 CM12 CM2 CM10 CM14 CM6 CM16 CM15 CM13 CM8 CM7 CM5 CM20 CM40 CM38 CM32 CM30 CM28 CM22}
         {CC7 CC9 CC3 CC5 CC1 CC2 CC6 CC4 CC10 CC8}
@@ -468,11 +468,14 @@ proc ota_cmfb {{resistorFolder .}} {
                     lappend middle $net
                 }
             }
+            # and a free track apart from the rest, against coupling to long neighbours
+            if {[llength $last] > 0} {lappend last {}}
+            if {[llength $first] > 0} {set first [linsert $first 0 {}]}
             set nets [concat $last $middle $first]
             set trackY {}
             set k 0
             foreach net $nets {
-                dict set trackY $net [expr {$rowTop + 0.35 + $k * $pitch}]
+                if {$net ne ""} {dict set trackY $net [expr {$rowTop + 0.35 + $k * $pitch}]}
                 incr k
             }
             foreach piece $pieces {
@@ -494,6 +497,25 @@ proc ota_cmfb {{resistorFolder .}} {
                 lassign $band index yLow yHigh xEnd
                 dict set shifts $index [expr {round(($rowsRight - $gap - $xEnd) / 2.0 / 0.01) * 0.01}]
             }
+            # a spine goes on the side where most of its net lies
+            set axis [expr {($rowsRight - $gap) / 2.0}]
+            set placesOf {}
+            dict for {key places} $spans {
+                lassign [split $key ,] index net
+                foreach xT $places {
+                    dict lappend placesOf $net [expr {$xT + [dict get $shifts $index]}]
+                }
+            }
+            set sideOf {}
+            dict for {net places} $placesOf {
+                set mean [expr {[tcl::mathop::+ {*}$places] / [llength $places]}]
+                if {$net in $rightPorts || ($mean > $axis && $net ni $topPorts && $net ni $bottomPorts)} {
+                    dict set sideOf $net right
+                } else {
+                    dict set sideOf $net left
+                }
+            }
+
             # left spines counted so that the cell starts at the origin
             set leftCount 0
             set seen {}
@@ -503,7 +525,8 @@ proc ota_cmfb {{resistorFolder .}} {
             }
             foreach net [lsort -unique [concat [dict keys $seen] CK1 CK2]] {
                 set count [expr {[dict exists $seen $net] ? [dict get $seen $net] : 0}]
-                if {($count > 1 || $net in $topPorts || $net in $bottomPorts) && $net ni $rightPorts} {
+                set side [expr {[dict exists $sideOf $net] ? [dict get $sideOf $net] : "left"}]
+                if {($count > 1 || $net in $topPorts || $net in $bottomPorts) && $side eq "left"} {
                     incr leftCount [expr {$net in {VDD VSS} ? 3 : 1}]
                 }
             }
@@ -522,13 +545,20 @@ proc ota_cmfb {{resistorFolder .}} {
     }
     set leftX [expr {$xStart - 0.8}]
     set rightX [expr {$rowsRight + 0.8}]
+    set lastRight $rightX
     set spineOf {}
     foreach net [lsort [concat [dict keys $netChannels] CK1 CK2]] {
         set count [expr {[dict exists $netChannels $net] ? [llength [dict get $netChannels $net]] : 0}]
         if {$count > 1 || $net in $topPorts || $net in $bottomPorts} {
+            set side [expr {[dict exists $sideOf $net] ? [dict get $sideOf $net] : "left"}]
             if {$net in $rightPorts} {
                 dict set spineOf $net $rightX
+                set lastRight $rightX
                 set rightX [expr {$rightX + 3 * $pitch}]
+            } elseif {$side eq "right"} {
+                dict set spineOf $net $rightX
+                set lastRight $rightX
+                set rightX [expr {$rightX + $pitch}]
             } elseif {$net in {VDD VSS}} {
                 # supplies get 1.2 um spines, three slots wide
                 dict set spineOf $net [expr {$leftX - $pitch}]
@@ -540,13 +570,14 @@ proc ota_cmfb {{resistorFolder .}} {
         }
     }
     set leftEdge [expr {$leftX + $pitch - 0.15}]
-    set rightEdge [expr {$rightX - 3 * $pitch + 0.15}]
+    set rightEdge [expr {$lastRight + 0.15}]
     set bottomEdge 0.0
     set topEdge $rowBase
     set portAt {}
 
     foreach channel $channels {
         lassign $channel index trackY
+        set extent {}
         dict for {net yTrack} $trackY {
             set xs [dict get $spans $index,$net]
             if {[dict exists $spineOf $net]} {
@@ -559,6 +590,20 @@ proc ota_cmfb {{resistorFolder .}} {
             set x1 [expr {max([lindex $xs end] + 0.15, $x0 + 0.6)}]
             if {$net in $leftPorts} {set x0 $leftEdge}
             if {$net in $rightPorts} {set x1 $rightEdge}
+            dict set extent $net [list $x0 $x1]
+        }
+        # both sides of a signal get tracks of the same span
+        foreach {positive negative} {INAP INAN INBP INBN OUTP OUTN} {
+            if {[dict exists $extent $positive] && [dict exists $extent $negative]} {
+                lassign [dict get $extent $positive] p0 p1
+                lassign [dict get $extent $negative] n0 n1
+                set both [list [expr {min($p0, $n0)}] [expr {max($p1, $n1)}]]
+                dict set extent $positive $both
+                dict set extent $negative $both
+            }
+        }
+        dict for {net yTrack} $trackY {
+            lassign [dict get $extent $net] x0 x1
             apply $rect $um metal5 $x0 [expr {$yTrack - 0.15}] $x1 [expr {$yTrack + 0.15}]
             if {[dict exists $spineOf $net]} {
                 dict lappend spineYs $net $yTrack
