@@ -10,7 +10,7 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 CONFIG := signoff/pipe8.toml
 
-.PHONY: all netlists test conv plots signoff switch-sweep crossed clean ota-layout
+.PHONY: all netlists test conv plots signoff switch-sweep crossed clean
 
 all: netlists
 
@@ -54,6 +54,7 @@ clean:
 
 # Drawn OTA and CMFB cell, and the netlist that its match is checked against
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+.PHONY: ota-layout
 ota-layout: build/netlist/ota_dual.spice build/netlist/cmfb.spice
 	@mkdir -p build/layout build/scratch
 	OTA_CMFB_OUT=$(CURDIR)/build/layout \

@@ -94,3 +94,13 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 **OTA gain short at the hot corners.** The held copy's 1 GOhm summing-node resistors carried about 0.2 nA of reset-device leakage at 105 C, which lifted the OTA inputs by 0.2 V and squeezed the input devices and cascodes: 52.3 dB at ff_hot. Fix: 1 GH inductors set the DC level of the summing nodes in the held copy. The old design then read 58.8 dB at ff_hot and the present one 61.4 dB.
 
 **Clocked output common mode above VOCM.** With the clocked copy on the real stage pair, the output common mode at the end of each phase sits 6 to 32 mV above VOCM (7.6 and 16.6 mV at tt), while the held copy sits at VOCM, so op_error_mv is 7.3 to 14.9 mV against 5 and the locked OTA figures are withheld. VCTRL agrees within 4 mV. Attempt 1: refresh capacitors of 60 fF instead of 30 fF moved the offset by -30 %. Attempt 2: all refresh switches at half width moved it by 0. Attempt 3: the four switches on VCTRL at half width moved it by +40 %. So the switches' own channel charge is not the cause. The waveforms around each phase end showed it: the comparators strobing on the early edge kick the output common mode down by 13 to 24 mV within 0.4 ns, and the CMFB's refresh switches, on the main phases, opened about 0.6 ns later, so the loop balanced the kicked values. Fix (attempt 4): the CMFB refreshes on P1E and P2E, and op_error_mv is 1.9 to 3.0 mV at every corner. A further trial with 100 kOhm of rppd in series with each refresh capacitor made the common mode worse (+1.5 and +10.4 mV at tt) and was dropped.
+
+## ota_cmfb layout
+
+**Generator guard rings fail DRC.** Transistors drawn by the kit's Magic generator with `guard 1` failed pSD.i and pSD.j in the kit's KLayout deck (the ring's implant comes within 0.3 um of the gate), and the nf = 1 devices also failed M1.b, M1.d and M2.d. Fix: devices are drawn with `guard 0`, and the script draws a tap strip under each device, 0.8 um below its diffusion, inside an N-well of its own for PMOS.
+
+**Gate contacts of narrow fingers too close.** With the generator's gate vias, the 0.5 um fingers gave 120 M2.b errors and the 0.3 um fingers 56 M1.b and M1.d errors: the gate contact lies 0.16 um from the drain and source Metal1, and the gate and strip vias 0.08 um apart on Metal2. Fix: `viagate 0`, the gate strap is lifted 0.45 um above the contacts on Metal1, and fingers under 0.45 um get a poly extension and a contact of the script's own, 0.55 um above the diffusion.
+
+**Resistors missing in the match.** Magic's rppd generator writes no EXTBlock (111/0) into the GDS, so the match found no resistor where R1 and R2 were drawn. Fix: each resistor is six 30 um segments of the kit's KLayout rppd PCell, read into Magic with `gds readonly true`, in series through Metal5 tracks. The match merges them into one 180 um device.
+
+**Coupling between input and output tracks.** The first complete cell put 39 fF between OUTP and OUTN, 4 fF between INBP and INBN, 20 fF from INAN to VSS and 16 fF from INBP to XBN (extracted layout, `signoff extract`), because the tracks of a channel were stacked in the order the nets were met and the two sides of a signal ran side by side, or next to long tracks, up to the cell edge. Fix: in every channel the positive and negative tracks take opposite ends with a free track beside each, and both get the same span. The couplings fell to 4.7 fF (outputs), 0.12 fF (inputs) and under 1 fF to any other net.

@@ -1,0 +1,111 @@
+# ota_cmfb layout
+
+`ota_cmfb` is the drawn dual-input OTA of the stage pair together with its switched-capacitor CMFB. It equals the subcircuit below, so the cell replaces `xota` and `xcmfb` of the stage pair once the top places it.
+
+    .subckt ota_cmfb VDD VSS INAP INAN INBP INBN OUTP OUTN ENA ENB VBN VBNC VBPC VOCM VBP CK1 CK1B CK2 CK2B
+    xota VDD VSS INAP INAN INBP INBN OUTP OUTN ENA ENB VBN VBNC VBPC VCTRL ota_dual
+    xcmfb VDD VSS OUTP OUTN VCTRL VOCM VBP CK1 CK1B CK2 CK2B cmfb
+    .ends
+
+The cell is drawn by the Tcl procedure `ota_cmfb` in `layout/ota_cmfb.tcl`, sourced into Magic with the kit's rc file. Transistors and MIM capacitors come from the kit's Magic generators (`sg13g2::sg13_lv_nmos`, `sg13g2::sg13_lv_pmos`, `sg13g2::cap_cmim`). Every device of both schematics is drawn at its schematic size. The two 180 um rppd resistors are drawn as six straight 30 um segments in series, each from the kit's KLayout rppd PCell, because Magic's own rppd generator writes no EXTBlock layer and the match then finds no resistor. The procedure runs `klayout -b` for this and reads the segment with `gds readonly true`, so KLayout must be on the path wherever the procedure runs, and the segment's GDS file must stay in the folder given as the procedure's argument until the top's GDS is written.
+
+`make ota-layout` draws the cell alone into `build/layout/` (`ota_cmfb.mag`, `ota_cmfb.gds`, the port positions in `ota_cmfb.ports`) and writes the subcircuit above, with the two schematic netlists, to `build/scratch/ota_cmfb.spice` for the match. It takes about 15 s.
+
+## Floorplan
+
+Devices sit in rows, each row followed by a routing channel. The rows are centred on one vertical axis, and each row is mirrored about it: devices of the positive half (XAP, GAP, YP, OUTP and the CMFB's P-side refresh switches) are placed left of the axis and their negative twins right of it. Rows from the bottom up:
+
+| Row | Contents |
+|---|---|
+| 1 | R1 and R2 (six 30 um rppd segments each) at the ends, booster hold capacitors C1 to C4 between them |
+| 2 | enable logic (M57 to M70) and the booster bias branch (M72, M73) |
+| 3 | tails M9, M15 and enable switches M10, M16 |
+| 4 | input pair B, M13 and M14 |
+| 5 | input pair A, M7 and M8 |
+| 6 | NMOS cascodes M11, M12 at the centre and M5, M6 further out, the NMOS part of each booster beside its cascode |
+| 7 | PMOS parts of the four boosters above their NMOS parts, VBT diode M71 at the centre, the per-side references and enable switches (M27, M28, M47, M48) at the ends |
+| 8 | PMOS loads M1, M2 and cascodes M3, M4 at the centre, CMFB booster PMOS on both sides |
+| 9 | CMFB refresh switches and booster NMOS, output-side switches at the centre |
+| 10 | CMFB capacitors, sense capacitors CC1 and CC2 at the centre |
+
+The axis between rows 4 and 5 divides the two input pairs: pair A lies above it and pair B below it, with the same finger order, so the pairs are symmetric about it in x. Row 5 is a copy of row 4 shifted up, not a mirror image in y.
+
+The positive half of the OTA lies left of the vertical axis, not above a horizontal one. The stack of tails, pairs, NMOS cascodes, PMOS cascodes and loads already runs from the bottom up, so the two halves are split left and right.
+
+## Wiring
+
+Each transistor is wired the same way. Its drain and source strips run down on Metal2 to two Metal3 bars below it, its gates are joined on Metal1 above it and lifted to a Metal2 strap 0.45 um higher, and its body tap (ptap for NMOS, ntap in the device's own N-well for PMOS) runs under it. From the drain bar, the source bar, the gate strap and the tap, one Metal4 line each rises into the channel above the row, where every net has one Metal5 track. Nets that reach more than one channel, and the ports on the top and bottom edges, are joined by Metal4 spines beside the rows, on the side where most of the net lies. VDD and VSS have 1.2 um spines, the other wires are 0.3 um on a 0.6 um pitch. MIM capacitors leave on TopMetal1 to the left (top plate) and on Metal5 to the right (bottom plate), and the resistor segments leave at both ends through a via stack.
+
+The generator's gate contact lies 0.16 um from the drain and source Metal1 of fingers narrower than 0.45 um, so on those (all 0.3 um CMFB switches) the gate is extended on poly and contacted 0.55 um above the diffusion by the script.
+
+## Matching
+
+| Group | Arrangement |
+|---|---|
+| Input pair A | M7 and M8 each split into two 8 um halves (two fingers each), placed A B B A, one 4 um dummy at each end with every terminal on VSS |
+| Input pair B | the same with M13 and M14, directly below pair A |
+| Cascodes and boosters | booster A-P, M5, booster B-P, M11 left of the axis and their mirror images (M12, booster B-N, M6, booster A-N) right of it |
+| Loads and cascodes | M1 M3 left and M4 M2 right of the axis |
+| CMFB | P-side switches and capacitors mirrored with the N-side ones, OUTP and OUTN devices nearest the axis |
+
+Within every channel the tracks of INAP and INAN, INBP and INBN, and OUTP and OUTN take opposite ends of the channel, positive on top, with one free track between each of them and the other nets. The two tracks of a pair are drawn with the same span.
+
+## Ports
+
+Ports are labels on metal in the top cell. Positions are the label centres in um from the cell's lower left corner, for the cell of 177.4 by 224.7 um drawn at the commit that added this note.
+
+| Port | Edge | Layer | x | y |
+|---|---|---|---|---|
+| INAP | left | Metal5 | 0.15 | 102.59 |
+| INAN | left | Metal5 | 0.15 | 98.39 |
+| INBP | right | Metal5 | 177.29 | 89.42 |
+| INBN | right | Metal5 | 177.29 | 85.22 |
+| OUTP | right | Metal5 | 177.29 | 126.36 |
+| OUTN | right | Metal5 | 177.29 | 112.56 |
+| VDD | top | Metal4 (1.2 um) | 4.35 | 224.57 |
+| CK2B | top | Metal4 | 19.35 | 224.57 |
+| CK2 | top | Metal4 | 19.95 | 224.57 |
+| CK1B | top | Metal4 | 20.55 | 224.57 |
+| CK1 | top | Metal4 | 21.15 | 224.57 |
+| VSS | bottom | Metal4 (1.2 um) | 1.95 | 0.15 |
+| VOCM | bottom | Metal4 | 3.15 | 0.15 |
+| VBPC | bottom | Metal4 | 6.15 | 0.15 |
+| VBP | bottom | Metal4 | 6.75 | 0.15 |
+| VBNC | bottom | Metal4 | 7.35 | 0.15 |
+| VBN | bottom | Metal4 | 7.95 | 0.15 |
+| ENB | bottom | Metal4 | 15.15 | 0.15 |
+| ENA | bottom | Metal4 | 16.95 | 0.15 |
+
+CK1 and CK2 connect to no device in the cmfb schematic, so their labels sit on short Metal4 stubs of their own. The left-edge and right-edge ports are Metal5 track ends, and the top and bottom ports are Metal4 spine ends, 0.3 um wide unless noted. `make ota-layout` rewrites `build/layout/ota_cmfb.ports` whenever the floorplan changes.
+
+## Checks
+
+The checks were run from a scratch configuration of kind analog (`build/scratch/ota_cmfb.toml`, not committed) that lists cell `ota_cmfb` with layout `build/layout/{cell}.gds` and schematic `build/scratch/{cell}.spice`, and includes a scratch limits file with the five corners of the stage pair's limits.
+
+| Check | Result | Run |
+|---|---|---|
+| drc | no violation in the kit's KLayout deck | `signoff run build/scratch/ota_cmfb.toml --only drc,lvs,pex --out build/signoff/ota_cmfb` |
+| lvs | 129 devices and 19 ports match | the same run |
+| pex | 2855 fF of wiring capacitance in all, capacitance only | the same run |
+| area | 39,928 um2 | the same run |
+
+Wiring capacitance of the signal nets, summed from the extracted netlist written by `signoff extract build/scratch/ota_cmfb.toml ota_cmfb` (extracted layout, wiring only, device junctions not included):
+
+| Net | fF | Coupling to its twin, fF |
+|---|---|---|
+| OUTP, OUTN | 93.5, 90.1 | 4.7 |
+| INAP, INAN | 11.4, 12.1 | 0.12 |
+| INBP, INBN | 12.3, 9.2 | 0.12 |
+| XAP, XAN | 89.8, 61.4 | |
+| XBP, XBN | 85.7, 92.1 | |
+| GAP, GAN | 53.6, 69.4 | |
+| GBP, GBN | 74.6, 66.8 | |
+| VCTRL | 116.1 | |
+
+The input nets are the summing nodes of the stage arrays, so the 9 to 12 fF each adds to the capacitance at the summing nodes that the noise estimate assumes. The settling and noise rows have not been run on this extraction yet.
+
+## Open points
+
+- The cell is routing-bound: one Metal5 track per net and channel and four Metal4 lines per device set most of its 177 by 225 um. A denser cell needs shared tracks between neighbouring rows.
+- Pair B is a shifted copy of pair A rather than its mirror image in y.
+- The cascode nodes and booster outputs differ by up to 28 fF between the two sides (XAP and XAN), because each net's verticals reach its spine from a different distance.
