@@ -194,14 +194,18 @@ layout.write('@GDS@')
 }]
     close $channel
     exec klayout -b -r $script
+    set readonly [gds readonly]
     gds readonly true
     gds read $gds
-    gds readonly false
+    gds readonly $readonly
     file delete $script
     return $cellName
 }
 
 proc ota_cmfb {{resistorFolder .}} {
+    # label positions are read back in microns
+    set savedUnits [lindex [units] 0]
+    units microns
     load ota_cmfb
     set grid 0.005
     set um {{value} {format %.3fum [expr {round($value / 0.005) * 0.005}]}}
@@ -469,8 +473,13 @@ proc ota_cmfb {{resistorFolder .}} {
                 }
             }
             # and a free track apart from the rest, against coupling to long neighbours
+            # (two for the inputs, which are the summing nodes)
             if {[llength $last] > 0} {lappend last {}}
             if {[llength $first] > 0} {set first [linsert $first 0 {}]}
+            if {[lsearch -regexp $nets {^IN}] >= 0} {
+                lappend last {}
+                set first [linsert $first 0 {}]
+            }
             set nets [concat $last $middle $first]
             set trackY {}
             set k 0
@@ -636,6 +645,7 @@ proc ota_cmfb {{resistorFolder .}} {
         }
     }
     select top cell
+    units $savedUnits
     return $portAt
 }
 

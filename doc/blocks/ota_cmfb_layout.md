@@ -48,25 +48,25 @@ The generator's gate contact lies 0.16 um from the drain and source Metal1 of fi
 | Loads and cascodes | M1 M3 left and M4 M2 right of the axis |
 | CMFB | P-side switches and capacitors mirrored with the N-side ones, OUTP and OUTN devices nearest the axis |
 
-Within every channel the tracks of INAP and INAN, INBP and INBN, and OUTP and OUTN take opposite ends of the channel, positive on top, with one free track between each of them and the other nets. The two tracks of a pair are drawn with the same span.
+Within every channel the tracks of INAP and INAN, INBP and INBN, and OUTP and OUTN take opposite ends of the channel, positive on top, with a free track between each of them and the other nets (two for the inputs). The largest coupling left on an input is 5 fF from INBP to XBN, mostly between the gate and drain lines of M14 inside the pair row. The two tracks of a pair are drawn with the same span.
 
 ## Ports
 
-Ports are labels on metal in the top cell. Positions are the label centres in um from the cell's lower left corner, for the cell of 177.4 by 224.7 um drawn at the commit that added this note.
+Ports are labels on metal in the top cell. Positions are the label centres in um from the cell's lower left corner, for the cell of 177.4 by 227.4 um drawn at the commit that added this note.
 
 | Port | Edge | Layer | x | y |
 |---|---|---|---|---|
-| INAP | left | Metal5 | 0.15 | 102.59 |
-| INAN | left | Metal5 | 0.15 | 98.39 |
-| INBP | right | Metal5 | 177.29 | 89.42 |
+| INAP | left | Metal5 | 0.15 | 104.99 |
+| INAN | left | Metal5 | 0.15 | 99.59 |
+| INBP | right | Metal5 | 177.29 | 90.62 |
 | INBN | right | Metal5 | 177.29 | 85.22 |
-| OUTP | right | Metal5 | 177.29 | 126.36 |
-| OUTN | right | Metal5 | 177.29 | 112.56 |
-| VDD | top | Metal4 (1.2 um) | 4.35 | 224.57 |
-| CK2B | top | Metal4 | 19.35 | 224.57 |
-| CK2 | top | Metal4 | 19.95 | 224.57 |
-| CK1B | top | Metal4 | 20.55 | 224.57 |
-| CK1 | top | Metal4 | 21.15 | 224.57 |
+| OUTP | right | Metal5 | 177.29 | 128.76 |
+| OUTN | right | Metal5 | 177.29 | 114.96 |
+| VDD | top | Metal4 (1.2 um) | 4.35 | 226.97 |
+| CK2B | top | Metal4 | 19.35 | 226.97 |
+| CK2 | top | Metal4 | 19.95 | 226.97 |
+| CK1B | top | Metal4 | 20.55 | 226.97 |
+| CK1 | top | Metal4 | 21.15 | 226.97 |
 | VSS | bottom | Metal4 (1.2 um) | 1.95 | 0.15 |
 | VOCM | bottom | Metal4 | 3.15 | 0.15 |
 | VBPC | bottom | Metal4 | 6.15 | 0.15 |
@@ -86,26 +86,26 @@ The checks were run from a scratch configuration of kind analog (`build/scratch/
 |---|---|---|
 | drc | no violation in the kit's KLayout deck | `signoff run build/scratch/ota_cmfb.toml --only drc,lvs,pex --out build/signoff/ota_cmfb` |
 | lvs | 129 devices and 19 ports match | the same run |
-| pex | 2855 fF of wiring capacitance in all, capacitance only | the same run |
-| area | 39,928 um2 | the same run |
+| pex | 2857 fF of wiring capacitance in all, capacitance only | the same run |
+| area | 40,353 um2 | the same run |
 
 Wiring capacitance of the signal nets, summed from the extracted netlist written by `signoff extract build/scratch/ota_cmfb.toml ota_cmfb` (extracted layout, wiring only, device junctions not included):
 
 | Net | fF | Coupling to its twin, fF |
 |---|---|---|
-| OUTP, OUTN | 93.5, 90.1 | 4.7 |
-| INAP, INAN | 11.4, 12.1 | 0.12 |
-| INBP, INBN | 12.3, 9.2 | 0.12 |
-| XAP, XAN | 89.8, 61.4 | |
-| XBP, XBN | 85.7, 92.1 | |
+| OUTP, OUTN | 93.4, 90.1 | 4.7 |
+| INAP, INAN | 10.8, 10.0 | 0.13 |
+| INBP, INBN | 10.7, 8.5 | 0.12 |
+| XAP, XAN | 90.1, 61.7 | |
+| XBP, XBN | 86.2, 90.8 | |
 | GAP, GAN | 53.6, 69.4 | |
 | GBP, GBN | 74.6, 66.8 | |
 | VCTRL | 116.1 | |
 
-The input nets are the summing nodes of the stage arrays, so the 9 to 12 fF each adds to the capacitance at the summing nodes that the noise estimate assumes. The settling and noise rows have not been run on this extraction yet.
+The input nets are the summing nodes of the stage arrays, so the 8 to 11 fF each adds to the capacitance at the summing nodes that the noise estimate assumes. The settling and noise rows have not been run on this extraction yet.
 
 ## Open points
 
-- The cell is routing-bound: one Metal5 track per net and channel and four Metal4 lines per device set most of its 177 by 225 um. A denser cell needs shared tracks between neighbouring rows.
+- The cell is routing-bound: one Metal5 track per net and channel and four Metal4 lines per device set most of its 177 by 227 um. A denser cell needs shared tracks between neighbouring rows.
 - Pair B is a shifted copy of pair A rather than its mirror image in y.
 - The cascode nodes and booster outputs differ by up to 28 fF between the two sides (XAP and XAN), because each net's verticals reach its spine from a different distance.
