@@ -387,10 +387,10 @@ proc ota_cmfb {{resistorFolder .}} {
 
                 set xB [expr {$x0 - 0.6}]
                 set xG [expr {$xn + 0.6}]
-                set xD [expr {$xn + 1.2}]
-                set xS [expr {$xn + 1.8}]
+                set xD [expr {$xn + 1.8}]
+                set xS [expr {$xn + 1.2}]
                 set left [expr {$xB - 0.45}]
-                set right [expr {$xS + 0.45}]
+                set right [expr {$xD + 0.45}]
 
                 # gate strap, out to its via stack on the right
                 # The strap sits 0.45 um above the gate contacts because the

@@ -34,7 +34,7 @@ The positive half of the OTA lies left of the vertical axis, not above a horizon
 
 ## Wiring
 
-Each transistor is wired the same way. Its drain and source strips run down on Metal2 to two Metal3 bars below it, its gates are joined on Metal1 above it and lifted to a Metal2 strap 0.45 um higher, and its body tap (ptap for NMOS, ntap in the device's own N-well for PMOS) runs under it. From the drain bar, the source bar, the gate strap and the tap, one Metal4 line each rises into the channel above the row, where every net has one Metal5 track. Nets that reach more than one channel, and the ports on the top and bottom edges, are joined by Metal4 spines beside the rows, on the side where most of the net lies. VDD and VSS have 1.2 um spines, the other wires are 0.3 um on a 0.6 um pitch. MIM capacitors leave on TopMetal1 to the left (top plate) and on Metal5 to the right (bottom plate), and the resistor segments leave at both ends through a via stack.
+Each transistor is wired the same way. Its drain and source strips run down on Metal2 to two Metal3 bars below it, its gates are joined on Metal1 above it and lifted to a Metal2 strap 0.45 um higher, and its body tap (ptap for NMOS, ntap in the device's own N-well for PMOS) runs under it. From the tap, the gate strap, the source bar and the drain bar, one Metal4 line each rises into the channel above the row, in that order from left to right so that the drain line is never next to the gate line, where every net has one Metal5 track. Nets that reach more than one channel, and the ports on the top and bottom edges, are joined by Metal4 spines beside the rows, on the side where most of the net lies. VDD and VSS have 1.2 um spines, the other wires are 0.3 um on a 0.6 um pitch. MIM capacitors leave on TopMetal1 to the left (top plate) and on Metal5 to the right (bottom plate), and the resistor segments leave at both ends through a via stack.
 
 The generator's gate contact lies 0.16 um from the drain and source Metal1 of fingers narrower than 0.45 um, so on those (all 0.3 um CMFB switches) the gate is extended on poly and contacted 0.55 um above the diffusion by the script.
 
@@ -48,7 +48,7 @@ The generator's gate contact lies 0.16 um from the drain and source Metal1 of fi
 | Loads and cascodes | M1 M3 left and M4 M2 right of the axis |
 | CMFB | P-side switches and capacitors mirrored with the N-side ones, OUTP and OUTN devices nearest the axis |
 
-Within every channel the tracks of INAP and INAN, INBP and INBN, and OUTP and OUTN take opposite ends of the channel, positive on top, with a free track between each of them and the other nets (two for the inputs). The largest coupling left on an input is 5 fF from INBP to XBN, mostly between the gate and drain lines of M14 inside the pair row. The two tracks of a pair are drawn with the same span.
+Within every channel the tracks of INAP and INAN, INBP and INBN, and OUTP and OUTN take opposite ends of the channel, positive on top, with a free track between each of them and the other nets (two for the inputs). The largest coupling left from an input to a signal node is 3.5 fF from INBP to XBN. The two tracks of a pair are drawn with the same span.
 
 ## Ports
 
@@ -93,14 +93,14 @@ Wiring capacitance of the signal nets, summed from the extracted netlist written
 
 | Net | fF | Coupling to its twin, fF |
 |---|---|---|
-| OUTP, OUTN | 93.4, 90.1 | 4.7 |
-| INAP, INAN | 10.8, 10.0 | 0.13 |
-| INBP, INBN | 10.7, 8.5 | 0.12 |
-| XAP, XAN | 90.1, 61.7 | |
-| XBP, XBN | 86.2, 90.8 | |
-| GAP, GAN | 53.6, 69.4 | |
-| GBP, GBN | 74.6, 66.8 | |
-| VCTRL | 116.1 | |
+| OUTP, OUTN | 93.8, 90.8 | 4.7 |
+| INAP, INAN | 10.7, 10.0 | 0.13 |
+| INBP, INBN | 10.5, 8.5 | 0.12 |
+| XAP, XAN | 90.4, 62.2 | |
+| XBP, XBN | 87.4, 91.0 | |
+| GAP, GAN | 50.4, 64.0 | |
+| GBP, GBN | 69.5, 61.7 | |
+| VCTRL | 120.2 | |
 
 The input nets are the summing nodes of the stage arrays, so the 8 to 11 fF each adds to the capacitance at the summing nodes that the noise estimate assumes. The settling and noise rows have not been run on this extraction yet.
 
