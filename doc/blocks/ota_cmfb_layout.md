@@ -86,7 +86,7 @@ The checks were run from a scratch configuration of kind analog (`build/scratch/
 |---|---|---|
 | drc | no violation in the kit's KLayout deck | `signoff run build/scratch/ota_cmfb.toml --only drc,lvs,pex --out build/signoff/ota_cmfb` |
 | lvs | 129 devices and 19 ports match | the same run |
-| pex | 2857 fF of wiring capacitance in all, capacitance only | the same run |
+| pex | 2861 fF of wiring capacitance in all, capacitance only | the same run |
 | area | 40,353 um2 | the same run |
 
 Wiring capacitance of the signal nets, summed from the extracted netlist written by `signoff extract build/scratch/ota_cmfb.toml ota_cmfb` (extracted layout, wiring only, device junctions not included):
