@@ -1,6 +1,9 @@
 # Dual-input OTA and its switched-capacitor CMFB, drawn as one Magic cell
 
-# Devices of ota_dual and cmfb: name, kind, total w, l, fingers, D G S B
+# Devices of ota_dual and cmfb: name, kind, total w, l, fingers, D G S B.
+# Capacitors give their top and bottom plates, resistor segments their two
+# ends. Input devices are split in halves for the common centroid, and copies
+# with m > 1 in the schematic are drawn as fingers of one device.
 proc ota_cmfb_devices {} {
     return {
         M1  p 64  0.3  16 YP    VCTRL VDD  VDD
@@ -259,7 +262,7 @@ proc ota_cmfb {{resistorFolder .}} {
             set lastKind ""
             foreach name $row {
                 lassign $device($name) kind w l nf drain gate source body
-                # wells of different bodies stay 1.8 um apart
+                # wider gaps where the device kind or the N-well's body changes
                 if {$lastKind ne "" && $lastKind ne $kind} {set x [expr {$x + 1.0}]}
                 if {$lastKind eq "p" && $kind eq "p" && $lastBody ne $body} {
                     set x [expr {$x + 2.2}]
@@ -392,10 +395,9 @@ proc ota_cmfb {{resistorFolder .}} {
                 set left [expr {$xB - 0.45}]
                 set right [expr {$xD + 0.45}]
 
-                # gate strap, out to its via stack on the right
-                # The strap sits 0.45 um above the gate contacts because the
-                # generator's gate vias come too close to the drain and source
-                # vias of narrow fingers.
+                # Gate strap, out to its via stack on the right. It sits 0.45 um
+                # above the gate contacts because the generator's gate vias come
+                # too close to the drain and source vias of narrow fingers.
                 set strapY [expr {$gateY + 0.45}]
                 apply $rect $um metal1 [expr {$gateX0 - 0.215}] [expr {$gateY - 0.105}] \
                     [expr {$gateXn + 0.215}] [expr {$strapY + 0.15}]
@@ -664,6 +666,5 @@ if {[info exists ::env(OTA_CMFB_OUT)]} {
     cd $out
     writeall force
     gds write ota_cmfb.gds
-
     quit -noprompt
 }

@@ -7,7 +7,7 @@
     xcmfb VDD VSS OUTP OUTN VCTRL VOCM VBP CK1 CK1B CK2 CK2B cmfb
     .ends
 
-The cell is drawn by the Tcl procedure `ota_cmfb` in `layout/ota_cmfb.tcl`, sourced into Magic with the kit's rc file. Transistors and MIM capacitors come from the kit's Magic generators (`sg13g2::sg13_lv_nmos`, `sg13g2::sg13_lv_pmos`, `sg13g2::cap_cmim`). Every device of both schematics is drawn at its schematic size. The two 180 um rppd resistors are drawn as six straight 30 um segments in series, each from the kit's KLayout rppd PCell, because Magic's own rppd generator writes no EXTBlock layer and the match then finds no resistor. The procedure runs `klayout -b` for this and reads the segment with `gds readonly true`, so KLayout must be on the path wherever the procedure runs, and the segment's GDS file must stay in the folder given as the procedure's argument until the top's GDS is written.
+The cell is drawn by the Tcl procedure `ota_cmfb` in `layout/ota_cmfb.tcl`, sourced into Magic with the kit's rc file. Transistors and MIM capacitors come from the kit's Magic generators (`sg13g2::sg13_lv_nmos`, `sg13g2::sg13_lv_pmos`, `sg13g2::cap_cmim`). Every device of both schematics is drawn at its schematic size. Copies made with m in the schematic (M17, M22, M37 and M42 with m = 4, M71 with m = 2) are drawn as one device with as many fingers, which the match takes as equal. The two 180 um rppd resistors are drawn as six straight 30 um segments in series, each from the kit's KLayout rppd PCell, because Magic's own rppd generator writes no EXTBlock layer and the match then finds no resistor. The procedure runs `klayout -b` for this and reads the segment with `gds readonly true`, so KLayout must be on the path wherever the procedure runs, and the segment's GDS file must stay in the folder given as the procedure's argument until the top's GDS is written.
 
 `make ota-layout` draws the cell alone into `build/layout/` (`ota_cmfb.mag`, `ota_cmfb.gds`, the port positions in `ota_cmfb.ports`) and writes the subcircuit above, with the two schematic netlists, to `build/scratch/ota_cmfb.spice` for the match. It takes about 15 s.
 
