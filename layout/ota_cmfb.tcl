@@ -508,38 +508,10 @@ proc ota_cmfb {{resistorFolder .}} {
                 lassign $band index yLow yHigh xEnd
                 dict set shifts $index [expr {round(($rowsRight - $gap - $xEnd) / 2.0 / 0.01) * 0.01}]
             }
-            # a spine goes on the side where most of its net lies
-            set axis [expr {($rowsRight - $gap) / 2.0}]
-            set placesOf {}
-            dict for {key places} $spans {
-                lassign [split $key ,] index net
-                foreach xT $places {
-                    dict lappend placesOf $net [expr {$xT + [dict get $shifts $index]}]
-                }
-            }
-            set sideOf {}
-            dict for {net places} $placesOf {
-                set mean [expr {[tcl::mathop::+ {*}$places] / [llength $places]}]
-                if {$net in $rightPorts || ($mean > $axis && $net ni $topPorts && $net ni $bottomPorts)} {
-                    dict set sideOf $net right
-                } else {
-                    dict set sideOf $net left
-                }
-            }
-
             # left spines counted so that the cell starts at the origin
             set leftCount 0
-            set seen {}
-            foreach channel $channels {
-                lassign $channel index trackY
-                foreach net [dict keys $trackY] {dict incr seen $net}
-            }
-            foreach net [lsort -unique [concat [dict keys $seen] CK1 CK2]] {
-                set count [expr {[dict exists $seen $net] ? [dict get $seen $net] : 0}]
-                set side [expr {[dict exists $sideOf $net] ? [dict get $sideOf $net] : "left"}]
-                if {($count > 1 || $net in $topPorts || $net in $bottomPorts) && $side eq "left"} {
-                    incr leftCount [expr {$net in {VDD VSS} ? 3 : 1}]
-                }
+            foreach net [concat $topPorts $bottomPorts] {
+                incr leftCount [expr {$net in {VDD VSS} ? 3 : 1}]
             }
             set xStart [expr {0.95 + ($leftCount - 1) * $pitch}]
             load ota_cmfb
@@ -547,41 +519,64 @@ proc ota_cmfb {{resistorFolder .}} {
         }
     }
 
-    # Metal4 spines beside the rows, for nets that meet several channels or
-    # leave the cell at the top or bottom
+    # Metal4 spines: nets with a port on the top or bottom edge get theirs
+    # left of the rows, the other nets that meet several channels get one
+    # among the devices
     set netChannels {}
     foreach channel $channels {
         lassign $channel index trackY
         foreach net [dict keys $trackY] {dict lappend netChannels $net $index}
     }
     set leftX [expr {$xStart - 0.8}]
-    set rightX [expr {$rowsRight + 0.8}]
-    set lastRight $rightX
     set spineOf {}
-    foreach net [lsort [concat [dict keys $netChannels] CK1 CK2]] {
-        set count [expr {[dict exists $netChannels $net] ? [llength [dict get $netChannels $net]] : 0}]
-        if {$count > 1 || $net in $topPorts || $net in $bottomPorts} {
-            set side [expr {[dict exists $sideOf $net] ? [dict get $sideOf $net] : "left"}]
-            if {$net in $rightPorts} {
-                dict set spineOf $net $rightX
-                set lastRight $rightX
-                set rightX [expr {$rightX + 3 * $pitch}]
-            } elseif {$side eq "right"} {
-                dict set spineOf $net $rightX
-                set lastRight $rightX
-                set rightX [expr {$rightX + $pitch}]
-            } elseif {$net in {VDD VSS}} {
-                # supplies get 1.2 um spines, three slots wide
-                dict set spineOf $net [expr {$leftX - $pitch}]
-                set leftX [expr {$leftX - 3 * $pitch}]
-            } else {
-                dict set spineOf $net $leftX
-                set leftX [expr {$leftX - $pitch}]
-            }
+    foreach net [lsort [concat $topPorts $bottomPorts]] {
+        if {$net in {VDD VSS}} {
+            # supplies get 1.2 um spines, three slots wide
+            dict set spineOf $net [expr {$leftX - $pitch}]
+            set leftX [expr {$leftX - 3 * $pitch}]
+        } else {
+            dict set spineOf $net $leftX
+            set leftX [expr {$leftX - $pitch}]
         }
     }
+
+    # An inner spine runs from the net's lowest channel to its highest, as
+    # near the middle of its own lines as keeps it 0.6 um from every Metal4
+    # line of the rows it passes and from the spines already placed there.
+    set taken {}
+    foreach net [lsort [dict keys $netChannels]] {
+        set indices [lsort -integer [dict get $netChannels $net]]
+        if {[llength $indices] < 2 || [dict exists $spineOf $net]} continue
+        set low [lindex $indices 0]
+        set high [lindex $indices end]
+        set own {}
+        set blocked {}
+        dict for {key places} $spans {
+            lassign [split $key ,] index other
+            if {$other eq $net} {set own [concat $own $places]}
+            if {$index >= $low && $index <= $high} {set blocked [concat $blocked $places]}
+        }
+        foreach spine $taken {
+            lassign $spine xOther lowOther highOther
+            if {$lowOther <= $high && $highOther >= $low} {lappend blocked $xOther}
+        }
+        set own [lsort -real $own]
+        set middle [lindex $own [expr {[llength $own] / 2}]]
+        for {set step 0} {$step < 4000} {incr step} {
+            set xTry [expr {$middle + (($step % 2) ? 1 : -1) * (($step + 1) / 2) * 0.05}]
+            set xTry [expr {round($xTry / 0.05) * 0.05}]
+            if {$xTry < $xStart} continue
+            set free 1
+            foreach xOther $blocked {
+                if {abs($xTry - $xOther) < 0.6} {set free 0; break}
+            }
+            if {$free} break
+        }
+        dict set spineOf $net $xTry
+        lappend taken [list $xTry $low $high]
+    }
     set leftEdge [expr {$leftX + $pitch - 0.15}]
-    set rightEdge [expr {$lastRight + 0.15}]
+    set rightEdge [expr {$rowsRight + 0.3}]
     set bottomEdge 0.0
     set topEdge $rowBase
     set portAt {}
@@ -599,8 +594,10 @@ proc ota_cmfb {{resistorFolder .}} {
             # short tracks are stretched to the minimum Metal5 area
             set x0 [expr {[lindex $xs 0] - 0.15}]
             set x1 [expr {max([lindex $xs end] + 0.15, $x0 + 0.6)}]
-            if {$net in $leftPorts} {set x0 $leftEdge}
-            if {$net in $rightPorts} {set x1 $rightEdge}
+            # a side port leaves from the lowest channel its net meets
+            set lowest [lindex [lsort -integer [dict get $netChannels $net]] 0]
+            if {$net in $leftPorts && $index == $lowest} {set x0 $leftEdge}
+            if {$net in $rightPorts && $index == $lowest} {set x1 $rightEdge}
             dict set extent $net [list $x0 $x1]
         }
         # both sides of a signal get tracks of the same span
