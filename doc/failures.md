@@ -104,3 +104,5 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 **Resistors missing in the match.** Magic's rppd generator writes no EXTBlock (111/0) into the GDS, so the match found no resistor where R1 and R2 were drawn. Fix: each resistor is six 30 um segments of the kit's KLayout rppd PCell, read into Magic with `gds readonly true`, in series through Metal5 tracks. The match merges them into one 180 um device.
 
 **Coupling between input and output tracks.** The first complete cell put 39 fF between OUTP and OUTN, 4 fF between INBP and INBN, 20 fF from INAN to VSS and 16 fF from INBP to XBN (extracted layout, `signoff extract`), because the tracks of a channel were stacked in the order the nets were met and the two sides of a signal ran side by side, or next to long tracks, up to the cell edge. Fix: in every channel the positive and negative tracks take opposite ends with a free track beside each (two beside the inputs), and both get the same span. The Metal4 lines of each device also go tap, gate, source, drain from left to right, so that no drain line runs beside its gate line. The couplings fell to 4.7 fF between the outputs, 0.13 fF between the inputs, 8 fF from INAN to VSS and 3.5 fF from INBP to XBN.
+
+**Inner nodes loaded by long tracks.** With every multi-channel net joined by a spine beside the rows, the cascode nodes carried 62 to 92 fF of wiring, VCTRL 120 fF and the whole cell 2861 fF, because each channel's track ran from its devices to the cell side. Fix: those nets get spines among the devices, at the free position nearest the middle of their own lines. The cascode nodes fell to 42 to 50 fF, VCTRL to 77 fF, the whole cell to 2190 fF, and the cell from 177 to 146 um in width.

@@ -34,7 +34,7 @@ The positive half of the OTA lies left of the vertical axis, not above a horizon
 
 ## Wiring
 
-Each transistor is wired the same way. Its drain and source strips run down on Metal2 to two Metal3 bars below it, its gates are joined on Metal1 above it and lifted to a Metal2 strap 0.45 um higher, and its body tap (ptap for NMOS, ntap in the device's own N-well for PMOS) runs under it. From the tap, the gate strap, the source bar and the drain bar, one Metal4 line each rises into the channel above the row, in that order from left to right so that the drain line is never next to the gate line, where every net has one Metal5 track. Nets that reach more than one channel, and the ports on the top and bottom edges, are joined by Metal4 spines beside the rows, on the side where most of the net lies. VDD and VSS have 1.2 um spines, the other wires are 0.3 um on a 0.6 um pitch. MIM capacitors leave on TopMetal1 to the left (top plate) and on Metal5 to the right (bottom plate), and the resistor segments leave at both ends through a via stack.
+Each transistor is wired the same way. Its drain and source strips run down on Metal2 to two Metal3 bars below it, its gates are joined on Metal1 above it and lifted to a Metal2 strap 0.45 um higher, and its body tap (ptap for NMOS, ntap in the device's own N-well for PMOS) runs under it. From the tap, the gate strap, the source bar and the drain bar, one Metal4 line each rises into the channel above the row, in that order from left to right so that the drain line is never next to the gate line, where every net has one Metal5 track. Nets that reach more than one channel are joined by Metal4 spines. A net with a port on the top or bottom edge has its spine left of the rows. Every other spine runs among the devices, from the net's lowest channel to its highest, at the free position nearest the middle of the net's own lines, keeping 0.6 um from every Metal4 line of the rows it crosses and from other spines. VDD and VSS have 1.2 um spines, the other wires are 0.3 um on a 0.6 um pitch. MIM capacitors leave on TopMetal1 to the left (top plate) and on Metal5 to the right (bottom plate), and the resistor segments leave at both ends through a via stack.
 
 The generator's gate contact lies 0.16 um from the drain and source Metal1 of fingers narrower than 0.45 um, so on those (all 0.3 um CMFB switches) the gate is extended on poly and contacted 0.55 um above the diffusion by the script.
 
@@ -48,33 +48,33 @@ The generator's gate contact lies 0.16 um from the drain and source Metal1 of fi
 | Loads and cascodes | M1 M3 left and M4 M2 right of the axis |
 | CMFB | P-side switches and capacitors mirrored with the N-side ones, OUTP and OUTN devices nearest the axis |
 
-Within every channel the tracks of INAP and INAN, INBP and INBN, and OUTP and OUTN take opposite ends of the channel, positive on top, with a free track between each of them and the other nets (two for the inputs). The largest coupling left from an input to a signal node is 3.5 fF from INBP to XBN. The two tracks of a pair are drawn with the same span.
+Within every channel the tracks of INAP and INAN, INBP and INBN, and OUTP and OUTN take opposite ends of the channel, positive on top, with a free track between each of them and the other nets (two for the inputs). No input couples more than 1.9 fF to another signal net (INAP to the tail node CSA). The two tracks of a pair are drawn with the same span.
 
 ## Ports
 
-Ports are labels on metal in the top cell. Positions are the label centres in um from the cell's lower left corner, for the cell of 177.4 by 227.4 um drawn at the commit that added this note.
+Ports are labels on metal in the top cell. Positions are the label centres in um from the cell's lower left corner, for the cell of 146.2 by 227.4 um drawn at the commit that added this note.
 
 | Port | Edge | Layer | x | y |
 |---|---|---|---|---|
 | INAP | left | Metal5 | 0.15 | 104.99 |
 | INAN | left | Metal5 | 0.15 | 99.59 |
-| INBP | right | Metal5 | 177.29 | 90.62 |
-| INBN | right | Metal5 | 177.29 | 85.22 |
-| OUTP | right | Metal5 | 177.29 | 128.76 |
-| OUTN | right | Metal5 | 177.29 | 114.96 |
-| VDD | top | Metal4 (1.2 um) | 4.35 | 226.97 |
-| CK2B | top | Metal4 | 19.35 | 226.97 |
-| CK2 | top | Metal4 | 19.95 | 226.97 |
-| CK1B | top | Metal4 | 20.55 | 226.97 |
-| CK1 | top | Metal4 | 21.15 | 226.97 |
-| VSS | bottom | Metal4 (1.2 um) | 1.95 | 0.15 |
-| VOCM | bottom | Metal4 | 3.15 | 0.15 |
-| VBPC | bottom | Metal4 | 6.15 | 0.15 |
-| VBP | bottom | Metal4 | 6.75 | 0.15 |
-| VBNC | bottom | Metal4 | 7.35 | 0.15 |
-| VBN | bottom | Metal4 | 7.95 | 0.15 |
-| ENB | bottom | Metal4 | 15.15 | 0.15 |
-| ENA | bottom | Metal4 | 16.95 | 0.15 |
+| INBP | right | Metal5 | 146.04 | 90.62 |
+| INBN | right | Metal5 | 146.04 | 85.22 |
+| OUTP | right | Metal5 | 146.04 | 128.76 |
+| OUTN | right | Metal5 | 146.04 | 114.96 |
+| VDD | top | Metal4 (1.2 um) | 3.15 | 226.97 |
+| CK2B | top | Metal4 | 7.95 | 226.97 |
+| CK2 | top | Metal4 | 8.55 | 226.97 |
+| CK1B | top | Metal4 | 9.15 | 226.97 |
+| CK1 | top | Metal4 | 9.75 | 226.97 |
+| VSS | bottom | Metal4 (1.2 um) | 0.75 | 0.15 |
+| VOCM | bottom | Metal4 | 1.95 | 0.15 |
+| VBPC | bottom | Metal4 | 4.35 | 0.15 |
+| VBP | bottom | Metal4 | 4.95 | 0.15 |
+| VBNC | bottom | Metal4 | 5.55 | 0.15 |
+| VBN | bottom | Metal4 | 6.15 | 0.15 |
+| ENB | bottom | Metal4 | 6.75 | 0.15 |
+| ENA | bottom | Metal4 | 7.35 | 0.15 |
 
 CK1 and CK2 connect to no device in the cmfb schematic, so their labels sit on short Metal4 stubs of their own. The left-edge and right-edge ports are Metal5 track ends, and the top and bottom ports are Metal4 spine ends, 0.3 um wide unless noted. `make ota-layout` rewrites `build/layout/ota_cmfb.ports` whenever the floorplan changes.
 
@@ -86,26 +86,27 @@ The checks were run from a scratch configuration of kind analog (`build/scratch/
 |---|---|---|
 | drc | no violation in the kit's KLayout deck | `signoff run build/scratch/ota_cmfb.toml --only drc,lvs,pex --out build/signoff/ota_cmfb` |
 | lvs | 129 devices and 19 ports match | the same run |
-| pex | 2861 fF of wiring capacitance in all, capacitance only | the same run |
-| area | 40,353 um2 | the same run |
+| pex | 2190 fF of wiring capacitance in all, capacitance only | the same run |
+| area | 33,247 um2 | the same run |
 
 Wiring capacitance of the signal nets, summed from the extracted netlist written by `signoff extract build/scratch/ota_cmfb.toml ota_cmfb` (extracted layout, wiring only, device junctions not included):
 
 | Net | fF | Coupling to its twin, fF |
 |---|---|---|
-| OUTP, OUTN | 93.8, 90.8 | 4.7 |
-| INAP, INAN | 10.7, 10.0 | 0.13 |
-| INBP, INBN | 10.5, 8.5 | 0.12 |
-| XAP, XAN | 90.4, 62.2 | |
-| XBP, XBN | 87.4, 91.0 | |
-| GAP, GAN | 50.4, 64.0 | |
-| GBP, GBN | 69.5, 61.7 | |
-| VCTRL | 120.2 | |
+| OUTP, OUTN | 89.7, 89.0 | 1.7 |
+| INAP, INAN | 10.2, 9.2 | 0.12 |
+| INBP, INBN | 9.2, 7.4 | 0.61 |
+| XAP, XAN | 49.3, 41.5 | |
+| XBP, XBN | 49.7, 44.0 | |
+| GAP, GAN | 35.2, 43.7 | |
+| GBP, GBN | 42.1, 39.2 | |
+| YP, YN | 48.8, 45.6 | |
+| VCTRL | 77.0 | |
 
-The input nets are the summing nodes of the stage arrays, so the 8 to 11 fF each adds to the capacitance at the summing nodes that the noise estimate assumes. The settling and noise rows have not been run on this extraction yet.
+The input nets are the summing nodes of the stage arrays, so the 7 to 10 fF each adds to the capacitance at the summing nodes that the noise estimate assumes. The settling and noise rows have not been run on this extraction yet.
 
 ## Open points
 
-- The cell is routing-bound: one Metal5 track per net and channel and four Metal4 lines per device set most of its 177 by 227 um. A denser cell needs shared tracks between neighbouring rows.
+- The cell is routing-bound: one Metal5 track per net and channel and four Metal4 lines per device set most of its 146 by 227 um. A denser cell needs shared tracks between neighbouring rows.
 - Pair B is a shifted copy of pair A rather than its mirror image in y.
-- The cascode nodes and booster outputs differ by up to 28 fF between the two sides (XAP and XAN), because each net's verticals reach its spine from a different distance.
+- The cascode nodes and booster outputs still differ by up to 8.5 fF between the two sides (GAP and GAN), because the spines of the twin nets could not always take mirrored positions.
