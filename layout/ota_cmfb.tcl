@@ -91,18 +91,30 @@ proc ota_cmfb_devices {} {
         C2  c 5.2 5.2 1  QAN   VSS   -     -
         C3  c 5.2 5.2 1  QBP   VSS   -     -
         C4  c 5.2 5.2 1  QBN   VSS   -     -
-        R1a r 0.5 30  1  REFA  R1n1  -     -
-        R1b r 0.5 30  1  R1n1  R1n2  -     -
-        R1c r 0.5 30  1  R1n2  R1n3  -     -
-        R1d r 0.5 30  1  R1n3  R1n4  -     -
-        R1e r 0.5 30  1  R1n4  R1n5  -     -
-        R1f r 0.5 30  1  R1n5  CSA   -     -
-        R2a r 0.5 30  1  REFB  R2n1  -     -
-        R2b r 0.5 30  1  R2n1  R2n2  -     -
-        R2c r 0.5 30  1  R2n2  R2n3  -     -
-        R2d r 0.5 30  1  R2n3  R2n4  -     -
-        R2e r 0.5 30  1  R2n4  R2n5  -     -
-        R2f r 0.5 30  1  R2n5  CSB   -     -
+        R1a r 0.5 15  1  REFA  R1n1  -     -
+        R1b r 0.5 15  1  R1n1  R1n2  -     -
+        R1c r 0.5 15  1  R1n2  R1n3  -     -
+        R1d r 0.5 15  1  R1n3  R1n4  -     -
+        R1e r 0.5 15  1  R1n4  R1n5  -     -
+        R1f r 0.5 15  1  R1n5  R1n6  -     -
+        R1g r 0.5 15  1  R1n6  R1n7  -     -
+        R1h r 0.5 15  1  R1n7  R1n8  -     -
+        R1i r 0.5 15  1  R1n8  R1n9  -     -
+        R1j r 0.5 15  1  R1n9  R1n10 -     -
+        R1k r 0.5 15  1  R1n10 R1n11 -     -
+        R1l r 0.5 15  1  R1n11 CSA   -     -
+        R2a r 0.5 15  1  REFB  R2n1  -     -
+        R2b r 0.5 15  1  R2n1  R2n2  -     -
+        R2c r 0.5 15  1  R2n2  R2n3  -     -
+        R2d r 0.5 15  1  R2n3  R2n4  -     -
+        R2e r 0.5 15  1  R2n4  R2n5  -     -
+        R2f r 0.5 15  1  R2n5  R2n6  -     -
+        R2g r 0.5 15  1  R2n6  R2n7  -     -
+        R2h r 0.5 15  1  R2n7  R2n8  -     -
+        R2i r 0.5 15  1  R2n8  R2n9  -     -
+        R2j r 0.5 15  1  R2n9  R2n10 -     -
+        R2k r 0.5 15  1  R2n10 R2n11 -     -
+        R2l r 0.5 15  1  R2n11 CSB   -     -
         CC1  c 4.5 4.5 1  OUTP  VCTRL -     -
         CC2  c 4.5 4.5 1  OUTN  VCTRL -     -
         CC3  c 4.5 4.5 1  TXP   BXP   -     -
@@ -159,7 +171,7 @@ proc ota_cmfb_devices {} {
 # Rows from the bottom up, devices from left to right
 proc ota_cmfb_floorplan {} {
     return {
-        {R1a R1b R1c R1d R1e R1f C1 C2 C3 C4 R2a R2b R2c R2d R2e R2f}
+        {R1a R1b R1c R1d R1e R1f R1g R1h R1i R1j R1k R1l C1 C2 C3 C4 R2a R2b R2c R2d R2e R2f R2g R2h R2i R2j R2k R2l}
         {M72 M73 M57 M58 M59 M60 M61 M62 M63 M64 M65 M66 M67 M68 M69 M70}
         {M10 M9 M15 M16}
         {DB1 M13a M14a M14b M13b DB2}
