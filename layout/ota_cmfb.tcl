@@ -255,6 +255,7 @@ proc ota_cmfb {{resistorFolder .}} {
     set topPorts {VDD CK1 CK1B CK2 CK2B}
     set bottomPorts {VSS VBN VBNC VBPC VBP VOCM ENA ENB}
     set shifts {}
+    set localNets {}
     foreach cell {ota_cmfb_measure ota_cmfb} {
         load $cell
         set rowBase 0.6
@@ -494,11 +495,52 @@ proc ota_cmfb {{resistorFolder .}} {
                 lappend last {}
                 set first [linsert $first 0 {}]
             }
-            set nets [concat $last $middle $first]
+            # nets local to this channel share tracks where their spans allow
+            set own {}
+            set local {}
+            foreach net $middle {
+                if {[dict exists $localNets $net]} {lappend local $net} else {lappend own $net}
+            }
+            set spanOf {}
+            foreach piece $pieces {
+                lassign $piece net xT
+                if {$net ni $local} continue
+                if {[dict exists $spanOf $net]} {
+                    lassign [dict get $spanOf $net] x0 x1
+                    dict set spanOf $net [list [expr {min($x0, $xT)}] [expr {max($x1, $xT)}]]
+                } else {
+                    dict set spanOf $net [list $xT $xT]
+                }
+            }
+            set shared {}
+            set ends {}
+            foreach net [lsort -command {apply {{a b} {
+                upvar 1 spanOf spanOf
+                expr {[lindex [dict get $spanOf $a] 0] < [lindex [dict get $spanOf $b] 0] ? -1 : 1}
+            }}} $local] {
+                lassign [dict get $spanOf $net] x0 x1
+                set x0 [expr {$x0 - 0.15}]
+                set x1 [expr {max($x1 + 0.15, $x0 + 0.6)}]
+                set slot -1
+                for {set i 0} {$i < [llength $ends]} {incr i} {
+                    if {[lindex $ends $i] + 0.3 <= $x0} {set slot $i; break}
+                }
+                if {$slot < 0} {
+                    set slot [llength $ends]
+                    lappend ends $x1
+                    lappend shared {}
+                } else {
+                    lset ends $slot $x1
+                }
+                lset shared $slot [concat [lindex $shared $slot] [list $net]]
+            }
+            set nets [concat $last $own $shared $first]
             set trackY {}
             set k 0
             foreach net $nets {
-                if {$net ne ""} {dict set trackY $net [expr {$rowTop + 0.35 + $k * $pitch}]}
+                foreach member $net {
+                    dict set trackY $member [expr {$rowTop + 0.35 + $k * $pitch}]
+                }
                 incr k
             }
             foreach piece $pieces {
@@ -521,6 +563,18 @@ proc ota_cmfb {{resistorFolder .}} {
                 dict set shifts $index [expr {round(($rowsRight - $gap - $xEnd) / 2.0 / 0.01) * 0.01}]
             }
             # left spines counted so that the cell starts at the origin
+            # nets met in one channel only, none of them a port
+            set localNets {}
+            set seen {}
+            foreach channel $channels {
+                foreach net [dict keys [lindex $channel 1]] {dict incr seen $net}
+            }
+            dict for {net count} $seen {
+                if {$count == 1 && $net ni [concat $leftPorts $rightPorts $topPorts $bottomPorts]} {
+                    dict set localNets $net 1
+                }
+            }
+
             set leftCount 0
             foreach net [concat $topPorts $bottomPorts] {
                 incr leftCount [expr {$net in {VDD VSS} ? 3 : 1}]
