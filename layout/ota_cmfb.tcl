@@ -255,7 +255,7 @@ proc ota_cmfb {{resistorFolder .}} {
     set topPorts {VDD CK1 CK1B CK2 CK2B}
     set bottomPorts {VSS VBN VBNC VBPC VBP VOCM ENA ENB}
     set shifts {}
-    set localNets {}
+    set spineOf {}
     foreach cell {ota_cmfb_measure ota_cmfb} {
         load $cell
         set rowBase 0.6
@@ -495,12 +495,9 @@ proc ota_cmfb {{resistorFolder .}} {
                 lappend last {}
                 set first [linsert $first 0 {}]
             }
-            # nets local to this channel share tracks where their spans allow
-            set own {}
-            set local {}
-            foreach net $middle {
-                if {[dict exists $localNets $net]} {lappend local $net} else {lappend own $net}
-            }
+            # The other nets share tracks where their spans, spines included,
+            # leave room.
+            set local $middle
             set spanOf {}
             foreach piece $pieces {
                 lassign $piece net xT
@@ -510,6 +507,13 @@ proc ota_cmfb {{resistorFolder .}} {
                     dict set spanOf $net [list [expr {min($x0, $xT)}] [expr {max($x1, $xT)}]]
                 } else {
                     dict set spanOf $net [list $xT $xT]
+                }
+            }
+            dict for {net span} $spanOf {
+                if {[dict exists $spineOf $net]} {
+                    set xSpine [dict get $spineOf $net]
+                    lassign $span x0 x1
+                    dict set spanOf $net [list [expr {min($x0, $xSpine)}] [expr {max($x1, $xSpine)}]]
                 }
             }
             set shared {}
@@ -534,7 +538,7 @@ proc ota_cmfb {{resistorFolder .}} {
                 }
                 lset shared $slot [concat [lindex $shared $slot] [list $net]]
             }
-            set nets [concat $last $own $shared $first]
+            set nets [concat $last $shared $first]
             set trackY {}
             set k 0
             foreach net $nets {
@@ -563,86 +567,86 @@ proc ota_cmfb {{resistorFolder .}} {
                 dict set shifts $index [expr {round(($rowsRight - $gap - $xEnd) / 2.0 / 0.01) * 0.01}]
             }
             # left spines counted so that the cell starts at the origin
-            # nets met in one channel only, none of them a port
-            set localNets {}
-            set seen {}
-            foreach channel $channels {
-                foreach net [dict keys [lindex $channel 1]] {dict incr seen $net}
-            }
-            dict for {net count} $seen {
-                if {$count == 1 && $net ni [concat $leftPorts $rightPorts $topPorts $bottomPorts]} {
-                    dict set localNets $net 1
-                }
-            }
-
             set leftCount 0
             foreach net [concat $topPorts $bottomPorts] {
                 incr leftCount [expr {$net in {VDD VSS} ? 3 : 1}]
             }
             set xStart [expr {0.95 + ($leftCount - 1) * $pitch}]
+
+            # spines are placed now, so that the tracks can be packed
+            set spansMoved {}
+            dict for {key places} $spans {
+                set index [lindex [split $key ,] 0]
+                set moved {}
+                foreach xT $places {
+                    lappend moved [expr {$xT + [dict get $shifts $index] + $xStart}]
+                }
+                dict set spansMoved $key $moved
+            }
+            # Metal4 spines: nets with a port on the top or bottom edge get theirs
+            # left of the rows, the other nets that meet several channels get one
+            # among the devices
+            set netChannels {}
+            foreach channel $channels {
+                lassign $channel index trackY
+                foreach net [dict keys $trackY] {dict lappend netChannels $net $index}
+            }
+            set leftX [expr {$xStart - 0.8}]
+            set spineOf {}
+            foreach net [lsort [concat $topPorts $bottomPorts]] {
+                if {$net in {VDD VSS}} {
+                    # supplies get 1.2 um spines, three slots wide
+                    dict set spineOf $net [expr {$leftX - $pitch}]
+                    set leftX [expr {$leftX - 3 * $pitch}]
+                } else {
+                    dict set spineOf $net $leftX
+                    set leftX [expr {$leftX - $pitch}]
+                }
+            }
+
+            # An inner spine runs from the net's lowest channel to its highest, as
+            # near the middle of its own lines as keeps it 0.6 um from every Metal4
+            # line of the rows it passes and from the spines already placed there.
+            set taken {}
+            foreach net [lsort [dict keys $netChannels]] {
+                set indices [lsort -integer [dict get $netChannels $net]]
+                if {[llength $indices] < 2 || [dict exists $spineOf $net]} continue
+                set low [lindex $indices 0]
+                set high [lindex $indices end]
+                set own {}
+                set blocked {}
+                dict for {key places} $spansMoved {
+                    lassign [split $key ,] index other
+                    if {$other eq $net} {set own [concat $own $places]}
+                    if {$index >= $low && $index <= $high} {set blocked [concat $blocked $places]}
+                }
+                foreach spine $taken {
+                    lassign $spine xOther lowOther highOther
+                    if {$lowOther <= $high && $highOther >= $low} {lappend blocked $xOther}
+                }
+                set own [lsort -real $own]
+                set middle [lindex $own [expr {[llength $own] / 2}]]
+                for {set step 0} {$step < 4000} {incr step} {
+                    set xTry [expr {$middle + (($step % 2) ? 1 : -1) * (($step + 1) / 2) * 0.05}]
+                    set xTry [expr {round($xTry / 0.05) * 0.05}]
+                    if {$xTry < $xStart} continue
+                    set free 1
+                    foreach xOther $blocked {
+                        if {abs($xTry - $xOther) < 0.6} {set free 0; break}
+                    }
+                    if {$free} break
+                }
+                dict set spineOf $net $xTry
+                lappend taken [list $xTry $low $high]
+            }
+            set leftEdge [expr {$leftX + $pitch - 0.15}]
+            set rightEdge [expr {$rowsRight + $xStart + 0.3}]
+
             load ota_cmfb
             cellname delete ota_cmfb_measure
         }
     }
 
-    # Metal4 spines: nets with a port on the top or bottom edge get theirs
-    # left of the rows, the other nets that meet several channels get one
-    # among the devices
-    set netChannels {}
-    foreach channel $channels {
-        lassign $channel index trackY
-        foreach net [dict keys $trackY] {dict lappend netChannels $net $index}
-    }
-    set leftX [expr {$xStart - 0.8}]
-    set spineOf {}
-    foreach net [lsort [concat $topPorts $bottomPorts]] {
-        if {$net in {VDD VSS}} {
-            # supplies get 1.2 um spines, three slots wide
-            dict set spineOf $net [expr {$leftX - $pitch}]
-            set leftX [expr {$leftX - 3 * $pitch}]
-        } else {
-            dict set spineOf $net $leftX
-            set leftX [expr {$leftX - $pitch}]
-        }
-    }
-
-    # An inner spine runs from the net's lowest channel to its highest, as
-    # near the middle of its own lines as keeps it 0.6 um from every Metal4
-    # line of the rows it passes and from the spines already placed there.
-    set taken {}
-    foreach net [lsort [dict keys $netChannels]] {
-        set indices [lsort -integer [dict get $netChannels $net]]
-        if {[llength $indices] < 2 || [dict exists $spineOf $net]} continue
-        set low [lindex $indices 0]
-        set high [lindex $indices end]
-        set own {}
-        set blocked {}
-        dict for {key places} $spans {
-            lassign [split $key ,] index other
-            if {$other eq $net} {set own [concat $own $places]}
-            if {$index >= $low && $index <= $high} {set blocked [concat $blocked $places]}
-        }
-        foreach spine $taken {
-            lassign $spine xOther lowOther highOther
-            if {$lowOther <= $high && $highOther >= $low} {lappend blocked $xOther}
-        }
-        set own [lsort -real $own]
-        set middle [lindex $own [expr {[llength $own] / 2}]]
-        for {set step 0} {$step < 4000} {incr step} {
-            set xTry [expr {$middle + (($step % 2) ? 1 : -1) * (($step + 1) / 2) * 0.05}]
-            set xTry [expr {round($xTry / 0.05) * 0.05}]
-            if {$xTry < $xStart} continue
-            set free 1
-            foreach xOther $blocked {
-                if {abs($xTry - $xOther) < 0.6} {set free 0; break}
-            }
-            if {$free} break
-        }
-        dict set spineOf $net $xTry
-        lappend taken [list $xTry $low $high]
-    }
-    set leftEdge [expr {$leftX + $pitch - 0.15}]
-    set rightEdge [expr {$rowsRight + 0.3}]
     set bottomEdge 0.0
     set topEdge $rowBase
     set portAt {}
