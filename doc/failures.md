@@ -101,8 +101,8 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **Gate contacts of narrow fingers too close.** With the generator's gate vias, the 0.5 um fingers gave 120 M2.b errors and the 0.3 um fingers 56 M1.b and M1.d errors: the gate contact lies 0.16 um from the drain and source Metal1, and the gate and strip vias 0.08 um apart on Metal2. Fix: `viagate 0`, the gate strap is lifted 0.45 um above the contacts on Metal1, and fingers under 0.45 um get a poly extension and a contact of the script's own, 0.55 um above the diffusion.
 
-**Resistors missing in the match.** Magic's rppd generator writes no EXTBlock (111/0) into the GDS, so the match found no resistor where R1 and R2 were drawn. Fix: each resistor is six 30 um segments of the kit's KLayout rppd PCell, read into Magic with `gds readonly true`, in series through Metal5 tracks. The match merges them into one 180 um device.
+**Resistors missing in the match.** Magic's rppd generator writes no EXTBlock (111/0) into the GDS, so the match found no resistor where R1 and R2 were drawn. Fix: each resistor is twelve 15 um segments of the kit's KLayout rppd PCell, read into Magic with `gds readonly true`, in series through Metal5 tracks. The match merges them into one 180 um device.
 
 **Coupling between input and output tracks.** The first complete cell put 39 fF between OUTP and OUTN, 4 fF between INBP and INBN, 20 fF from INAN to VSS and 16 fF from INBP to XBN (extracted layout, `signoff extract`), because the tracks of a channel were stacked in the order the nets were met and the two sides of a signal ran side by side, or next to long tracks, up to the cell edge. Fix: in every channel the positive and negative tracks take opposite ends with a free track beside each (two beside the inputs), and both get the same span. The Metal4 lines of each device also go tap, gate, source, drain from left to right, so that no drain line runs beside its gate line. The couplings fell to 4.7 fF between the outputs, 0.13 fF between the inputs, 8 fF from INAN to VSS and 3.5 fF from INBP to XBN.
 
-**Inner nodes loaded by long tracks.** With every multi-channel net joined by a spine beside the rows, the cascode nodes carried 62 to 92 fF of wiring, VCTRL 120 fF and the whole cell 2861 fF, because each channel's track ran from its devices to the cell side. Fix: those nets get spines among the devices, at the free position nearest the middle of their own lines. The cascode nodes fell to 42 to 50 fF, VCTRL to 77 fF, the whole cell to 2190 fF, and the cell from 177 to 146 um in width.
+**Inner nodes loaded by long tracks.** With every multi-channel net joined by a spine beside the rows, the cascode nodes carried 62 to 92 fF of wiring, VCTRL 120 fF and the whole cell 2861 fF, because each channel's track ran from its devices to the cell side. Fix: those nets get spines among the devices, at the free position nearest the middle of their own lines. The cascode nodes fell to 42 to 50 fF, VCTRL to 77 fF, the whole cell to 2190 fF, and the cell from 177 to 146 um in width. With the spines placed before the tracks, nets whose spans do not overlap now share a track, which took the height from 227 to 158 um.

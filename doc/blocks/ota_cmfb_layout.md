@@ -7,7 +7,7 @@
     xcmfb VDD VSS OUTP OUTN VCTRL VOCM VBP CK1 CK1B CK2 CK2B cmfb
     .ends
 
-The cell is drawn by the Tcl procedure `ota_cmfb` in `layout/ota_cmfb.tcl`, sourced into Magic with the kit's rc file. Transistors and MIM capacitors come from the kit's Magic generators (`sg13g2::sg13_lv_nmos`, `sg13g2::sg13_lv_pmos`, `sg13g2::cap_cmim`). Every device of both schematics is drawn at its schematic size. Copies made with m in the schematic (M17, M22, M37 and M42 with m = 4, M71 with m = 2) are drawn as one device with as many fingers, which the match takes as equal. The two 180 um rppd resistors are drawn as six straight 30 um segments in series, each from the kit's KLayout rppd PCell, because Magic's own rppd generator writes no EXTBlock layer and the match then finds no resistor. The procedure runs `klayout -b` for this and reads the segment with `gds readonly true`, so KLayout must be on the path wherever the procedure runs, and the segment's GDS file must stay in the folder given as the procedure's argument until the top's GDS is written.
+The cell is drawn by the Tcl procedure `ota_cmfb` in `layout/ota_cmfb.tcl`, sourced into Magic with the kit's rc file. Transistors and MIM capacitors come from the kit's Magic generators (`sg13g2::sg13_lv_nmos`, `sg13g2::sg13_lv_pmos`, `sg13g2::cap_cmim`). Every device of both schematics is drawn at its schematic size. Copies made with m in the schematic (M17, M22, M37 and M42 with m = 4, M71 with m = 2) are drawn as one device with as many fingers, which the match takes as equal. The two 180 um rppd resistors are drawn as twelve straight 15 um segments in series, each from the kit's KLayout rppd PCell, because Magic's own rppd generator writes no EXTBlock layer and the match then finds no resistor. The procedure runs `klayout -b` for this and reads the segment with `gds readonly true`, so KLayout must be on the path wherever the procedure runs, and the segment's GDS file must stay in the folder given as the procedure's argument until the top's GDS is written.
 
 `make ota-layout` draws the cell alone into `build/layout/` (`ota_cmfb.mag`, `ota_cmfb.gds`, the port positions in `ota_cmfb.ports`) and writes the subcircuit above, with the two schematic netlists, to `build/scratch/ota_cmfb.spice` for the match. It takes about 15 s.
 
@@ -17,7 +17,7 @@ Devices sit in rows, each row followed by a routing channel. The rows are centre
 
 | Row | Contents |
 |---|---|
-| 1 | R1 and R2 (six 30 um rppd segments each) at the ends, booster hold capacitors C1 to C4 between them |
+| 1 | R1 and R2 (twelve 15 um rppd segments each) at the ends, booster hold capacitors C1 to C4 between them |
 | 2 | enable logic (M57 to M70) and the booster bias branch (M72, M73) |
 | 3 | tails M9, M15 and enable switches M10, M16 |
 | 4 | input pair B, M13 and M14 |
@@ -34,7 +34,7 @@ The positive half of the OTA lies left of the vertical axis, not above a horizon
 
 ## Wiring
 
-Each transistor is wired the same way. Its drain and source strips run down on Metal2 to two Metal3 bars below it, its gates are joined on Metal1 above it and lifted to a Metal2 strap 0.45 um higher, and its body tap (ptap for NMOS, ntap in the device's own N-well for PMOS) runs under it. From the tap, the gate strap, the source bar and the drain bar, one Metal4 line each rises into the channel above the row, in that order from left to right so that the drain line is never next to the gate line, where every net has one Metal5 track. Nets that reach more than one channel are joined by Metal4 spines. A net with a port on the top or bottom edge has its spine left of the rows. Every other spine runs among the devices, from the net's lowest channel to its highest, at the free position nearest the middle of the net's own lines, keeping 0.6 um from every Metal4 line of the rows it crosses and from other spines. VDD and VSS have 1.2 um spines, the other wires are 0.3 um on a 0.6 um pitch. MIM capacitors leave on TopMetal1 to the left (top plate) and on Metal5 to the right (bottom plate), and the resistor segments leave at both ends through a via stack.
+Each transistor is wired the same way. Its drain and source strips run down on Metal2 to two Metal3 bars below it, its gates are joined on Metal1 above it and lifted to a Metal2 strap 0.45 um higher, and its body tap (ptap for NMOS, ntap in the device's own N-well for PMOS) runs under it. From the tap, the gate strap, the source bar and the drain bar, one Metal4 line each rises into the channel above the row, in that order from left to right so that the drain line is never next to the gate line, and ends on its net's Metal5 track there. Nets share a track where their spans do not overlap. Nets that reach more than one channel are joined by Metal4 spines. A net with a port on the top or bottom edge has its spine left of the rows. Every other spine runs among the devices, from the net's lowest channel to its highest, at the free position nearest the middle of the net's own lines, keeping 0.6 um from every Metal4 line of the rows it crosses and from other spines. VDD and VSS have 1.2 um spines, the other wires are 0.3 um on a 0.6 um pitch. MIM capacitors leave on TopMetal1 to the left (top plate) and on Metal5 to the right (bottom plate), and the resistor segments leave at both ends through a via stack.
 
 The generator's gate contact lies 0.16 um from the drain and source Metal1 of fingers narrower than 0.45 um, so on those (all 0.3 um CMFB switches) the gate is extended on poly and contacted 0.55 um above the diffusion by the script.
 
@@ -52,21 +52,21 @@ Within every channel the tracks of INAP and INAN, INBP and INBN, and OUTP and OU
 
 ## Ports
 
-Ports are labels on metal in the top cell. Positions are the label centres in um from the cell's lower left corner, for the cell of 146.2 by 227.4 um drawn at the commit that added this note.
+Ports are labels on metal in the top cell. Positions are the label centres in um from the cell's lower left corner, for the cell of 146.2 by 158.4 um drawn at the commit that added this note.
 
 | Port | Edge | Layer | x | y |
 |---|---|---|---|---|
-| INAP | left | Metal5 | 0.15 | 104.99 |
-| INAN | left | Metal5 | 0.15 | 99.59 |
-| INBP | right | Metal5 | 146.04 | 90.62 |
-| INBN | right | Metal5 | 146.04 | 85.22 |
-| OUTP | right | Metal5 | 146.04 | 128.76 |
-| OUTN | right | Metal5 | 146.04 | 114.96 |
-| VDD | top | Metal4 (1.2 um) | 3.15 | 226.97 |
-| CK2B | top | Metal4 | 7.95 | 226.97 |
-| CK2 | top | Metal4 | 8.55 | 226.97 |
-| CK1B | top | Metal4 | 9.15 | 226.97 |
-| CK1 | top | Metal4 | 9.75 | 226.97 |
+| INAP | left | Metal5 | 0.15 | 74.99 |
+| INAN | left | Metal5 | 0.15 | 69.59 |
+| INBP | right | Metal5 | 146.04 | 60.62 |
+| INBN | right | Metal5 | 146.04 | 55.22 |
+| OUTP | right | Metal5 | 146.04 | 91.56 |
+| OUTN | right | Metal5 | 146.04 | 84.96 |
+| VDD | top | Metal4 (1.2 um) | 3.15 | 157.97 |
+| CK2B | top | Metal4 | 7.95 | 157.97 |
+| CK2 | top | Metal4 | 8.55 | 157.97 |
+| CK1B | top | Metal4 | 9.15 | 157.97 |
+| CK1 | top | Metal4 | 9.75 | 157.97 |
 | VSS | bottom | Metal4 (1.2 um) | 0.75 | 0.15 |
 | VOCM | bottom | Metal4 | 1.95 | 0.15 |
 | VBPC | bottom | Metal4 | 4.35 | 0.15 |
@@ -86,27 +86,27 @@ The checks were run from a scratch configuration of kind analog (`build/scratch/
 |---|---|---|
 | drc | no violation in the kit's KLayout deck | `signoff run build/scratch/ota_cmfb.toml --only drc,lvs,pex --out build/signoff/ota_cmfb` |
 | lvs | 129 devices and 19 ports match | the same run |
-| pex | 2190 fF of wiring capacitance in all, capacitance only | the same run |
-| area | 33,247 um2 | the same run |
+| pex | 2206 fF of wiring capacitance in all, capacitance only | the same run |
+| area | 23,159 um2 | the same run |
 
 Wiring capacitance of the signal nets, summed from the extracted netlist written by `signoff extract build/scratch/ota_cmfb.toml ota_cmfb` (extracted layout, wiring only, device junctions not included):
 
 | Net | fF | Coupling to its twin, fF |
 |---|---|---|
-| OUTP, OUTN | 89.7, 89.0 | 1.7 |
+| OUTP, OUTN | 84.0, 90.1 | 1.8 |
 | INAP, INAN | 10.2, 9.2 | 0.12 |
 | INBP, INBN | 9.2, 7.4 | 0.61 |
-| XAP, XAN | 49.3, 41.5 | |
-| XBP, XBN | 49.7, 44.0 | |
-| GAP, GAN | 35.2, 43.7 | |
-| GBP, GBN | 42.1, 39.2 | |
-| YP, YN | 48.8, 45.6 | |
-| VCTRL | 77.0 | |
+| XAP, XAN | 52.2, 37.4 | |
+| XBP, XBN | 59.5, 43.6 | |
+| GAP, GAN | 35.0, 37.9 | |
+| GBP, GBN | 39.1, 39.1 | |
+| YP, YN | 45.7, 47.7 | |
+| VCTRL | 76.2 | |
 
 The input nets are the summing nodes of the stage arrays, so the 7 to 10 fF each adds to the capacitance at the summing nodes that the noise estimate assumes. The settling and noise rows have not been run on this extraction yet.
 
 ## Open points
 
-- The cell is routing-bound: one Metal5 track per net and channel and four Metal4 lines per device set most of its 146 by 227 um. A denser cell needs shared tracks between neighbouring rows.
+- The cell is still routing-bound: four Metal4 lines per device and a channel above every row set most of its 146 by 158 um.
 - Pair B is a shifted copy of pair A rather than its mirror image in y.
-- The cascode nodes and booster outputs still differ by up to 8.5 fF between the two sides (GAP and GAN), because the spines of the twin nets could not always take mirrored positions.
+- The cascode nodes differ by up to 16 fF between the two sides (XBP and XBN), because each device's lines all lie on its right and the spines of twin nets do not take mirrored positions.
