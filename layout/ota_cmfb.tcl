@@ -468,7 +468,7 @@ proc ota_cmfb {{resistorFolder .}} {
 
             if {$x > $rowsRight} {set rowsRight $x}
 
-            # one channel of Metal5 tracks above the row, one track a net
+            # one channel of Metal5 tracks above the row
             set nets {}
             foreach piece $pieces {
                 set net [lindex $piece 0]
@@ -497,11 +497,10 @@ proc ota_cmfb {{resistorFolder .}} {
             }
             # The other nets share tracks where their spans, spines included,
             # leave room.
-            set local $middle
             set spanOf {}
             foreach piece $pieces {
                 lassign $piece net xT
-                if {$net ni $local} continue
+                if {$net ni $middle} continue
                 if {[dict exists $spanOf $net]} {
                     lassign [dict get $spanOf $net] x0 x1
                     dict set spanOf $net [list [expr {min($x0, $xT)}] [expr {max($x1, $xT)}]]
@@ -518,10 +517,10 @@ proc ota_cmfb {{resistorFolder .}} {
             }
             set shared {}
             set ends {}
-            foreach net [lsort -command {apply {{a b} {
-                upvar 1 spanOf spanOf
-                expr {[lindex [dict get $spanOf $a] 0] < [lindex [dict get $spanOf $b] 0] ? -1 : 1}
-            }}} $local] {
+            set order {}
+            dict for {net span} $spanOf {lappend order [list [lindex $span 0] $net]}
+            foreach entry [lsort -real -index 0 $order] {
+                set net [lindex $entry 1]
                 lassign [dict get $spanOf $net] x0 x1
                 set x0 [expr {$x0 - 0.15}]
                 set x1 [expr {max($x1 + 0.15, $x0 + 0.6)}]
