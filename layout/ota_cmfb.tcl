@@ -573,6 +573,7 @@ proc ota_cmfb {{resistorFolder .}} {
             set xStart [expr {0.95 + ($leftCount - 1) * $pitch}]
 
             # spines are placed now, so that the tracks can be packed
+            set axis [expr {$xStart + ($rowsRight - $gap) / 2.0}]
             set spansMoved {}
             dict for {key places} $spans {
                 set index [lindex [split $key ,] 0]
@@ -625,6 +626,11 @@ proc ota_cmfb {{resistorFolder .}} {
                 }
                 set own [lsort -real $own]
                 set middle [lindex $own [expr {[llength $own] / 2}]]
+                # a twin's spine is tried first at the mirror image of the other one
+                set twin [string range $net 0 end-1][string map {P N N P} [string index $net end]]
+                if {$twin ne $net && [dict exists $spineOf $twin]} {
+                    set middle [expr {2 * $axis - [dict get $spineOf $twin]}]
+                }
                 for {set step 0} {$step < 4000} {incr step} {
                     set xTry [expr {$middle + (($step % 2) ? 1 : -1) * (($step + 1) / 2) * 0.05}]
                     set xTry [expr {round($xTry / 0.05) * 0.05}]
