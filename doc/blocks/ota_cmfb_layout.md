@@ -34,7 +34,7 @@ The positive half of the OTA lies left of the vertical axis, not above a horizon
 
 ## Wiring
 
-Each transistor is wired the same way. Its drain and source strips run down on Metal2 to two Metal3 bars below it, its gates are joined on Metal1 above it and lifted to a Metal2 strap 0.45 um higher, and its body tap (ptap for NMOS, ntap in the device's own N-well for PMOS) runs under it. From the tap, the gate strap, the source bar and the drain bar, one Metal4 line each rises into the channel above the row, in that order from left to right so that the drain line is never next to the gate line, and ends on its net's Metal5 track there. Nets share a track where their spans do not overlap. Nets that reach more than one channel are joined by Metal4 spines. A net with a port on the top or bottom edge has its spine left of the rows. Every other spine runs among the devices, from the net's lowest channel to its highest, at the free position nearest the middle of the net's own lines, keeping 0.6 um from every Metal4 line of the rows it crosses and from other spines. VDD and VSS have 1.2 um spines, the other wires are 0.3 um on a 0.6 um pitch. MIM capacitors leave on TopMetal1 to the left (top plate) and on Metal5 to the right (bottom plate), and the resistor segments leave at both ends through a via stack.
+Each transistor is wired the same way. Its drain and source strips run down on Metal2 to two Metal3 bars below it, its gates are joined on Metal1 above it and lifted to a Metal2 strap 0.45 um higher, and its body tap (ptap for NMOS, ntap in the device's own N-well for PMOS) runs under it. From the tap, the gate strap, the source bar and the drain bar, one Metal4 line each rises into the channel above the row, in that order from left to right so that the drain line is never next to the gate line, and ends on its net's Metal5 track there. Nets share a track where their spans do not overlap. Nets that reach more than one channel are joined by Metal4 spines. A net with a port on the top or bottom edge has its spine left of the rows. Every other spine runs among the devices, from the net's lowest channel to its highest, at the free position nearest the middle of the net's own lines (for the second of two twin nets, nearest the mirror image of the first one's spine), keeping 0.6 um from every Metal4 line of the rows it crosses and from other spines. VDD and VSS have 1.2 um spines, the other wires are 0.3 um on a 0.6 um pitch. MIM capacitors leave on TopMetal1 to the left (top plate) and on Metal5 to the right (bottom plate), and the resistor segments leave at both ends through a via stack.
 
 The generator's gate contact lies 0.16 um from the drain and source Metal1 of fingers narrower than 0.45 um, so on those (all 0.3 um CMFB switches) the gate is extended on poly and contacted 0.55 um above the diffusion by the script.
 
@@ -52,7 +52,7 @@ Within every channel the tracks of INAP and INAN, INBP and INBN, and OUTP and OU
 
 ## Ports
 
-Ports are labels on metal in the top cell. Positions are the label centres in um from the cell's lower left corner, for the cell of 146.2 by 158.4 um drawn at the commit that added this note.
+Ports are labels on metal in the top cell. Positions are the label centres in um from the cell's lower left corner, for the cell of 146.2 by 157.8 um drawn at the commit that added this note.
 
 | Port | Edge | Layer | x | y |
 |---|---|---|---|---|
@@ -60,13 +60,13 @@ Ports are labels on metal in the top cell. Positions are the label centres in um
 | INAN | left | Metal5 | 0.15 | 69.59 |
 | INBP | right | Metal5 | 146.04 | 60.62 |
 | INBN | right | Metal5 | 146.04 | 55.22 |
-| OUTP | right | Metal5 | 146.04 | 91.56 |
+| OUTP | right | Metal5 | 146.04 | 90.96 |
 | OUTN | right | Metal5 | 146.04 | 84.96 |
-| VDD | top | Metal4 (1.2 um) | 3.15 | 157.97 |
-| CK2B | top | Metal4 | 7.95 | 157.97 |
-| CK2 | top | Metal4 | 8.55 | 157.97 |
-| CK1B | top | Metal4 | 9.15 | 157.97 |
-| CK1 | top | Metal4 | 9.75 | 157.97 |
+| VDD | top | Metal4 (1.2 um) | 3.15 | 157.37 |
+| CK2B | top | Metal4 | 7.95 | 157.37 |
+| CK2 | top | Metal4 | 8.55 | 157.37 |
+| CK1B | top | Metal4 | 9.15 | 157.37 |
+| CK1 | top | Metal4 | 9.75 | 157.37 |
 | VSS | bottom | Metal4 (1.2 um) | 0.75 | 0.15 |
 | VOCM | bottom | Metal4 | 1.95 | 0.15 |
 | VBPC | bottom | Metal4 | 4.35 | 0.15 |
@@ -86,22 +86,22 @@ The checks were run from a scratch configuration of kind analog (`build/scratch/
 |---|---|---|
 | drc | no violation in the kit's KLayout deck | `signoff run build/scratch/ota_cmfb.toml --only drc,lvs,pex --out build/signoff/ota_cmfb` |
 | lvs | 129 devices and 19 ports match | the same run |
-| pex | 2206 fF of wiring capacitance in all, capacitance only | the same run |
-| area | 23,159 um2 | the same run |
+| pex | 2203 fF of wiring capacitance in all, capacitance only | the same run |
+| area | 23,072 um2 | the same run |
 
 Wiring capacitance of the signal nets, summed from the extracted netlist written by `signoff extract build/scratch/ota_cmfb.toml ota_cmfb` (extracted layout, wiring only, device junctions not included):
 
 | Net | fF | Coupling to its twin, fF |
 |---|---|---|
-| OUTP, OUTN | 84.0, 90.1 | 1.8 |
-| INAP, INAN | 10.2, 9.2 | 0.12 |
-| INBP, INBN | 9.2, 7.4 | 0.61 |
-| XAP, XAN | 52.2, 37.4 | |
-| XBP, XBN | 59.5, 43.6 | |
-| GAP, GAN | 35.0, 37.9 | |
-| GBP, GBN | 39.1, 39.1 | |
-| YP, YN | 45.7, 47.7 | |
-| VCTRL | 76.2 | |
+| OUTP, OUTN | 78.3, 75.7 | 1.4 |
+| INAP, INAN | 10.3, 9.2 | 0.12 |
+| INBP, INBN | 9.2, 7.4 | 0.63 |
+| XAP, XAN | 44.4, 35.8 | |
+| XBP, XBN | 50.2, 39.6 | |
+| GAP, GAN | 40.9, 40.5 | |
+| GBP, GBN | 39.0, 38.7 | |
+| YP, YN | 45.8, 47.7 | |
+| VCTRL | 75.8 | |
 
 The input nets are the summing nodes of the stage arrays, so the 7 to 10 fF each adds to the capacitance at the summing nodes that the noise estimate assumes. The settling and noise rows have not been run on this extraction yet.
 
@@ -109,4 +109,4 @@ The input nets are the summing nodes of the stage arrays, so the 7 to 10 fF each
 
 - The cell is still routing-bound: four Metal4 lines per device and a channel above every row set most of its 146 by 158 um.
 - Pair B is a shifted copy of pair A rather than its mirror image in y.
-- The cascode nodes differ by up to 16 fF between the two sides (XBP and XBN), because each device's lines all lie on its right and the spines of twin nets do not take mirrored positions.
+- The cascode nodes differ by up to 11 fF between the two sides (XBP and XBN), because each device's lines all lie on its right, so the rows are not exact mirror images.
