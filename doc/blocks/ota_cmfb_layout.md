@@ -9,6 +9,8 @@
 
 The cell is drawn by the Tcl procedure `ota_cmfb` in `layout/ota_cmfb.tcl`, sourced into Magic with the kit's rc file. Transistors and MIM capacitors come from the kit's Magic generators (`sg13g2::sg13_lv_nmos`, `sg13g2::sg13_lv_pmos`, `sg13g2::cap_cmim`). Every device of both schematics is drawn at its schematic size. Copies made with m in the schematic (M17, M22, M37 and M42 with m = 4, M71 with m = 2) are drawn as one device with as many fingers, which the match takes as equal. The two 180 um rppd resistors are drawn as twelve straight 15 um segments in series, each from the kit's KLayout rppd PCell, because Magic's own rppd generator writes no EXTBlock layer and the match then finds no resistor. The procedure runs `klayout -b` for this and reads the segment with `gds readonly true`, so KLayout must be on the path wherever the procedure runs, and the segment's GDS file must stay in the folder given as the procedure's argument until the top's GDS is written.
 
+The procedure is called once per Magic session, as `ota_cmfb FOLDER`. It leaves `ota_cmfb` as the edit cell, restores Magic's units and GDS read mode, and returns a dictionary from each port name to its label position and layer.
+
 `make ota-layout` draws the cell alone into `build/layout/` (`ota_cmfb.mag`, `ota_cmfb.gds`, the port positions in `ota_cmfb.ports`) and writes the subcircuit above, with the two schematic netlists, to `build/scratch/ota_cmfb.spice` for the match. It takes about 15 s.
 
 ## Floorplan
@@ -52,7 +54,7 @@ Within every channel the tracks of INAP and INAN, INBP and INBN, and OUTP and OU
 
 ## Ports
 
-Ports are labels on metal in the top cell. Positions are the label centres in um from the cell's lower left corner, for the cell of 146.2 by 157.8 um drawn at the commit that added this note.
+Ports are labels on metal in the top cell. Positions are the label centres in um from the cell's lower left corner, for the cell of 146.2 by 157.8 um that the script draws at present.
 
 | Port | Edge | Layer | x | y |
 |---|---|---|---|---|
