@@ -655,6 +655,7 @@ proc ota_cmfb {{resistorFolder .}} {
     set bottomEdge 0.0
     set topEdge $rowBase
     set portAt {}
+    set spineYs {}
 
     foreach channel $channels {
         lassign $channel index trackY
@@ -693,7 +694,6 @@ proc ota_cmfb {{resistorFolder .}} {
             }
             if {($net in $leftPorts || $net in $rightPorts) && ![dict exists $portAt $net]} {
                 set xLabel [expr {$net in $leftPorts ? $x0 + 0.15 : $x1 - 0.15}]
-                apply $um $xLabel
                 box [apply $um [expr {$xLabel - 0.15}]] [apply $um [expr {$yTrack - 0.15}]] \
                     [apply $um [expr {$xLabel + 0.15}]] [apply $um [expr {$yTrack + 0.15}]]
                 label $net c metal5
