@@ -9,6 +9,7 @@ source [file join $root scripts replay.tcl]
 source [file join $root scripts logic.tcl]
 source [file join $root flow flow.tcl]
 source [file join $root scripts spectrum_table.tcl]
+source [file join $root scripts merge_fingers.tcl]
 source [file join $here encoder.tcl]
 
 set passed 0
@@ -207,6 +208,17 @@ check spectrum_table_full_scale [expr {[regexp -line {^5 0\.78125 (\S+)$} $table
 set table [spectrum::dbfs_table [lmap x [tones 64 {63.75 9 0.2}] {expr {$x + 127.5}}] 10]
 check spectrum_table_half_scale [expr {[regexp -line {^9 1\.40625 (\S+)$} $table -> level] && [near $level -6.02 0.01]}] $level
 check spectrum_table_bad_rate [fails {spectrum::dbfs_table {1 2 3 4} -10} "*positive*"]
+
+# merge_fingers: three fingers of one device become one, whichever way round each is drawn
+set merged [merge::fingers [read_case fingers.spice]]
+set devices [regexp -all -inline -line {^X\S+ .* sg13_lv_\S+ .*$} $merged]
+check merge_device_count [expr {[llength $devices] == 3}] $merged
+check merge_fingers_summed [regexp -line {^X1 VDD G Y VDD sg13_lv_pmos w=1.2e-05 l=3e-07 ng=3 ad=2.28e-12 as=1.5e-12 pd=1.314e-05 ps=9e-06 pre_layout=0$} $merged] $merged
+check merge_other_length_kept [regexp -line {^X5 VDD G Y VDD sg13_lv_pmos w=2e-06 l=5e-07 ng=1 } $merged] $merged
+check merge_capacitors_kept [expr {[regexp -all -line {cap_cmim} $merged] == 2 && [regexp -line {^C1 Y VSS 1f$} $merged]}] $merged
+check merge_garbled_value [fails {merge::fingers [read_case fingers_garbled.spice]} "*0.76q is not a number*"]
+check merge_missing_length [fails {merge::fingers [read_case fingers_no_length.spice]} "*gives no l*"]
+check merge_continued_device [fails {merge::fingers "X1 D G S B sg13_lv_nmos w=1u l=1u ad=0 as=0 pd=0 ps=0\n+ ng=2"} "*continues a transistor*"]
 
 # reconstruct: a record whose stages are named in reverse gives other codes
 set reversed {S6H S6L S5H S5L S4H S4L S3H S3L S2H S2L S1H S1L F2 F1 F0}
