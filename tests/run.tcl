@@ -5,7 +5,9 @@ set root [file dirname $here]
 source [file join $root scripts spectrum.tcl]
 source [file join $root scripts reconstruct.tcl]
 source [file join $root scripts transfer_post.tcl]
+source [file join $root scripts model_fit.tcl]
 source [file join $here encoder.tcl]
+source [file join $here pair.tcl]
 
 set passed 0
 set failed 0
@@ -281,6 +283,238 @@ foreach {name pattern} {transfer_garbled.txt "*not a number*" transfer_missing_c
 write_file [file join $folder transfer.txt] [staircase span 0.2 levels 21]
 check transfer_post_half_scale [expr {[catch {exec tclsh [file join $root scripts transfer_post.tcl] $folder} output] != 0
     && [string match "*thresholds*" $output]}] $output
+
+# model: the parameters of a known pair come back from 9 of its levels, memory included
+proc fitted_pair {args} {
+    return [model::fit_pair [pair::levels {*}$args]]
+}
+set known {gain_a 1.99 dac_step_a 0.398 offset_a 0.002 memory_a 0.001
+    gain_b 2.005 dac_step_b 0.401 offset_b -0.003 memory_b -0.002}
+set result [fitted_pair {*}$known]
+set misses {}
+dict for {name value} $known {
+    if {![near [dict get $result $name] $value 1e-9]} {
+        lappend misses "$name [dict get $result $name]"
+    }
+}
+check model_fit_known_pair [expr {$misses eq {}}] $misses
+set result [fitted_pair memory_a -0.003 memory_b 0.0015]
+check model_fit_memory_signs [expr {[near [dict get $result memory_a] -0.003 1e-9] && [near [dict get $result memory_b] 0.0015 1e-9]}] \
+    "[dict get $result memory_a] [dict get $result memory_b]"
+
+# model: at held levels memory looks like gain, so a fit without the full-scale pairs would
+# fold it in; with them the gain stays put
+set result [fitted_pair memory_a 0.004]
+check model_fit_memory_apart_from_gain [near [dict get $result gain_a] 2.0 1e-9] [dict get $result gain_a]
+
+# model: bad pair runs fail
+set levels [pair::levels]
+check model_fit_short_run [fails {model::fit_pair [lrange $levels 0 41]} "*levels, not 45*"]
+set flat [lmap row $levels {dict merge $row {ah 0 al 1}}]
+check model_fit_one_decision [fails {model::fit_pair $flat} "*one decision*"]
+set moved [lreplace $levels 44 44 [dict merge [lindex $levels 44] {al 0}]]
+check model_fit_memory_decisions [fails {model::fit_pair $moved} "*different decisions*"]
+check model_singular_fit [fails {model::least_squares {{1.0 2.0} {2.0 4.0} {3.0 6.0}} {1.0 2.0 3.0}} "*singular*"]
+
+# model: the pair run's file, and bad ones
+set folder [file join $scratch model]
+file mkdir $folder
+set path [file join $folder pair.txt]
+write_file $path [pair::text [pair::levels {*}$known]]
+set columns {input residue_a residue_b previous_b ah al bh bl f2 f1 f0}
+set result [model::fit_pair [model::read_table $path $columns]]
+check model_pair_file [near [dict get $result dac_step_b] 0.401 1e-9] [dict get $result dac_step_b]
+foreach {name pattern} {model_pair_garbled.txt "*not a number*" model_pair_missing_column.txt "*no column previous_b*"
+        model_pair_short_row.txt "*fields*" empty.txt "*no rows*"} {
+    check "model_pair_fails $name" [fails {model::read_table [file join $here cases $name] $columns} $pattern]
+}
+check model_pair_missing_file [fails {model::read_table [file join $scratch none.txt] $columns} "*no file*"]
+
+# model: sampler gain and cubic term from 16 samples of a sine with an unknown phase
+set rows {}
+set frequency [expr {7.0 / 16.0 / 100e-9}]
+for {set index 0} {$index < 16} {incr index} {
+    set time [expr {75.05e-9 + ($index + 2) * 100e-9}]
+    set input [expr {0.3565 * sin(2.0 * $pi * $frequency * $time + 0.7)}]
+    lappend rows [dict create time $time held [expr {0.001 + 0.998 * $input - 0.05 * $input ** 3}]]
+}
+set result [model::fit_sampler $rows 0.3565 $frequency]
+check model_sampler_known [expr {[near [dict get $result sampler_gain] 0.998 1e-9] && [near [dict get $result sampler_cubic] -0.05 1e-7]}] \
+    "[dict get $result sampler_gain] [dict get $result sampler_cubic]"
+check model_sampler_few_samples [fails {model::fit_sampler [lrange $rows 0 5] 0.3565 $frequency} "*fewer than 8*"]
+
+# model: figures from a simulator log
+set figures [model::read_figures [file join $here cases model_noise.log] {input_uv sampling_uv}]
+check model_log_figures [expr {[dict get $figures input_uv] == 254.5 && [dict get $figures sampling_uv] == 160.0}] $figures
+check model_log_missing_figure [fails {model::read_figures [file join $here cases model_noise.log] {amplification_uv}} "*gives no amplification_uv*"]
+
+# model: the Verilog model, compiled once for the tests below
+set simulator [file join $scratch model.vvp]
+set status [catch {exec iverilog -g2012 -o $simulator [file join $root model pipe8_model.sv] 2>@1} output]
+check model_compiles [expr {$status == 0}] $output
+proc parameter_file {path setting} {
+    set values [dict merge $pair::nominal {sampler_gain 1.0 sampler_cubic 0.0 sampling_noise 0.0 amplification_noise 0.0} $setting]
+    set lines {}
+    dict for {name value} $values {
+        if {$name in {ah al bh bl f2 f1 f0}} {
+            set name threshold_$name
+        }
+        lappend lines "$name $value"
+    }
+    write_file $path [join $lines \n]\n
+}
+proc run_model {arguments} {
+    global simulator
+    return [catch {exec vvp -n $simulator {*}$arguments 2>@1} output]
+}
+proc model_codes {setting samples cycles amplitude {noise {}}} {
+    global folder
+    parameter_file [file join $folder parameters.txt] $setting
+    if {[run_model [list +parameters=[file join $folder parameters.txt] +codes=[file join $folder codes.txt] \
+            +samples=$samples +cycles=$cycles +amplitude=$amplitude {*}$noise]] != 0} {
+        error "model run failed"
+    }
+    return [model::read_codes [file join $folder codes.txt]]
+}
+
+# model: an ideal model gives the ideal code of every input, so its code mapping is that of
+# the conv bench's reconstruction
+set codes [model_codes {} 256 1 0.3999 +phase=0.01]
+set expected {}
+for {set index 0} {$index < 256} {incr index} {
+    lappend expected [encoder::code [expr {sin(2.0 * $pi * $index / 256.0 + 0.01) * 0.3999 / 0.4}]]
+}
+set differences [lmap code $codes ideal $expected {expr {$code - $ideal}}]
+check model_ideal_codes [expr {[lsort -unique $differences] eq {0}}] "[lsort -unique $differences]"
+
+# model: ideal record near Nyquist gives the quantisation SNDR, and a stage-1 DAC step 2 %
+# short of Vref costs several dB
+set result [spectrum::analyse [model_codes {} 4096 2011 0.35650] 2011]
+check model_ideal_sndr [expr {[dict get $result sndr_db] > 48.5 && [dict get $result sndr_db] < 49.5}] [dict get $result sndr_db]
+set result [spectrum::analyse [model_codes {dac_step_a 0.392} 4096 2011 0.35650] 2011]
+check model_step_error_sndr [expr {[dict get $result sndr_db] < 46.0}] [dict get $result sndr_db]
+
+# model: sampling noise of 1 LSB rms, with the later stages' share that the noise bench adds
+# (a third of it in power), against the quantisation noise of 1/12 LSB^2
+set ideal_sndr [dict get [spectrum::analyse [model_codes {} 4096 2011 0.35650] 2011] sndr_db]
+set result [spectrum::analyse [model_codes {sampling_noise 3.125e-3} 4096 2011 0.35650] 2011]
+set expected [expr {10.0 * log10(1.0 + 12.0 * (1.0 + (1.0 - 4.0 ** -5) / 3.0))}]
+check model_noise_sndr [near [expr {$ideal_sndr - [dict get $result sndr_db]}] $expected 0.5] "[dict get $result sndr_db] against [expr {$ideal_sndr - $expected}]"
+set result [spectrum::analyse [model_codes {sampling_noise 3.125e-3} 4096 2011 0.35650 +noiseless] 2011]
+check model_noiseless_switch [near [dict get $result sndr_db] $ideal_sndr 1e-9] [dict get $result sndr_db]
+
+# model: a third-order sampler term gives the third harmonic it should, 20 log10(s3 A^2 / 4)
+set result [spectrum::analyse [model_codes {sampler_cubic -0.3} 4096 2011 0.35650] 2011]
+set third [expr {20.0 * log10(0.3 * 0.3565 ** 2 / 4.0)}]
+check model_sampler_third_harmonic [near [dict get $result thd_dbc] $third 1.5] "[dict get $result thd_dbc] against $third"
+
+# model: bad parameter files fail
+foreach {name pattern} {model_parameters_garbled.txt "*garbled*" model_parameters_missing.txt "*gives no*"
+        model_parameters_twice.txt "*twice*" model_parameters_unknown.txt "*unknown parameter*"} {
+    set status [catch {exec vvp -n $simulator +parameters=[file join $here cases $name] +codes=[file join $folder bad.txt] \
+        +samples=16 +cycles=7 +amplitude=0.3 2>@1} output]
+    check "model_parameters_fail $name" [expr {$status != 0 && [string match $pattern $output]}] $output
+}
+check model_parameters_no_file [expr {[run_model [list +parameters=[file join $scratch none.txt] +codes=[file join $folder bad.txt] \
+    +samples=16 +cycles=7 +amplitude=0.3]] != 0}]
+
+# model: agreement through the Verilog model's pair, driven with the transistors' decisions
+proc model_residues {setting levels} {
+    global folder
+    parameter_file [file join $folder parameters.txt] $setting
+    set handle [open [file join $folder levels.txt] w]
+    foreach level $levels {
+        puts $handle [format "%.12e %.12e %d %d %d %d" [dict get $level input] [dict get $level previous_b] \
+            {*}[lmap name {ah al bh bl} {expr {int([dict get $level $name])}}]]
+    }
+    close $handle
+    if {[run_model [list +parameters=[file join $folder parameters.txt] +levels=[file join $folder levels.txt] \
+            +residues=[file join $folder residues.txt]]] != 0} {
+        error "model run failed"
+    }
+    set handle [open [file join $folder residues.txt] r]
+    set residues [lmap line [split [string trim [read $handle]] \n] {regexp -all -inline {\S+} $line}]
+    close $handle
+    return $residues
+}
+set levels [model::check_levels [pair::levels {*}$known]]
+check model_check_level_count [expr {[llength $levels] == 33}] [llength $levels]
+lassign [model::agreement $levels [model_residues $known $levels]] worst where
+check model_agreement_same_pair [expr {$worst < 1e-6}] $worst
+
+# R10: level 23 (+48.8 mV) puts stage a's residue 2.4 mV below stage b's upper threshold, and
+# the transistors decided bh = 1 against the model's comparator. The residue moves by Vref,
+# yet the agreement holds, and the threshold comparison gives the level's distance.
+set all [pair::levels forced {23 {bh 1}}]
+set checked [model::check_levels $all]
+set beside [lindex $all 23]
+check model_level_beside_threshold [expr {[dict get $beside bh] == 1 && [dict get $beside residue_a] < 0.1}] $beside
+lassign [model::agreement $checked [model_residues {} $checked]] worst where
+check model_agreement_beside_threshold [expr {$worst < 1e-6}] $worst
+lassign [model::threshold_error $all {ah 0.1 al -0.1 bh 0.1 bl -0.1 f2 0.2 f1 0.0 f0 -0.2}] distance comparator
+check model_threshold_error_beside [expr {[near $distance [expr {0.1 - [dict get $beside residue_a]}] 1e-9] && $comparator eq "bh"}] "$distance $comparator"
+set free [pair::levels]
+check model_threshold_error_none [expr {[lindex [model::threshold_error $free {ah 0.1 al -0.1 bh 0.1 bl -0.1 f2 0.2 f1 0.0 f0 -0.2}] 0] == 0.0}]
+
+# model: a stage-a gain 0.5 % high in the model is 0.5 % of each input, the largest at the
+# check level nearest full scale, and referred to the input by the stage gain
+set checked [model::check_levels [pair::levels]]
+lassign [model::agreement $checked [model_residues {gain_a 2.01} $checked]] worst where
+set extreme [expr {0.4 * 39.0 / 41.0}]
+check model_agreement_gain [near $worst [expr {0.01 * $extreme / 2.0 / 3.125e-3}] 1e-6] "$worst at $where"
+check model_agreement_gain_place [near [expr {abs($where)}] $extreme 1e-9] $where
+
+# model: the worst residue difference wins in either order and in either stage
+set residues [lmap level $checked {list [dict get $level residue_a] [dict get $level residue_b]}]
+foreach {first last expected} {0.001 0.003 0.48 0.003 0.001 0.48} {
+    set moved [lreplace $residues 0 0 [list [expr {[lindex $residues 0 0] + $first}] [lindex $residues 0 1]]]
+    set moved [lreplace $moved end end [list [expr {[lindex $moved end 0] + $last}] [lindex $moved end 1]]]
+    check "model_agreement_worst_a $first $last" [near [lindex [model::agreement $checked $moved] 0] $expected 1e-6]
+    set moved [lreplace $residues 0 0 [list [lindex $residues 0 0] [expr {[lindex $residues 0 1] + $first}]]]
+    set moved [lreplace $moved end end [list [lindex $moved end 0] [expr {[lindex $moved end 1] + $last}]]]
+    check "model_agreement_worst_b $first $last" [near [lindex [model::agreement $checked $moved] 0] [expr {$expected / 2.0}] 1e-6]
+}
+check model_agreement_garbled [fails {model::agreement [lrange $checked 0 1] {{0.1 0.2} {0.1 x}}} "*garbled*"]
+check model_agreement_count [fails {model::agreement $checked [lrange $residues 1 end]} "*model residues*"]
+
+# model: code density of an ideal quantiser, and of one with two codes off in both orders
+proc density_codes {count cycles amplitude widths} {
+    global pi
+    set edges {}
+    set edge -127.0
+    for {set code 1} {$code <= 255} {incr code} {
+        lappend edges $edge
+        set edge [expr {$edge + ([dict exists $widths $code] ? [dict get $widths $code] : 1.0)}]
+    }
+    set codes {}
+    for {set index 0} {$index < $count} {incr index} {
+        set x [expr {$amplitude * sin(2.0 * $pi * $cycles * $index / $count + 0.1)}]
+        lappend codes [expr {[lsearch -sorted -real -bisect $edges $x] + 1}]
+    }
+    return $codes
+}
+set result [model::code_density [density_codes 65536 31991 135.0 {}]]
+check model_density_ideal [expr {[dict get $result dnl_lsb] < 0.03 && [dict get $result inl_lsb] < 0.03}] \
+    "[dict get $result dnl_lsb] [dict get $result inl_lsb]"
+set result [model::code_density [density_codes 65536 31991 135.0 {100 1.3 101 0.7 200 0.6 201 1.4}]]
+check model_density_worst_second [expr {[near [dict get $result dnl_lsb] 0.4 0.03] && [dict get $result dnl_code] in {200 201}}] \
+    "[dict get $result dnl_lsb] at [dict get $result dnl_code]"
+check model_density_sign [expr {[near [lindex [dict get $result dnl] 99] 0.3 0.03] && [near [lindex [dict get $result dnl] 199] -0.4 0.03]}] \
+    "[lindex [dict get $result dnl] 99] [lindex [dict get $result dnl] 199]"
+set result [model::code_density [density_codes 65536 31991 135.0 {100 1.4 101 0.6 200 0.7 201 1.3}]]
+check model_density_worst_first [expr {[near [dict get $result dnl_lsb] 0.4 0.03] && [dict get $result dnl_code] in {100 101}}] \
+    "[dict get $result dnl_lsb] at [dict get $result dnl_code]"
+set result [model::code_density [density_codes 65536 31991 135.0 {150 0.0 151 2.0}]]
+check model_density_missing_code [near [lindex [dict get $result dnl] 149] -1.0 1e-9] [lindex [dict get $result dnl] 149]
+check model_density_inl [near [lindex [dict get $result inl] 150] -1.0 0.03] [lindex [dict get $result inl] 150]
+check model_density_not_overdriven [fails {model::code_density [density_codes 8192 4093 120.0 {}]} "*end codes*"]
+check model_codes_garbled [fails {model::read_codes [file join $here cases model_codes_garbled.txt]} "*not a code*"]
+check model_codes_out_of_range [fails {model::read_codes [file join $here cases model_codes_range.txt]} "*not a code*"]
+check model_codes_empty [fails {model::read_codes [file join $here cases empty.txt]} "*no codes*"]
+
+# model: the bench command without a corner fails
+set status [catch {exec env -u SIGNOFF_DIR -u SIGNOFF_HEADER -u SIGNOFF_NETLIST tclsh [file join $root scripts model.tcl] 2>@1} output]
+check model_bench_needs_corner [expr {$status != 0 && [string match "*not set*" $output]}] $output
 
 file delete -force $scratch
 puts "$passed passed, $failed failed"
