@@ -10,7 +10,7 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 CONFIG := signoff/pipe8.toml
 
-.PHONY: all netlists test conv plots signoff switch-sweep crossed clean
+.PHONY: all netlists test conv plots model model-plots signoff switch-sweep crossed clean
 
 all: netlists
 
@@ -34,6 +34,15 @@ conv: netlists
 # Hand-over plot from the last conv run (gnuplot from Debian's gnuplot-nox)
 plots:
 	gnuplot scripts/handover.gp
+
+# Model bench at the typical corner, and its spectrum and DNL plots from that run
+MODEL_RUN := build/signoff/model/spec/model/tt
+model: netlists
+	signoff sim $(CONFIG) model --corner tt --out build/signoff/model
+
+model-plots:
+	gnuplot -e "record='$(MODEL_RUN)/model_spectrum.txt'" scripts/model_spectrum.gp
+	gnuplot -e "record='$(MODEL_RUN)/model_density.txt'" scripts/model_dnl.gp
 
 # Switch on-resistance and gate stress, a design check
 switch-sweep: netlists

@@ -15,7 +15,14 @@ namespace eval bench {
     variable full_scale 0.4
     variable seed 1
     variable sampler_frequency [expr {7.0 / 16.0 / 100e-9}]
+    # ngspice runs side by side; MODEL_JOBS=1 runs them one after the other
     variable jobs 3
+    if {[info exists ::env(MODEL_JOBS)]} {
+        if {![string is integer -strict $::env(MODEL_JOBS)] || $::env(MODEL_JOBS) < 1} {
+            error "model: MODEL_JOBS is $::env(MODEL_JOBS), not a count"
+        }
+        set jobs $::env(MODEL_JOBS)
+    }
 }
 
 # Subcircuits that the configuration's netlist defines
