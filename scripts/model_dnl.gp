@@ -2,11 +2,11 @@
 # Usage: gnuplot -e "record='FOLDER/model_density.txt'" scripts/model_dnl.gp
 
 if (!exists("record")) record = "build/signoff/model/spec/model/tt/model_density.txt"
-if (!exists("title")) title = "model bench, tt: code density of 65536 samples, 0.5 dB over full scale"
+if (!exists("title")) title = "model fitted at tt to the schematic netlists: code density of 65536 samples, 0.5 dB over full scale"
 set terminal pngcairo size 800,480 font ",10"
 set output "doc/model_dnl.png"
-set label "made by scripts/model_dnl.gp" at screen 0.99, screen 0.015 right font ",7"
-set multiplot layout 2,1 title title
+set label "made by scripts/model_dnl.gp" at screen 0.99, screen 0.015 right font ",7" noenhanced
+set multiplot layout 2,1 title title noenhanced
 set xrange [0:256]
 set grid
 set format x ""
