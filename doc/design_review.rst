@@ -102,3 +102,28 @@ The plan was reviewed before design work by working concrete cases through it at
      - minor
      - The transfer bench runs a staircase of held levels through one pair and fits the step at every threshold, with 10 mismatch samples at typical.
      - project row transfer_step (at most 0.25 LSB, 10 samples)
+   * - R10
+     - The model's thresholds come from a separate comparator run while the transistors decide inside the pair. A check level 6 to 9 mV from a threshold can take the other decision, which moves a residue by Vref (32 or 64 LSB) although the code stays right.
+     - serious
+     - The model's stage pair is driven with the decisions that the transistors took, residues are compared, and the thresholds are compared apart.
+     - model bench, row model_agreement (transfer_error_lsb) and threshold_error_mv, and the test model_agreement_beside_threshold with a level 2.4 mV from stage b's threshold
+   * - R12
+     - The model bench as first planned, 42 levels each with its own warm-up and a sampler rerun, takes about 36 minutes a corner.
+     - serious
+     - One warm-up, then one period a level, a 16-sample sampler run, and the runs side by side.
+     - model bench, transistor_cpu_minutes (17.5 at tt against the 8 planned, see doc/model.md)
+   * - R13
+     - At held levels the previous residue is a fixed multiple of the input, so a fit folds the memory coefficient into the gain.
+     - minor
+     - The pair run ends with the memory bench's full-scale pairs, and m comes from the two 0 V levels after +FS and -FS.
+     - model bench, memory_coefficient and memory_shift_lsb beside the memory row at every corner, and the test model_fit_memory_apart_from_gain
+   * - R14
+     - The model is refitted to the faulty transistors on every run, so a planted bias fault moves both sides of transfer_error_lsb.
+     - minor
+     - The model fault names sndr_db.
+     - fault bias_short_resistor, fails = "spec:sndr"
+   * - R15
+     - DNL from the -1 dBFS record leaves the end codes empty and gives mid codes about 11 hits.
+     - minor
+     - DNL comes from a second model run, 65536 samples 0.5 dB over full scale.
+     - model bench, stretch row dnl_stretch (dnl_lsb)

@@ -1,0 +1,91 @@
+# Real-number model
+
+`model/pipe8_model.sv` is a SystemVerilog model of the whole converter in real numbers. It follows the signal as the transistors do: the sampler, six 1.5-bit stages, the 2-bit flash and the digital correction. Each stage pair of the model uses the parameters fitted to one transistor-level stage pair at the corner being judged, so the model's SNDR, SFDR and DNL are the converter's figures at that corner, with a 4096-point record that the transistor-level converter could not afford. The model bench `model` in `signoff/pipe8.toml` runs the transistor simulations, the fit and the model at one corner (`make model` runs it at tt).
+
+## Equations
+
+All voltages are differential. The sampler turns the input x into
+
+    vs = s1 x + s3 x^3 + n0
+
+and each stage k (1 to 6) computes its residue from its input vin as
+
+    vout = g (vin - vos) - d r + m vprev + n
+
+with d = H + L - 1, where the high comparator gives H = 1 when vin > th and the low comparator gives L = 1 when vin > tl. Stages 1, 3 and 5 use the stage-a parameters, stages 2, 4 and 6 the stage-b ones, because the three pairs are one drawn cell. vprev is the residue of the pair's stage b one sample earlier. For stage a it is what the shared OTA output held in the phase before it started amplifying. For stage b the phase before held stage a's residue, which is its own input and so already part of g, and the term that remains is its own previous residue, carried by the idle side's cascode nodes.
+
+The flash compares stage 6's residue with its three thresholds tf2, tf1 and tf0 and gives F, the number of thresholds exceeded. The correction forms
+
+    code = 64 D1 + 32 D2 + 16 D3 + 8 D4 + 4 D5 + 2 D6 + F
+
+with Dk = Hk + Lk, as in the design notes (section "Code"). A test checks that the model with ideal parameters gives the same code as the conv bench's reconstruction for every input.
+
+The noise terms are Gaussian, from the seeded `$random` stream (seed 1). n0 has the sampling noise of the noise bench (sampling_uv). Stage 1 adds the amplification noise (amplification_uv) times its gain of 2, and every later stage adds both, sqrt(sampling_uv^2 + amplification_uv^2), times 2. Referred to the input this is the noise bench's input_uv.
+
+## Parameters
+
+| Parameter | Model name | Fitted from |
+|---|---|---|
+| g, r, vos of stage a | gain_a, dac_step_a, offset_a | least squares over 9 of the 42 staircase levels, regressors x, 1 and -d with the decisions the transistors took |
+| g, r, vos of stage b | gain_b, dac_step_b, offset_b | the same, with stage a's transistor residue as the input |
+| m of stage a and b | memory_a, memory_b | the two levels at 0 V after +FS and after -FS |
+| th, tl of stage a and b | threshold_ah, threshold_al, threshold_bh, threshold_bl | the thresholds bench's deck, midpoint of each bracket |
+| tf2, tf1, tf0 | threshold_f2, threshold_f1, threshold_f0 | the same deck, flash comparators on the pair's output |
+| s1, s3 | sampler_gain, sampler_cubic | 16 held samples of a -1 dBFS sine at 4.375 MHz |
+| noise | sampling_noise, amplification_noise | the noise bench's deck |
+
+The fit levels are 0, 5, 10, 15, 20, 26, 31, 36 and 41 of the staircase, which covers all three decisions of both stages. Before the fit the memory term m vprev is taken off each residue, and m is then found again from the full-scale pairs with the new gain. The fit repeats until m changes by less than 1e-14 (four passes at tt).
+
+At a held level the previous residue is itself a function of the input, so memory looks like gain there. That is why m comes from the full-scale pairs. After the staircase's last level (+FS) the input goes to 0, -FS and 0, as in the memory bench. Between the two 0 V levels the previous stage-b residue changes by about 0.8 V and nothing else changes, so
+
+    m_a = delta residue_a / delta previous_b
+    m_b = (delta residue_b - g_b delta residue_a) / delta previous_b
+
+The stage gains come from held levels, so they include the sampler's gain at DC. The model applies s1 on top of that, measured at 4.375 MHz. At tt s1 reads 0.988 while the staircase shows no such loss at DC, so the model's signal is about 0.1 dB smaller than the transistors' would be. This does not move SNDR, SFDR or DNL.
+
+## Model bench
+
+The command `tclsh scripts/model.tcl` runs at the corner it is given. It writes four decks into the run folder, each with the corner's header and the configuration's netlist in place of its own cells, and runs them as separate ngspice processes, three side by side.
+
+| Run | Deck | What it gives |
+|---|---|---|
+| pair | benches/model_pair.sp | one stage pair with flash2 as its load, as in the transfer bench: warm-up to 1 us, 42 levels from -FS to +FS one period each, then 0, -FS and 0. Per level the input, both residues, the previous stage-b residue and all seven decisions |
+| thresholds | benches/thresholds.sp | every comparator's threshold in its own pair |
+| sampler | benches/model_sampler.sp | one input bootstrap and stage-1 array of the sampler bench, 16 held samples |
+| noise | benches/noise.sp | input_uv, sampling_uv, amplification_uv |
+
+An included file is copied into the deck unless the netlist defines every subcircuit in it. So when the drawn stage pair becomes a listed cell, its extraction replaces `spice/stage_pair.spice` in the pair and thresholds runs without a change to the bench. Standard cells that only the hand-written levels place (the DAC gating NAND gates) come from the kit's netlist.
+
+After the fit the bench compiles the model with Icarus and runs it three times:
+
+1. a coherent record of 4096 samples with 2011 cycles at -1 dBFS (4.91 MHz), which gives sndr_db and sfdr_db from the project's FFT script,
+2. 65536 samples with 31991 cycles, 0.5 dB over full scale, for the code-density test, which gives dnl_lsb (largest over codes 1 to 254) and inl_lsb (end-point),
+3. the stage pair alone and noiseless, driven with the input and decisions of each of the 33 levels that the fit did not use.
+
+The third run gives transfer_error_lsb, the largest difference between the model's residues and the transistors', with stage a's divided by 2 and stage b's by 4 to refer it to the input. The model uses the transistors' decisions because a comparator that decides a few mV apart from the model flips a decision and moves a residue by Vref, although the code stays right. The thresholds are compared apart. threshold_error_mv is the largest distance by which a staircase level lies on the other side of the model's threshold from the decision the transistors took, and 0 when every decision agrees.
+
+| Figure | Meaning |
+|---|---|
+| sndr_db, sfdr_db | rows sndr, sndr_stretch and sfdr |
+| transfer_error_lsb | row model_agreement |
+| dnl_lsb | stretch row dnl_stretch |
+| inl_lsb | end-point INL of the code-density run, printed |
+| threshold_error_mv | thresholds against the decisions in the staircase, printed |
+| memory_coefficient | the larger of m_a and m_b in magnitude, printed beside the memory row |
+| memory_shift_lsb | the residue shift that the fitted m gives for the memory bench's full-scale pair, referred to the input |
+| gain_a ... sampler_cubic, noise_uv | fitted parameters, printed |
+| transistor_cpu_minutes, wall_minutes | CPU of the four ngspice runs, and the bench's wall time |
+
+![Model spectrum](model_spectrum.png)
+
+![Model DNL and INL](model_dnl.png)
+
+The plots come from the model bench at tt on the schematic netlists (`make model-plots`, which reads `build/signoff/model/spec/model/tt`). The INL steps by about 0.12 LSB at codes 99 and 157, where stage 1's decision changes. There the stage's gain of 1.9969 and DAC step of 0.3993 V leave the step that the transfer bench also reports (step_a_lsb 0.116 at tt, nominal).
+
+## Results
+
+RESULTS
+
+## Not modelled
+
+The model has no settling dynamics beyond what the fitted gain and memory hold, no clock jitter, no reference ripple from the previous phase, and no kickback. Every pair uses pair 1's fit, so the flash's dummy load and the different input of pairs 2 and 3 are taken as equal. The stage thresholds come from a bisection with 15 mV brackets and the model uses their midpoints. The sampler has only a gain and a cubic term, measured at one frequency and amplitude. The noise is the .noise estimate, white and independent from sample to sample, and the OTA's flicker noise enters only as part of that total. Mismatch is not included: the fit uses the nominal transistors of the corner, and the transfer bench covers capacitor mismatch.
