@@ -183,15 +183,9 @@ proc bench::run_model {arguments} {
     }
 }
 
-if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
-        if {![info exists env($name)]} {
-            error "model: $name is not set, so there is no corner to simulate"
-        }
-    }
-    set folder $env(SIGNOFF_DIR)
-
-    # transistor runs
+# The four transistor runs at the corner, in the run folder
+proc bench::transistor_runs {} {
+    global env folder root
     set cells [bench::defined $env(SIGNOFF_NETLIST)]
     set decks [dict create pair model_pair.sp sampler model_sampler.sp thresholds thresholds.sp noise noise.sp]
     dict for {name deck} $decks {
@@ -199,14 +193,18 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         puts -nonewline $handle [bench::flatten [file join $root benches $deck] $cells]
         close $handle
     }
-    set started [clock seconds]
     set seconds [bench::simulate {pair pair.txt thresholds "" sampler sampler.txt noise ""}]
     set transistor_seconds 0.0
     dict for {name value} $seconds {
         puts [format "%s run: %.2f CPU minutes" $name [expr {$value / 60.0}]]
         set transistor_seconds [expr {$transistor_seconds + $value}]
     }
+    return $transistor_seconds
+}
 
+# Fit, model runs and figures from the transistor runs' files in the run folder
+proc bench::evaluate {transistor_seconds started} {
+    global folder root
     # fit
     set levels [model::read_table [file join $folder pair.txt] \
         {input residue_a residue_b previous_b ah al bh bl f2 f1 f0}]
@@ -323,4 +321,15 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     puts [format "inl_lsb = %.4f" [dict get $density inl_lsb]]
     puts [format "transistor_cpu_minutes = %.2f" [expr {$transistor_seconds / 60.0}]]
     puts [format "wall_minutes = %.2f" [expr {([clock seconds] - $started) / 60.0}]]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
+        if {![info exists env($name)]} {
+            error "model: $name is not set, so there is no corner to simulate"
+        }
+    }
+    set folder $env(SIGNOFF_DIR)
+    set started [clock seconds]
+    bench::evaluate [bench::transistor_runs] $started
 }

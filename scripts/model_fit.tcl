@@ -328,16 +328,18 @@ proc model::read_codes {path} {
 # Code density of a sine that overdrives both ends. Transition k lies at -A cos(pi C / N),
 # with C the hits of codes below k, so the width of code k in units of A needs neither the
 # amplitude nor the offset. DNL is each inner code's width over their mean, less 1, and INL
-# is the distance of each transition from the line through the first and last.
+# is the distance of each transition from the line through the first and last. A converter
+# that never reaches an end code under the overdrive has missing codes there, which read
+# -1, and the first reached code takes the rest of the sine's range.
 proc model::code_density {codes} {
     variable pi
     set total [llength $codes]
+    if {$total < 1024} {
+        error "model: $total codes are too few for a code-density test"
+    }
     set hits [lrepeat 256 0]
     foreach code $codes {
         lset hits $code [expr {[lindex $hits $code] + 1}]
-    }
-    if {[lindex $hits 0] == 0 || [lindex $hits 255] == 0} {
-        error "model: the record does not reach both end codes, so the sine does not overdrive"
     }
     set transitions {}
     set below 0

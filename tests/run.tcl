@@ -507,7 +507,10 @@ check model_density_worst_first [expr {[near [dict get $result dnl_lsb] 0.4 0.03
 set result [model::code_density [density_codes 65536 31991 135.0 {150 0.0 151 2.0}]]
 check model_density_missing_code [near [lindex [dict get $result dnl] 149] -1.0 1e-9] [lindex [dict get $result dnl] 149]
 check model_density_inl [near [lindex [dict get $result inl] 150] -1.0 0.03] [lindex [dict get $result inl] 150]
-check model_density_not_overdriven [fails {model::code_density [density_codes 8192 4093 120.0 {}]} "*end codes*"]
+set result [model::code_density [density_codes 8192 4093 120.0 {}]]
+check model_density_end_codes_missing [expr {[dict get $result dnl_lsb] >= 1.0 && [lindex [dict get $result dnl] 0] == -1.0}] \
+    "[dict get $result dnl_lsb] [lrange [dict get $result dnl] 0 9]"
+check model_density_short_record [fails {model::code_density [lrange [density_codes 8192 4093 135.0 {}] 0 999]} "*too few*"]
 check model_codes_garbled [fails {model::read_codes [file join $here cases model_codes_garbled.txt]} "*not a code*"]
 check model_codes_out_of_range [fails {model::read_codes [file join $here cases model_codes_range.txt]} "*not a code*"]
 check model_codes_empty [fails {model::read_codes [file join $here cases empty.txt]} "*no codes*"]
