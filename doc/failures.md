@@ -94,3 +94,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 **OTA gain short at the hot corners.** The held copy's 1 GOhm summing-node resistors carried about 0.2 nA of reset-device leakage at 105 C, which lifted the OTA inputs by 0.2 V and squeezed the input devices and cascodes: 52.3 dB at ff_hot. Fix: 1 GH inductors set the DC level of the summing nodes in the held copy. The old design then read 58.8 dB at ff_hot and the present one 61.4 dB.
 
 **Clocked output common mode above VOCM.** With the clocked copy on the real stage pair, the output common mode at the end of each phase sits 6 to 32 mV above VOCM (7.6 and 16.6 mV at tt), while the held copy sits at VOCM, so op_error_mv is 7.3 to 14.9 mV against 5 and the locked OTA figures are withheld. VCTRL agrees within 4 mV. Attempt 1: refresh capacitors of 60 fF instead of 30 fF moved the offset by -30 %. Attempt 2: all refresh switches at half width moved it by 0. Attempt 3: the four switches on VCTRL at half width moved it by +40 %. So the switches' own channel charge is not the cause. The waveforms around each phase end showed it: the comparators strobing on the early edge kick the output common mode down by 13 to 24 mV within 0.4 ns, and the CMFB's refresh switches, on the main phases, opened about 0.6 ns later, so the loop balanced the kicked values. Fix (attempt 4): the CMFB refreshes on P1E and P2E, and op_error_mv is 1.9 to 3.0 mV at every corner. A further trial with 100 kOhm of rppd in series with each refresh capacitor made the common mode worse (+1.5 and +10.4 mV at tt) and was dropped.
+
+## model
+
+**Model bench over its CPU plan.** The plan gave the model bench 8 CPU minutes a corner, from an estimate of 0.5 minutes per microsecond of stage-pair simulation. The stage pair with flash2, clkgen, bias, ladder, decoupling and the bench supply network runs at about 2.1 minutes per microsecond at tt instead, in the transfer bench (11.6 minutes for 5.28 us) as in the model bench's pair run (11.2 minutes for 5.61 us: warm-up to 1 us, 42 levels, then 0, -FS and 0). The thresholds deck adds about 5 minutes for its 2.3 us, the sampler run 1.4 to 1.8 and the noise run 0.2, so a corner takes 17.5 to 20.4 CPU minutes (model bench, schematic). KLU cut a scratch run of the transfer deck at tt by 5 % only (663 s against 695 s, run side by side), so the decks keep the default solver. Not fixed. The staircase already runs one period a level after a single warm-up, and the remaining cost is set by the 45 levels and the circuit itself.

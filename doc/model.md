@@ -84,7 +84,29 @@ The plots come from the model bench at tt on the schematic netlists (`make model
 
 ## Results
 
-RESULTS
+Every figure below comes from the model bench on the schematic netlists (no layout is drawn yet), one run a corner with `signoff sim signoff/pipe8.toml model --corner CORNER`. The tt run had its ngspice runs side by side, the other corners ran them one after the other (MODEL_JOBS=1) while other simulations shared the machine. The memory bench column is the CI record in the README.
+
+| Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| sndr_db | at least 46 (stretch 48) | 48.59 | 48.49 | 48.28 | FFCOLD_SNDR | FFHOT_SNDR |
+| sfdr_db | at least 54 | 67.65 | 67.19 | 64.47 | FFCOLD_SFDR | FFHOT_SFDR |
+| transfer_error_lsb | at most 0.5 | 0.0053 | 0.0066 | 0.0196 | FFCOLD_AGREE | FFHOT_AGREE |
+| dnl_lsb | stretch, at most 0.5 | 0.105 | 0.175 | 0.193 | FFCOLD_DNL | FFHOT_DNL |
+| inl_lsb | | 0.165 | 0.269 | 0.286 | FFCOLD_INL | FFHOT_INL |
+| threshold_error_mv | | 0.07 | 0.20 | 0.22 | FFCOLD_THR | FFHOT_THR |
+| gain_a, gain_b | | 1.9969, 1.9967 | 1.9969, 1.9968 | 1.9954, 1.9950 | FFCOLD_GAIN | FFHOT_GAIN |
+| dac_step_a, dac_step_b (V) | | 0.39926, 0.39931 | 0.39936, 0.39934 | 0.39902, 0.39898 | FFCOLD_STEP | FFHOT_STEP |
+| memory_coefficient | | 7.2e-5 | 3.5e-6 | 3.2e-5 | FFCOLD_MEM | FFHOT_MEM |
+| memory_shift_lsb | | 0.0101 | 0.0004 | 0.0046 | FFCOLD_SHIFT | FFHOT_SHIFT |
+| memory bench shift_lsb | at most 0.1 | 0.0126 | 0.0038 | 0.0071 | 0.0230 | 0.0225 |
+| sampler_gain, sampler_cubic (1/V^2) | | 0.9884, -1.6e-4 | 0.9881, -1.9e-4 | 0.9897, -4.8e-4 | FFCOLD_SAMPLER | FFHOT_SAMPLER |
+| noise_uv (estimate) | | 254 | 234 | 294 | FFCOLD_NOISE | FFHOT_NOISE |
+| transistor CPU minutes | 8 planned | 17.5 | 20.4 | 19.7 | FFCOLD_CPU | FFHOT_CPU |
+| wall minutes | | 11.5 | 21.6 | 20.9 | FFCOLD_WALL | FFHOT_WALL |
+
+The CPU is that of the four ngspice runs, measured by `/usr/bin/time` inside the bench. The pair run takes 11.2 to 13.1 minutes of it, the thresholds run 4.8 to 5.4, the sampler run 1.4 to 1.8 and the noise run 0.2. Icarus and the Tcl fit add about 0.3 minutes. This is more than twice the 8 minutes planned, and the failure log has the reasons.
+
+The planted fault `bias_short_resistor` (tests/faults) draws the bias block's core resistor at a quarter of its length. FAULT_TEXT
 
 ## Not modelled
 
