@@ -453,6 +453,14 @@ lassign [model::agreement $checked [model_residues {} $checked]] worst where
 check model_agreement_beside_threshold [expr {$worst < 1e-6}] $worst
 lassign [model::threshold_error $all {ah 0.1 al -0.1 bh 0.1 bl -0.1 f2 0.2 f1 0.0 f0 -0.2}] distance comparator
 check model_threshold_error_beside [expr {[near $distance [expr {0.1 - [dict get $beside residue_a]}] 1e-9] && $comparator eq "bh"}] "$distance $comparator"
+
+# model: the larger of two threshold disagreements wins in either order (levels 18 and 23 put
+# stage a's residue 2.4 mV inside stage b's thresholds, and the model moves one threshold 1 mV)
+set both [pair::levels forced {18 {bl 0} 23 {bh 1}}]
+lassign [model::threshold_error $both {ah 0.1 al -0.1 bh 0.101 bl -0.1 f2 0.2 f1 0.0 f0 -0.2}] distance comparator
+check model_threshold_error_worst_upper [expr {[near $distance [expr {0.101 - [dict get [lindex $both 23] residue_a]}] 1e-9] && $comparator eq "bh"}] "$distance $comparator"
+lassign [model::threshold_error $both {ah 0.1 al -0.1 bh 0.1 bl -0.101 f2 0.2 f1 0.0 f0 -0.2}] distance comparator
+check model_threshold_error_worst_lower [expr {[near $distance [expr {[dict get [lindex $both 18] residue_a] + 0.101}] 1e-9] && $comparator eq "bl"}] "$distance $comparator"
 set free [pair::levels]
 check model_threshold_error_none [expr {[lindex [model::threshold_error $free {ah 0.1 al -0.1 bh 0.1 bl -0.1 f2 0.2 f1 0.0 f0 -0.2}] 0] == 0.0}]
 
