@@ -41,7 +41,7 @@ At a held level the previous residue is itself a function of the input, so memor
     m_a = delta residue_a / delta previous_b
     m_b = (delta residue_b - g_b delta residue_a) / delta previous_b
 
-The stage gains come from held levels, so they include the sampler's gain at DC. The model applies s1 on top of that, measured at 4.375 MHz. At tt s1 reads 0.988 while the staircase shows no such loss at DC, so the model's signal is about 0.1 dB smaller than the transistors' would be. This does not move SNDR, SFDR or DNL.
+The stage gains come from held levels, so they include the sampler's gain at DC. The model applies s1 on top of that, measured at 4.375 MHz. At tt s1 reads 0.988, while the stage-a gain of 1.9969 is what the OTA's finite gain alone gives, so the staircase shows no such loss at DC. The 1.2 % is either the sampler's tracking at that frequency or a property of the held measure across Cf that the sampler bench uses. It changes the model's signal by 0.1 dB and does not move SNDR, SFDR or DNL.
 
 ## Model bench
 
@@ -88,25 +88,27 @@ Every figure below comes from the model bench on the schematic netlists (no layo
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| sndr_db | at least 46 (stretch 48) | 48.59 | 48.49 | 48.28 | FFCOLD_SNDR | FFHOT_SNDR |
-| sfdr_db | at least 54 | 67.65 | 67.19 | 64.47 | FFCOLD_SFDR | FFHOT_SFDR |
-| transfer_error_lsb | at most 0.5 | 0.0053 | 0.0066 | 0.0196 | FFCOLD_AGREE | FFHOT_AGREE |
-| dnl_lsb | stretch, at most 0.5 | 0.105 | 0.175 | 0.193 | FFCOLD_DNL | FFHOT_DNL |
-| inl_lsb | | 0.165 | 0.269 | 0.286 | FFCOLD_INL | FFHOT_INL |
-| threshold_error_mv | | 0.07 | 0.20 | 0.22 | FFCOLD_THR | FFHOT_THR |
-| gain_a, gain_b | | 1.9969, 1.9967 | 1.9969, 1.9968 | 1.9954, 1.9950 | FFCOLD_GAIN | FFHOT_GAIN |
-| dac_step_a, dac_step_b (V) | | 0.39926, 0.39931 | 0.39936, 0.39934 | 0.39902, 0.39898 | FFCOLD_STEP | FFHOT_STEP |
-| memory_coefficient | | 7.2e-5 | 3.5e-6 | 3.2e-5 | FFCOLD_MEM | FFHOT_MEM |
-| memory_shift_lsb | | 0.0101 | 0.0004 | 0.0046 | FFCOLD_SHIFT | FFHOT_SHIFT |
+| sndr_db | at least 46 (stretch 48) | 48.59 | 48.49 | 48.28 | 48.53 | 48.29 |
+| sfdr_db | at least 54 | 67.65 | 67.19 | 64.47 | 66.35 | 66.75 |
+| transfer_error_lsb | at most 0.5 | 0.0053 | 0.0066 | 0.0196 | 0.0112 | 0.0147 |
+| dnl_lsb | stretch, at most 0.5 | 0.105 | 0.175 | 0.193 | 0.175 | 0.188 |
+| inl_lsb | | 0.165 | 0.269 | 0.286 | 0.166 | 0.209 |
+| threshold_error_mv | | 0.07 | 0.20 | 0.22 | 1.95 | 0.16 |
+| gain_a, gain_b | | 1.9969, 1.9967 | 1.9969, 1.9968 | 1.9954, 1.9950 | 1.9975, 1.9974 | 1.9957, 1.9957 |
+| dac_step_a, dac_step_b (V) | | 0.39926, 0.39931 | 0.39936, 0.39934 | 0.39902, 0.39898 | 0.39931, 0.39942 | 0.39896, 0.39909 |
+| memory_coefficient | | 7.2e-5 | 3.5e-6 | 3.2e-5 | 1.6e-4 | 1.6e-4 |
+| memory_shift_lsb | | 0.0101 | 0.0004 | 0.0046 | 0.0219 | 0.0223 |
 | memory bench shift_lsb | at most 0.1 | 0.0126 | 0.0038 | 0.0071 | 0.0230 | 0.0225 |
-| sampler_gain, sampler_cubic (1/V^2) | | 0.9884, -1.6e-4 | 0.9881, -1.9e-4 | 0.9897, -4.8e-4 | FFCOLD_SAMPLER | FFHOT_SAMPLER |
-| noise_uv (estimate) | | 254 | 234 | 294 | FFCOLD_NOISE | FFHOT_NOISE |
-| transistor CPU minutes | 8 planned | 17.5 | 20.4 | 19.7 | FFCOLD_CPU | FFHOT_CPU |
-| wall minutes | | 11.5 | 21.6 | 20.9 | FFCOLD_WALL | FFHOT_WALL |
+| sampler_gain, sampler_cubic (1/V^2) | | 0.9884, -1.6e-4 | 0.9881, -1.9e-4 | 0.9897, -4.8e-4 | 0.9864, 2.4e-4 | 0.9863, 8.7e-5 |
+| noise_uv (estimate) | | 254 | 234 | 294 | 220 | 289 |
+| transistor CPU minutes | 8 planned | 17.5 | 20.4 | 19.7 | 21.7 | 20.6 |
+| wall minutes | | 11.5 | 21.6 | 20.9 | 22.4 | 21.4 |
 
-The CPU is that of the four ngspice runs, measured by `/usr/bin/time` inside the bench. The pair run takes 11.2 to 13.1 minutes of it, the thresholds run 4.8 to 5.4, the sampler run 1.4 to 1.8 and the noise run 0.2. Icarus and the Tcl fit add about 0.3 minutes. This is more than twice the 8 minutes planned, and the failure log has the reasons.
+The CPU is that of the four ngspice runs, measured by `/usr/bin/time` inside the bench. The pair run takes 11.2 to 13.3 minutes of it, the thresholds run 4.8 to 6.3, the sampler run 1.4 to 1.8 and the noise run 0.2 to 0.25. Icarus and the Tcl fit add about 0.2 minutes. This is more than twice the 8 minutes planned, and the failure log has the reasons.
 
-The planted fault `bias_short_resistor` (tests/faults) draws the bias block's core resistor at a quarter of its length. FAULT_TEXT
+The memory coefficient follows the memory bench closely. memory_shift_lsb is the shift that the fitted m predicts for the memory bench's full-scale pair, and it lies within 0.004 LSB of that bench's figure at every corner (ff_hot 0.0223 against 0.0225).
+
+The planted fault `bias_short_resistor` (tests/faults) draws the bias block's core resistor at a quarter of its length. One run of the model bench on a patched copy at tt (MODEL_JOBS=1, 21.9 CPU minutes) gave sndr_db 23.7, sfdr_db 26.6 and transfer_error_lsb 1.41. Stage a's residue reached only 0.29 V at full-scale input, the fit read gains of 1.51 and 1.63, and a linear fit of a compressed transfer also misses the check levels, so the fault moves model_agreement as well as sndr.
 
 ## Not modelled
 
