@@ -1,6 +1,6 @@
 # Real-number model
 
-`model/pipe8_model.sv` is a SystemVerilog model of the whole converter in real numbers. It follows the signal as the transistors do: the sampler, six 1.5-bit stages, the 2-bit flash and the digital correction. Each stage pair of the model uses the parameters fitted to one transistor-level stage pair at the corner being judged, so the model's SNDR, SFDR and DNL are the converter's figures at that corner, with a 4096-point record that the transistor-level converter could not afford. The model bench `model` in `signoff/pipe8.toml` runs the transistor simulations, the fit and the model at one corner (`make model` runs it at tt).
+`model/pipe8_model.sv` is a SystemVerilog model of the whole converter in real numbers. It follows the signal as the transistors do: the sampler, six 1.5-bit stages, the 2-bit flash and the digital correction. Each stage pair of the model uses the parameters fitted to one transistor-level stage pair at the corner being judged, so the model's SNDR, SFDR and DNL stand for the converter's at that corner, from a 4096-point record that the transistor-level converter could not afford. The model bench `model` in `signoff/pipe8.toml` runs the transistor simulations, the fit and the model at one corner (`make model` runs it at tt).
 
 ## Equations
 
@@ -45,7 +45,7 @@ The stage gains come from held levels, so they include the sampler's gain at DC.
 
 ## Model bench
 
-The command `tclsh scripts/model.tcl` runs at the corner it is given. It writes four decks into the run folder, each with the corner's header and the configuration's netlist in place of its own cells, and runs them as separate ngspice processes, three side by side.
+The command `tclsh scripts/model.tcl` runs at the corner it is given. It writes four decks into the run folder, each with the corner's header and the configuration's netlist in place of its own cells, and runs them as separate ngspice processes of one thread each, three side by side (MODEL_JOBS=1 in the environment runs them one after the other).
 
 | Run | Deck | What it gives |
 |---|---|---|
@@ -80,7 +80,7 @@ The third run gives transfer_error_lsb, the largest difference between the model
 
 ![Model DNL and INL](model_dnl.png)
 
-The plots come from the model bench at tt on the schematic netlists (`make model-plots`, which reads `build/signoff/model/spec/model/tt`). The INL steps by about 0.12 LSB at codes 99 and 157, where stage 1's decision changes. There the stage's gain of 1.9969 and DAC step of 0.3993 V leave the step that the transfer bench also reports (step_a_lsb 0.116 at tt, nominal).
+The plots come from the model bench at tt on the schematic netlists (`make model-plots`, which reads `build/signoff/model/spec/model/tt`). The INL steps by about 0.12 LSB at codes 99 and 157, where stage 1's decision changes. There the stage's gain of 1.9969 and DAC step of 0.3993 V leave the step that the transfer bench also reports (step_a_lsb 0.116 in a run of the transfer bench at tt without mismatch).
 
 ## Results
 
@@ -112,4 +112,4 @@ The planted fault `bias_short_resistor` (tests/faults) draws the bias block's co
 
 ## Not modelled
 
-The model has no settling dynamics beyond what the fitted gain and memory hold, no clock jitter, no reference ripple from the previous phase, and no kickback. Every pair uses pair 1's fit, so the flash's dummy load and the different input of pairs 2 and 3 are taken as equal. The stage thresholds come from a bisection with 15 mV brackets and the model uses their midpoints. The sampler has only a gain and a cubic term, measured at one frequency and amplitude. The noise is the .noise estimate, white and independent from sample to sample, and the OTA's flicker noise enters only as part of that total. Mismatch is not included: the fit uses the nominal transistors of the corner, and the transfer bench covers capacitor mismatch.
+The model has no settling dynamics beyond what the fitted gain and memory hold, no clock jitter, no reference ripple from the previous phase, and no kickback. Every pair uses pair 1's fit, so the flash's dummy load and the different input of pairs 2 and 3 are taken as equal. The stage thresholds come from a bisection with 15 mV brackets and the model uses their midpoints. The sampler has only a gain and a cubic term, measured at one frequency and amplitude. The noise is the .noise estimate, white and independent from sample to sample, and the OTA's flicker noise enters only as part of that total. Mismatch is not included. The fit uses the nominal transistors of the corner, and the transfer bench covers capacitor mismatch.
