@@ -111,7 +111,7 @@ The plan was reviewed before design work by working concrete cases through it at
      - The model bench as first planned, 42 levels each with its own warm-up and a sampler rerun, takes about 36 minutes a corner.
      - serious
      - One warm-up, then one period a level, a 16-sample sampler run, and the runs side by side.
-     - model bench, transistor_cpu_minutes (17.5 at tt against the 8 planned, see doc/model.md)
+     - model bench, transistor_cpu_minutes (17.5 to 21.7 CPU minutes over the five corners against the 8 planned, see doc/model.md and the failure log)
    * - R13
      - At held levels the previous residue is a fixed multiple of the input, so a fit folds the memory coefficient into the gain.
      - minor
