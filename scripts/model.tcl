@@ -1,9 +1,8 @@
 # Model bench: transistor runs at the corner, the fit, and the real-number model in Icarus
 
-set here [file dirname [file normalize [info script]]]
-set root [file dirname $here]
-source [file join $here model_fit.tcl]
-source [file join $here spectrum.tcl]
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root scripts model_fit.tcl]
+source [file join $root scripts spectrum.tcl]
 
 namespace eval bench {
     # 4096-point record near Nyquist at -1 dBFS, and the code-density record 0.5 dB over

@@ -523,6 +523,29 @@ check model_codes_garbled [fails {model::read_codes [file join $here cases model
 check model_codes_out_of_range [fails {model::read_codes [file join $here cases model_codes_range.txt]} "*not a code*"]
 check model_codes_empty [fails {model::read_codes [file join $here cases empty.txt]} "*no codes*"]
 
+# model: the pair deck takes stage_pair from the configuration's netlist once that lists it
+source [file join $root scripts model.tcl]
+if {![info exists env(PDK_ROOT)]} {
+    set env(PDK_ROOT) /opt/pdk
+}
+set env(SIGNOFF_HEADER) [file join $folder header.spice]
+write_file $env(SIGNOFF_HEADER) "* corner\n"
+proc netlist_of {cells} {
+    global env folder
+    set env(SIGNOFF_NETLIST) [file join $folder cells.spice]
+    write_file $env(SIGNOFF_NETLIST) [join [lmap cell $cells {format ".subckt %s A B\n.ends %s" $cell $cell}] \n]\n
+    return [bench::defined $env(SIGNOFF_NETLIST)]
+}
+set leaves {boot_switch ota_dual cmfb mdac comparator clkgen bias ladder sg13g2_nor2_1}
+set deck [bench::flatten [file join $root benches model_pair.sp] [netlist_of $leaves]]
+check model_deck_schematic_pair [expr {[regexp -line {^\.subckt stage_pair } $deck] && [regexp -line {^\.subckt sg13g2_nand2_1 } $deck]
+    && ![regexp {build/netlist} $deck]}]
+set deck [bench::flatten [file join $root benches model_pair.sp] [netlist_of [concat stage_pair $leaves]]]
+check model_deck_listed_pair [expr {![regexp -line {^\.subckt stage_pair } $deck] && [regexp -line {^\.subckt flash2 } $deck]
+    && ![regexp -line {^\.subckt sg13g2_nand2_1 } $deck] && [string match "*.include $env(SIGNOFF_NETLIST)*" $deck]}]
+write_file [file join $folder broken.sp] "title\n.include no_such_file.spice\n.end\n"
+check model_deck_missing_include [fails {bench::flatten [file join $folder broken.sp] {}} "*no file*"]
+
 # model: the bench command without a corner fails
 set status [catch {exec env -u SIGNOFF_DIR -u SIGNOFF_HEADER -u SIGNOFF_NETLIST tclsh [file join $root scripts model.tcl] 2>@1} output]
 check model_bench_needs_corner [expr {$status != 0 && [string match "*not set*" $output]}] $output
