@@ -270,7 +270,7 @@ proc bench::evaluate {transistor_seconds started} {
     set residues [lmap line [split [string trim [read $handle]] \n] {regexp -all -inline {\S+} $line}]
     close $handle
     lassign [model::agreement $checked $residues] transfer_error transfer_where
-    lassign [model::threshold_error [lrange $levels 0 end] $thresholds] threshold_error threshold_where
+    lassign [model::threshold_error $levels $thresholds] threshold_error threshold_where
 
     # spectrum and code density for the plots
     set powers [spectrum::power $codes]
