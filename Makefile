@@ -10,7 +10,7 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 CONFIG := signoff/pipe8.toml
 
-.PHONY: all netlists test conv plots datasheet-plots signoff switch-sweep crossed clean
+.PHONY: all netlists test conv plots datasheet-plots model model-plots signoff switch-sweep crossed clean
 
 all: netlists
 
@@ -40,6 +40,15 @@ RUN ?= build/signoff/pipe8/spec
 datasheet-plots:
 	tclsh scripts/spectrum_table.tcl $(RUN)/conv/tt/codes.txt 10 > build/conv_spectrum.txt
 	gnuplot -e "spectrum='build/conv_spectrum.txt'; loop='$(RUN)/ota/tt/loop_a.txt'" scripts/datasheet.gp
+
+# Model bench at the typical corner, and its spectrum and DNL plots from that run
+MODEL_RUN := build/signoff/model/spec/model/tt
+model: netlists
+	signoff sim $(CONFIG) model --corner tt --out build/signoff/model
+
+model-plots:
+	gnuplot -e "record='$(MODEL_RUN)/model_spectrum.txt'" scripts/model_spectrum.gp
+	gnuplot -e "record='$(MODEL_RUN)/model_density.txt'" scripts/model_dnl.gp
 
 # Switch on-resistance and gate stress, a design check
 switch-sweep: netlists

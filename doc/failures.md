@@ -114,3 +114,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 **Coupling between input and output tracks.** The first complete cell put 39 fF between OUTP and OUTN, 4 fF between INBP and INBN, 20 fF from INAN to VSS and 16 fF from INBP to XBN (extracted layout, `signoff extract`), because the tracks of a channel were stacked in the order the nets were met and the two sides of a signal ran side by side, or next to long tracks, up to the cell edge. Fix: in every channel the positive and negative tracks take opposite ends with a free track beside each (two beside the inputs), and both get the same span. The Metal4 lines of each device also go tap, gate, source, drain from left to right, so that no drain line runs beside its gate line. The couplings fell to 4.7 fF between the outputs, 0.13 fF between the inputs, 8 fF from INAN to VSS and 3.5 fF from INBP to XBN.
 
 **Inner nodes loaded by long tracks.** With every multi-channel net joined by a spine beside the rows, the cascode nodes carried 62 to 92 fF of wiring, VCTRL 120 fF and the whole cell 2861 fF, because each channel's track ran from its devices to the cell side. Fix: those nets get spines among the devices, at the free position nearest the middle of their own lines. The cascode nodes fell to 42 to 50 fF, VCTRL to 77 fF, the whole cell to 2190 fF, and the cell from 177 to 146 um in width. With the spines placed before the tracks, nets whose spans do not overlap now share a track, which took the height from 227 to 158 um.
+
+## model
+
+**Model bench over its CPU plan.** The plan gave the model bench 8 CPU minutes a corner, from an estimate of 0.5 minutes per microsecond of stage-pair simulation. The stage pair with flash2, clkgen, bias, ladder, decoupling and the bench supply network runs at about 2.1 minutes per microsecond at tt instead, in the transfer bench (11.6 minutes for 5.28 us) as in the model bench's pair run (11.2 minutes for 5.61 us: warm-up to 1 us, 42 levels, then 0, -FS and 0). The thresholds deck adds 4.8 to 6.3 minutes for its 2.3 us, the sampler run 1.4 to 1.8 and the noise run 0.2, so a corner takes 17.5 to 21.7 CPU minutes (model bench at the five corners, schematic). A 2 us scratch run of the pair deck at tt shows where the time goes: 6412 accepted and 1961 rejected time points, 31,339 solver iterations at 8.5 ms each for 619 MOS devices (stage pair 365, flash2 120, clkgen 100, bias 34), and 231 of its 268 s in loading the device models, against 24 s in factoring the matrix. So KLU, which cut a scratch run of the transfer deck by 5 % only (663 s against 695 s, side by side), cannot help much, and the decks keep the default solver. Not fixed. The staircase already runs one period a level after a single warm-up, and the remaining cost is set by the 45 levels and the device count.
