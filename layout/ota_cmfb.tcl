@@ -178,9 +178,9 @@ proc ota_cmfb_floorplan {} {
         {DA1 M7a M8a M8b M7b DA2}
         {M29 M33 M20 M21 M5 M49 M53 M40 M41 M11 M12 M46 M45 M56 M50 M6 M26 M25 M36 M30}
         {M28 M27 M17 M18 M19 M31 M32 M37 M38 M39 M51 M52 M71 M55 M54 M44 M43 M42 M35 M34 M24 M23 M22 M47 M48}
-        {CM17 CM19 CM23 CM25 CM24 CM26 M1 M3 M4 M2 CM33 CM35 CM34 CM36}
-        {CM21 CM27 CM29 CM31 CM37 CM39 CM18 CM1 CM3 CM4 CM9 CM11 CM12 CM2 CM10 CM14 CM6 CM16 CM15 CM13 CM8 CM7 CM5 CM20 CM40 CM38 CM32 CM30 CM28 CM22}
-        {CC7 CC9 CC3 CC5 CC1 CC2 CC6 CC4 CC10 CC8}
+        {CC7 CC8 CM17 CM18 M1 M3 M4 M2 CM20 CM19 CC10 CC9}
+        {CM29 CM27 CM25 CM23 CM21 CM22 CM24 CM26 CM28 CM30 CM40 CM38 CM36 CM34 CM32 CM31 CM33 CM35 CM37 CM39}
+        {CM1 CM5 CM10 CM14 CM2 CM6 CM9 CM13 CC3 CC5 CC1 CC2 CC6 CC4 CM4 CM8 CM11 CM15 CM3 CM7 CM12 CM16}
     }
 }
 
@@ -249,6 +249,8 @@ proc ota_cmfb {{resistorFolder .}} {
     # centred on one vertical axis in ota_cmfb.
     set pitch 0.6
     set gap 1.0
+    set cellWidth 146.19
+    set cellHeight 157.52
     set xStart 0.0
     set leftPorts {INAP INAN}
     set rightPorts {INBP INBN OUTP OUTN}
@@ -561,16 +563,19 @@ proc ota_cmfb {{resistorFolder .}} {
             incr rowIndex
         }
         if {$cell eq "ota_cmfb_measure"} {
-            foreach band $bands {
-                lassign $band index yLow yHigh xEnd
-                dict set shifts $index [expr {round(($rowsRight - $gap - $xEnd) / 2.0 / 0.01) * 0.01}]
-            }
             # left spines counted so that the cell starts at the origin
             set leftCount 0
             foreach net [concat $topPorts $bottomPorts] {
                 incr leftCount [expr {$net in {VDD VSS} ? 3 : 1}]
             }
             set xStart [expr {0.95 + ($leftCount - 1) * $pitch}]
+            # The stage pair reads the port labels at fixed offsets, so the
+            # outline never shrinks below the size they were taken from.
+            set rowsRight [expr {max($rowsRight, $cellWidth - $xStart - 0.3)}]
+            foreach band $bands {
+                lassign $band index yLow yHigh xEnd
+                dict set shifts $index [expr {round(($rowsRight - $gap - $xEnd) / 2.0 / 0.01) * 0.01}]
+            }
 
             # spines are placed now, so that the tracks can be packed
             set axis [expr {$xStart + ($rowsRight - $gap) / 2.0}]
@@ -626,10 +631,14 @@ proc ota_cmfb {{resistorFolder .}} {
                 }
                 set own [lsort -real $own]
                 set middle [lindex $own [expr {[llength $own] / 2}]]
-                # a twin's spine is tried first at the mirror image of the other one
+                # a twin's spine is tried first at the mirror image of the other
+                # one, if that lies among its own lines
                 set twin [string range $net 0 end-1][string map {P N N P} [string index $net end]]
                 if {$twin ne $net && [dict exists $spineOf $twin]} {
-                    set middle [expr {2 * $axis - [dict get $spineOf $twin]}]
+                    set mirror [expr {2 * $axis - [dict get $spineOf $twin]}]
+                    if {$mirror >= [lindex $own 0] && $mirror <= [lindex $own end]} {
+                        set middle $mirror
+                    }
                 }
                 for {set step 0} {$step < 4000} {incr step} {
                     set xTry [expr {$middle + (($step % 2) ? 1 : -1) * (($step + 1) / 2) * 0.05}]
@@ -653,7 +662,7 @@ proc ota_cmfb {{resistorFolder .}} {
     }
 
     set bottomEdge 0.0
-    set topEdge $rowBase
+    set topEdge [expr {max($rowBase, $cellHeight)}]
     set portAt {}
     set spineYs {}
 
