@@ -168,7 +168,8 @@ proc ota_cmfb_devices {} {
     }
 }
 
-# Rows from the bottom up, devices from left to right
+# Rows from the bottom up, devices from left to right. A number is empty
+# space in um, which keeps each CMFB booster over the switches it drives.
 proc ota_cmfb_floorplan {} {
     return {
         {R1a R1b R1c R1d R1e R1f R1g R1h R1i R1j R1k R1l C1 C2 C3 C4 R2a R2b R2c R2d R2e R2f R2g R2h R2i R2j R2k R2l}
@@ -179,7 +180,7 @@ proc ota_cmfb_floorplan {} {
         {M29 M33 M20 M21 M5 M49 M53 M40 M41 M11 M12 M46 M45 M56 M50 M6 M26 M25 M36 M30}
         {M28 M27 M17 M18 M19 M31 M32 M37 M38 M39 M51 M52 M71 M55 M54 M44 M43 M42 M35 M34 M24 M23 M22 M47 M48}
         {CC7 CC8 CM17 CM18 M1 M3 M4 M2 CM20 CM19 CC10 CC9}
-        {CM29 CM27 CM25 CM23 CM21 CM22 CM24 CM26 CM28 CM30 CM40 CM38 CM36 CM34 CM32 CM31 CM33 CM35 CM37 CM39}
+        {CM29 CM27 CM25 CM23 CM21 CM22 CM24 CM26 CM28 CM30 34.8 CM40 CM38 CM36 CM34 CM32 CM31 CM33 CM35 CM37 CM39}
         {CM1 CM5 CM10 CM14 CM2 CM6 CM9 CM13 CC3 CC5 CC1 CC2 CC6 CC4 CM4 CM8 CM11 CM15 CM3 CM7 CM12 CM16}
     }
 }
@@ -256,6 +257,7 @@ proc ota_cmfb {{resistorFolder .}} {
     set rightPorts {INBP INBN OUTP OUTN}
     set topPorts {VDD CK1 CK1B CK2 CK2B}
     set bottomPorts {VSS VBN VBNC VBPC VBP VOCM ENA ENB}
+    set boosted {TO1 TO2 TC1 TC2 QO1 QO2 QC1 QC2 GO1 GO2 GC1 GC2}
     set shifts {}
     set spineOf {}
     foreach cell {ota_cmfb_measure ota_cmfb} {
@@ -276,6 +278,10 @@ proc ota_cmfb {{resistorFolder .}} {
             set pieces {}
             set lastKind ""
             foreach name $row {
+                if {[string is double -strict $name]} {
+                    set x [expr {$x + $name}]
+                    continue
+                }
                 lassign $device($name) kind w l nf drain gate source body
                 # wider gaps where the device kind or the N-well's body changes
                 if {$lastKind ne "" && $lastKind ne $kind} {set x [expr {$x + 1.0}]}
@@ -520,9 +526,13 @@ proc ota_cmfb {{resistorFolder .}} {
             set shared {}
             set ends {}
             set order {}
-            dict for {net span} $spanOf {lappend order [list [lindex $span 0] $net]}
-            foreach entry [lsort -real -index 0 $order] {
-                set net [lindex $entry 1]
+            # Boosted nodes of the CMFB take the lowest tracks, next to their
+            # devices, since every femtofarad on them costs boost.
+            dict for {net span} $spanOf {
+                lappend order [list [expr {$net in $boosted ? 0 : 1}] [lindex $span 0] $net]
+            }
+            foreach entry [lsort -integer -index 0 [lsort -real -index 1 $order]] {
+                set net [lindex $entry 2]
                 lassign [dict get $spanOf $net] x0 x1
                 set x0 [expr {$x0 - 0.15}]
                 set x1 [expr {max($x1 + 0.15, $x0 + 0.6)}]
