@@ -549,6 +549,16 @@ proc ota_cmfb {{resistorFolder .}} {
                 }
                 lset shared $slot [concat [lindex $shared $slot] [list $net]]
             }
+            # and a free track between them and the rest
+            set lastBoosted -1
+            for {set i 0} {$i < [llength $shared]} {incr i} {
+                foreach member [lindex $shared $i] {
+                    if {$member in $boosted} {set lastBoosted $i}
+                }
+            }
+            if {$lastBoosted >= 0 && $lastBoosted < [llength $shared] - 1} {
+                set shared [linsert $shared [expr {$lastBoosted + 1}] {}]
+            }
             set nets [concat $last $shared $first]
             set trackY {}
             set k 0
@@ -629,11 +639,17 @@ proc ota_cmfb {{resistorFolder .}} {
                 set low [lindex $indices 0]
                 set high [lindex $indices end]
                 set own {}
+                set ownLines {}
                 set blocked {}
                 dict for {key places} $spansMoved {
                     lassign [split $key ,] index other
                     if {$other eq $net} {set own [concat $own $places]}
-                    if {$index >= $low && $index <= $high} {set blocked [concat $blocked $places]}
+                    if {$index < $low || $index > $high} continue
+                    if {$other eq $net} {
+                        set ownLines [concat $ownLines $places]
+                    } else {
+                        set blocked [concat $blocked $places]
+                    }
                 }
                 foreach spine $taken {
                     lassign $spine xOther lowOther highOther
@@ -650,7 +666,28 @@ proc ota_cmfb {{resistorFolder .}} {
                         set middle $mirror
                     }
                 }
-                for {set step 0} {$step < 4000} {incr step} {
+                # A boosted node's spine is laid over one of its own lines where
+                # it can, so that it adds no parallel wire of its own.
+                set found 0
+                if {$net in $boosted} {
+                    set candidates {}
+                    foreach xOwn $ownLines {
+                        lappend candidates [list [expr {abs($xOwn - $middle)}] $xOwn]
+                    }
+                    foreach candidate [lsort -real -index 0 $candidates] {
+                        set xTry [lindex $candidate 1]
+                        set free 1
+                        foreach xOther $blocked {
+                            if {abs($xTry - $xOther) < 0.6} {set free 0; break}
+                        }
+                        foreach xOwn $ownLines {
+                            if {abs($xTry - $xOwn) > 0.001 && abs($xTry - $xOwn) < 0.6} {set free 0; break}
+                        }
+                        if {$free} {set found 1; break}
+                    }
+                }
+                set blocked [concat $blocked $ownLines]
+                for {set step 0} {!$found && $step < 4000} {incr step} {
                     set xTry [expr {$middle + (($step % 2) ? 1 : -1) * (($step + 1) / 2) * 0.05}]
                     set xTry [expr {round($xTry / 0.05) * 0.05}]
                     if {$xTry < $xStart} continue
