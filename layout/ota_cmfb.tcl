@@ -559,6 +559,9 @@ proc ota_cmfb {{resistorFolder .}} {
             if {$lastBoosted >= 0 && $lastBoosted < [llength $shared] - 1} {
                 set shared [linsert $shared [expr {$lastBoosted + 1}] {}]
             }
+            for {set i $lastBoosted} {$i > 0} {incr i -1} {
+                set shared [linsert $shared $i {}]
+            }
             set nets [concat $last $shared $first]
             set trackY {}
             set k 0
@@ -670,12 +673,18 @@ proc ota_cmfb {{resistorFolder .}} {
                 # it can, so that it adds no parallel wire of its own.
                 set found 0
                 if {$net in $boosted} {
+                    # the candidate that stretches the net's tracks least
                     set candidates {}
                     foreach xOwn $ownLines {
-                        lappend candidates [list [expr {abs($xOwn - $middle)}] $xOwn]
+                        set stretch 0.0
+                        foreach index $indices {
+                            set places [lsort -real [dict get $spansMoved $index,$net]]
+                            set stretch [expr {$stretch + max(0.0, [lindex $places 0] - $xOwn, $xOwn - [lindex $places end])}]
+                        }
+                        lappend candidates [list $stretch [expr {abs($xOwn - $middle)}] $xOwn]
                     }
-                    foreach candidate [lsort -real -index 0 $candidates] {
-                        set xTry [lindex $candidate 1]
+                    foreach candidate [lsort -real -index 0 [lsort -real -index 1 $candidates]] {
+                        set xTry [lindex $candidate 2]
                         set free 1
                         foreach xOther $blocked {
                             if {abs($xTry - $xOther) < 0.6} {set free 0; break}
