@@ -58,7 +58,7 @@ Within every channel the tracks of INAP and INAN, INBP and INBN, and OUTP and OU
 
 ## Ports
 
-Ports are labels on metal in the top cell. Positions are the label centres in um from the cell's lower left corner. The stage pair reads these positions, so the script holds the outline at 146.2 by 157.5 um even where the rows would fit in less (the rows at present end 2.7 um below the top edge, and the top spines run on to it).
+Ports are labels on metal in the top cell. Positions are the label centres in um from the cell's lower left corner. The stage pair reads these positions, so the script holds the outline at 146.2 by 157.5 um even where the rows would fit in less (the rows at present end 0.9 um below the top edge, and the top spines run on to it).
 
 | Port | Edge | Layer | x | y |
 |---|---|---|---|---|
