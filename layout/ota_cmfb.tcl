@@ -258,6 +258,7 @@ proc ota_cmfb {{resistorFolder .}} {
     set topPorts {VDD CK1 CK1B CK2 CK2B}
     set bottomPorts {VSS VBN VBNC VBPC VBP VOCM ENA ENB}
     set boosted {TO1 TO2 TC1 TC2 QO1 QO2 QC1 QC2 GO1 GO2 GC1 GC2}
+    set cmfbFirstRow 7
     set shifts {}
     set spineOf {}
     foreach cell {ota_cmfb_measure ota_cmfb} {
@@ -660,6 +661,22 @@ proc ota_cmfb {{resistorFolder .}} {
                 }
                 set own [lsort -real $own]
                 set middle [lindex $own [expr {[llength $own] / 2}]]
+                # Nets of the CMFB rows move it into the range that every one of
+                # their tracks already covers. The OTA's nets keep the plain rule,
+                # since their spines set the track count below the side ports.
+                set coveredLow -1e9
+                set coveredHigh 1e9
+                foreach index $indices {
+                    set places [lsort -real [dict get $spansMoved $index,$net]]
+                    set coveredLow [expr {max($coveredLow, [lindex $places 0])}]
+                    set coveredHigh [expr {min($coveredHigh, [lindex $places end])}]
+                }
+                if {$coveredLow > $coveredHigh} {
+                    lassign [list $coveredHigh $coveredLow] coveredLow coveredHigh
+                }
+                if {$low >= $cmfbFirstRow} {
+                    set middle [expr {min(max($middle, $coveredLow), $coveredHigh)}]
+                }
                 # a twin's spine is tried first at the mirror image of the other
                 # one, if that lies among its own lines
                 set twin [string range $net 0 end-1][string map {P N N P} [string index $net end]]
