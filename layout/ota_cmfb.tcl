@@ -530,7 +530,7 @@ proc ota_cmfb {{resistorFolder .}} {
             # Boosted nodes of the CMFB take the lowest tracks, next to their
             # devices, since every femtofarad on them costs boost.
             dict for {net span} $spanOf {
-                lappend order [list [expr {$net in $boosted ? 0 : 1}] [lindex $span 0] $net]
+                lappend order [list [expr {$net in $boosted || $net in {MO1 MO2 MC1 MC2} ? 0 : 1}] [lindex $span 0] $net]
             }
             foreach entry [lsort -integer -index 0 [lsort -real -index 1 $order]] {
                 set net [lindex $entry 2]
