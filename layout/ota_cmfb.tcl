@@ -529,7 +529,11 @@ proc ota_cmfb {{resistorFolder .}} {
             set order {}
             # Boosted nodes of the CMFB take the lowest tracks, next to their
             # devices, since every femtofarad on them costs boost.
+            # VCTRL runs the length of the control-side switches in the top
+            # channel, so there it gets a track to itself between free ones.
+            set isolated [expr {$rowIndex == [llength [ota_cmfb_floorplan]] - 1 && [dict exists $spanOf VCTRL]}]
             dict for {net span} $spanOf {
+                if {$isolated && $net eq "VCTRL"} continue
                 lappend order [list [expr {$net in $boosted || $net in {MO1 MO2 MC1 MC2} ? 0 : 1}] [lindex $span 0] $net]
             }
             foreach entry [lsort -integer -index 0 [lsort -real -index 1 $order]] {
@@ -563,6 +567,7 @@ proc ota_cmfb {{resistorFolder .}} {
             for {set i $lastBoosted} {$i > 0} {incr i -1} {
                 set shared [linsert $shared $i {}]
             }
+            if {$isolated} {lappend shared {} VCTRL}
             set nets [concat $last $shared $first]
             set trackY {}
             set k 0
