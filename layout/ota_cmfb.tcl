@@ -527,11 +527,13 @@ proc ota_cmfb {{resistorFolder .}} {
             set shared {}
             set ends {}
             set order {}
-            # Boosted nodes of the CMFB take the lowest tracks, next to their
-            # devices, since every femtofarad on them costs boost.
             # VCTRL runs the length of the control-side switches in the top
             # channel, so there it gets a track to itself between free ones.
             set isolated [expr {$rowIndex == [llength [ota_cmfb_floorplan]] - 1 && [dict exists $spanOf VCTRL]}]
+
+            # Boosted nodes of the CMFB take the lowest tracks, next to their
+            # devices, since every femtofarad on them costs boost. The booster
+            # cascode nodes come along, which saves a track above the boosters.
             dict for {net span} $spanOf {
                 if {$isolated && $net eq "VCTRL"} continue
                 lappend order [list [expr {$net in $boosted || $net in {MO1 MO2 MC1 MC2} ? 0 : 1}] [lindex $span 0] $net]
@@ -554,7 +556,7 @@ proc ota_cmfb {{resistorFolder .}} {
                 }
                 lset shared $slot [concat [lindex $shared $slot] [list $net]]
             }
-            # and a free track between them and the rest
+            # with a free track above each of theirs
             set lastBoosted -1
             for {set i 0} {$i < [llength $shared]} {incr i} {
                 foreach member [lindex $shared $i] {
