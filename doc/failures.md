@@ -107,4 +107,4 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **Inner nodes loaded by long tracks.** With every multi-channel net joined by a spine beside the rows, the cascode nodes carried 62 to 92 fF of wiring, VCTRL 120 fF and the whole cell 2861 fF, because each channel's track ran from its devices to the cell side. Fix: those nets get spines among the devices, at the free position nearest the middle of their own lines. The cascode nodes fell to 42 to 50 fF, VCTRL to 77 fF, the whole cell to 2190 fF, and the cell from 177 to 146 um in width. With the spines placed before the tracks, nets whose spans do not overlap now share a track, which took the height from 227 to 158 um.
 
-**Boost lost in the CMFB.** With the cell in the stage pair, the extracted pair held its output common mode 156 to 214 mV above VOCM at the end of each phase (3 mV on the schematic), because the bootstrapped refresh switches no longer turned on fully. The boosted nodes carried about as much wiring as their 38 fF boost capacitors or more (in the cell alone TO1 71 fF, TO2 82 fF, TC1 69 fF, GO1 54 fF, extracted layout, `signoff extract`). The floorplan had spread each booster over the whole width of rows 8 to 10 (CM21 at the left end, CM22 at the right end, the booster capacitors at the two ends of the top row), so the top plates and gate lines ran as long tracks side by side: TO1 coupled 30 fF to TO2 and 18 fF to TC2. Fix: each booster is placed directly above the eight switches it drives and below its two capacitors, its nodes take the lowest tracks of their channels with a free track above each, and their spines lie over their own Metal4 lines. TO, TC, QO and QC fell to 4.5 to 14.4 fF and the gate lines to 13.8 to 15.2 fF, with DRC clean and the match unchanged. The stage pair has not been simulated again with these figures.
+**Boost lost in the CMFB.** With the cell in the stage pair, the extracted pair held its output common mode 156 to 214 mV above VOCM at the end of each phase (3 mV on the schematic), because the bootstrapped refresh switches no longer turned on fully. The boosted nodes carried about as much wiring as their 38 fF boost capacitors or more (in the cell alone TO1 71 fF, TO2 82 fF, TC1 69 fF, GO1 54 fF, extracted layout, `signoff extract`). The floorplan had spread each booster over the whole width of rows 8 to 10 (CM21 at the left end, CM22 at the right end, the booster capacitors at the two ends of the top row), so the top plates and gate lines ran as long tracks side by side, and TO1 alone coupled 30 fF to TO2 and 18 fF to TC2. Fix: each booster is placed directly below the eight switches it drives and above its two capacitors, its nodes take the lowest tracks of their channels with a free track above each, and their spines lie over their own Metal4 lines. TO, TC, QO and QC fell to 4.5 to 13.8 fF and the gate lines to 13.8 to 15.2 fF, with DRC clean and the match unchanged. The stage pair has not been simulated again with these figures.

@@ -15,7 +15,7 @@ The procedure is called once per Magic session, as `ota_cmfb FOLDER`. It leaves 
 
 ## Floorplan
 
-Devices sit in rows, each row followed by a routing channel. The rows are centred on one vertical axis, and each row is mirrored about it: devices of the positive half (XAP, GAP, YP, OUTP and the CMFB's P-side refresh switches) are placed left of the axis and their negative twins right of it. Rows from the bottom up:
+Devices sit in rows, each row followed by a routing channel. The rows are centred on one vertical axis, and each row is mirrored about it: devices of the positive half (XAP, GAP, YP, OUTP) are placed left of the axis and their negative twins right of it. The CMFB rows are the exception, described below. Rows from the bottom up:
 
 | Row | Contents |
 |---|---|
@@ -32,7 +32,7 @@ Devices sit in rows, each row followed by a routing channel. The rows are centre
 
 The axis between rows 4 and 5 divides the two input pairs: pair A lies above it and pair B below it, with the same finger order, so the pairs are symmetric about it in x. Row 5 is a copy of row 4 shifted up, not a mirror image in y.
 
-In the script the CMFB's devices carry a C in front of their schematic names (CM21 is M21 of cmfb, CC7 is C7). Each booster sits directly above the eight switches it drives and below its two capacitors, with its phase-1 devices on the side of the switches on GO1 (GC1) and its phase-2 devices on the side of those on GO2 (GC2). For the VOCM-referred booster the order is CM29 CM27 CM25 CM23 CM21 CM22 CM24 CM26 CM28 CM30, and the VBP-referred one is its mirror image. Row 9 is narrower than row 10, so a number in the floorplan (34.8 um) leaves empty space between the two boosters and keeps each of them over its own switches.
+In the script the CMFB's devices carry a C in front of their schematic names (CM21 is M21 of cmfb, CC7 is C7). Each booster sits directly below the eight switches it drives and above its two capacitors, with its phase-1 devices on the side of the switches on GO1 (GC1) and its phase-2 devices on the side of those on GO2 (GC2). For the VOCM-referred booster the order is CM29 CM27 CM25 CM23 CM21 CM22 CM24 CM26 CM28 CM30, and the VBP-referred one is its mirror image. Row 9 is narrower than row 10, so a number in the floorplan (34.8 um) leaves empty space between the two boosters and keeps each of them over its own switches.
 
 The positive half of the OTA lies left of the vertical axis, not above a horizontal one. The stack of tails, pairs, NMOS cascodes, PMOS cascodes and loads already runs from the bottom up, so the two halves are split left and right.
 
@@ -40,7 +40,7 @@ The positive half of the OTA lies left of the vertical axis, not above a horizon
 
 Each transistor is wired the same way. Its drain and source strips run down on Metal2 to two Metal3 bars below it, its gates are joined on Metal1 above it and lifted to a Metal2 strap 0.45 um higher, and its body tap (ptap for NMOS, ntap in the device's own N-well for PMOS) runs under it. From the tap, the gate strap, the source bar and the drain bar, one Metal4 line each rises into the channel above the row, in that order from left to right so that the drain line is never next to the gate line, and ends on its net's Metal5 track there. Nets share a track where their spans do not overlap. Nets that reach more than one channel are joined by Metal4 spines. A net with a port on the top or bottom edge has its spine left of the rows. Every other spine runs among the devices, from the net's lowest channel to its highest, at the free position nearest the middle of the net's own lines (for the second of two twin nets, nearest the mirror image of the first one's spine if that lies among its own lines), keeping 0.6 um from every Metal4 line of the rows it crosses and from other spines. VDD and VSS have 1.2 um spines, the other wires are 0.3 um on a 0.6 um pitch. MIM capacitors leave on TopMetal1 to the left (top plate) and on Metal5 to the right (bottom plate), and the resistor segments leave at both ends through a via stack.
 
-The boosted nodes of the CMFB (TO1, TO2, TC1, TC2, QO1, QO2, QC1, QC2, GO1, GO2, GC1, GC2) are wired with more care, because every femtofarad on them is taken from a 38 fF boost capacitor. In each channel they take the lowest tracks, so their Metal4 lines are short, and every track of theirs has a free track above it, which keeps them apart from each other and from the long supply and clock tracks. The spine of a boosted node is laid over one of its own Metal4 lines where one is free (the one that lengthens its tracks least), so it adds almost no wire of its own.
+The boosted nodes of the CMFB (TO1, TO2, TC1, TC2, QO1, QO2, QC1, QC2, GO1, GO2, GC1, GC2) are wired with more care, because every femtofarad on them is taken from a 38 fF boost capacitor. In each channel they take the lowest tracks, so their Metal4 lines are short, and every track of theirs has a free track above it, which keeps them apart from each other and from the long supply and clock tracks. The spine of a boosted node is laid over one of its own Metal4 lines where one is free (the one that lengthens its tracks least), so it adds almost no wire of its own. The booster cascode nodes (MO1, MO2, MC1, MC2) share the low tracks, which saves a track in row 9. In the top channel VCTRL gets a track of its own with a free track on either side, because there it runs from the sense capacitors along the control-side switches.
 
 The generator's gate contact lies 0.16 um from the drain and source Metal1 of fingers narrower than 0.45 um, so on those (all 0.3 um CMFB switches) the gate is extended on poly and contacted 0.55 um above the diffusion by the script.
 
@@ -52,13 +52,13 @@ The generator's gate contact lies 0.16 um from the drain and source Metal1 of fi
 | Input pair B | the same with M13 and M14, directly below pair A |
 | Cascodes and boosters | booster A-P, M5, booster B-P, M11 left of the axis and their mirror images (M12, booster B-N, M6, booster A-N) right of it |
 | Loads and cascodes | M1 M3 left and M4 M2 right of the axis |
-| CMFB | each booster drawn as two mirrored phase halves; the refresh switches grouped by gate line, P and N side next to each other (for example CM1 on TXP beside CM5 on TXN), since every gate line reaches both sides |
+| CMFB | each booster drawn as two mirrored phase halves, the refresh switches grouped by gate line with P and N side next to each other (CM1 on TXP beside CM5 on TXN), because every gate line reaches both sides |
 
 Within every channel the tracks of INAP and INAN, INBP and INBN, and OUTP and OUTN take opposite ends of the channel, positive on top, with a free track between each of them and the other nets (two for the inputs). No input couples more than 1.9 fF to another signal net (INAP to the tail node CSA). The two tracks of a pair are drawn with the same span.
 
 ## Ports
 
-Ports are labels on metal in the top cell. Positions are the label centres in um from the cell's lower left corner. The stage pair reads these positions, so the script holds the outline at 146.2 by 157.5 um even where the rows would fit in less (the rows at present end 0.9 um below the top edge, and the top spines run on to it).
+Ports are labels on metal in the top cell. Positions are the label centres in um from the cell's lower left corner. The stage pair reads these positions, so the script holds the outline at 146.2 by 157.8 um even where the rows would fit in less. At present the rows leave 0.3 um of that height unused, so one more track in rows 8 to 10 would move the top ports.
 
 | Port | Edge | Layer | x | y |
 |---|---|---|---|---|
@@ -90,16 +90,16 @@ The checks were run from a scratch configuration of kind analog (`build/scratch/
 
 | Check | Result | Run |
 |---|---|---|
-| drc | no violation in the kit's KLayout deck | `signoff run build/scratch/ota_cmfb.toml --only drc,lvs,pex --out build/signoff/ota_cmfb_boost` |
+| drc | no violation in the kit's KLayout deck | `signoff run build/scratch/ota_cmfb.toml --only drc,lvs,pex --out build/signoff/ota_cmfb_final` |
 | lvs | 129 devices and 19 ports match | the same run |
-| pex | 2046 fF of wiring capacitance in all, capacitance only | the same run |
+| pex | 2023 fF of wiring capacitance in all, capacitance only | the same run |
 | area | 23,072 um2 | the same run |
 
 Wiring capacitance of the signal nets, summed from the extracted netlist written by `signoff extract build/scratch/ota_cmfb.toml ota_cmfb` (extracted layout, wiring only, device junctions not included):
 
 | Net | fF | Coupling to its twin, fF |
 |---|---|---|
-| OUTP, OUTN | 73.2, 69.5 | 1.8 |
+| OUTP, OUTN | 72.2, 69.3 | 1.8 |
 | INAP, INAN | 10.3, 9.2 | 0.12 |
 | INBP, INBN | 9.2, 7.4 | 0.63 |
 | XAP, XAN | 44.3, 36.3 | |
@@ -107,20 +107,22 @@ Wiring capacitance of the signal nets, summed from the extracted netlist written
 | GAP, GAN | 41.8, 39.3 | |
 | GBP, GBN | 40.7, 37.5 | |
 | YP, YN | 46.3, 48.2 | |
-| VCTRL | 81.5 | |
+| VCTRL | 63.0 | |
 
-The boosted nodes of the CMFB, summed the same way, before and after the boosters were regrouped beside their switches. The earlier figures come from the layout as it was before (booster devices spread over the whole width of rows 8 to 10), drawn and extracted with the same two commands.
+The table below gives the boosted nodes of the CMFB, summed the same way, before and after the boosters were regrouped beside their switches. The earlier figures come from the layout as it was before (booster devices spread over the whole width of rows 8 to 10), drawn and extracted with the same two commands.
 
 | Net | Before, fF | After, fF |
 |---|---|---|
 | TO1, TO2 | 70.9, 82.1 | 13.6, 12.2 |
-| TC1, TC2 | 69.3, 65.0 | 14.3, 14.4 |
+| TC1, TC2 | 69.3, 65.0 | 13.8, 12.4 |
 | QO1, QO2 | 11.9, 10.9 | 5.5, 5.0 |
-| QC1, QC2 | 11.2, 9.2 | 4.5, 6.3 |
+| QC1, QC2 | 11.2, 9.2 | 4.5, 5.7 |
 | GO1, GO2 | 53.5, 50.8 | 13.8, 15.2 |
-| GC1, GC2 | 46.5, 43.0 | 13.9, 15.0 |
-| MO1, MO2 | 8.6, 6.6 | 7.8, 8.0 |
-| MC1, MC2 | 9.3, 9.8 | 4.9, 7.7 |
+| GC1, GC2 | 46.5, 43.0 | 13.9, 14.9 |
+| MO1, MO2 | 8.6, 6.6 | 4.4, 4.9 |
+| MC1, MC2 | 9.3, 9.8 | 4.9, 4.3 |
+| VCTRL | 75.8 | 63.0 |
+| OUTP, OUTN | 78.3, 75.7 | 72.2, 69.3 |
 
 We aimed at no more than 15 fF on the top plates and their PMOS nodes (TO, TC, QO, QC) and 25 fF on a gate line, which reaches four switch gates. Counting wiring only, 14 fF against 38 fF of boost capacitor keeps about 73 % of the bottom-plate swing on the top plate, where 70 fF kept about 35 %. The stage pair carrying this cell has not been extracted or simulated again, so the output common mode with these figures is still open.
 
@@ -130,5 +132,5 @@ The input nets are the summing nodes of the stage arrays, so the 7 to 10 fF each
 
 - The cell is still routing-bound: four Metal4 lines per device and a channel above every row set most of its 146 by 158 um.
 - Pair B is a shifted copy of pair A rather than its mirror image in y.
-- VCTRL picked up 6 fF with the new CMFB rows (75.8 fF before), because its track in row 10 runs from the sense capacitors out to the control-side switches at the right end.
+- Most of what is left on OUTP and OUTN lies in the OTA's rows (their drain lines beside YP, YN and the cascode nodes). In row 10 their tracks run from the centre out to the output-side switches. Moving those switches next to the capacitors was tried and needed one track more than the height allows.
 - The cascode nodes differ by up to 13 fF between the two sides (XBP and XBN), because each device's lines all lie on its right, so the rows are not exact mirror images.
