@@ -556,7 +556,7 @@ proc ota_cmfb {{resistorFolder .}} {
                 }
                 lset shared $slot [concat [lindex $shared $slot] [list $net]]
             }
-            # with a free track above each of theirs
+            # a free track above every track of a boosted node
             set lastBoosted -1
             for {set i 0} {$i < [llength $shared]} {incr i} {
                 foreach member [lindex $shared $i] {
@@ -668,9 +668,9 @@ proc ota_cmfb {{resistorFolder .}} {
                 }
                 set own [lsort -real $own]
                 set middle [lindex $own [expr {[llength $own] / 2}]]
-                # Nets of the CMFB rows move it into the range that every one of
-                # their tracks already covers. The OTA's nets keep the plain rule,
-                # since their spines set the track count below the side ports.
+                # For nets of the CMFB rows the middle moves into the range that
+                # all their tracks already cover. The OTA's nets keep the plain
+                # rule, since their spines set the track count below the side ports.
                 set coveredLow -1e9
                 set coveredHigh 1e9
                 foreach index $indices {
