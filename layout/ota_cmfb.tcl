@@ -168,7 +168,8 @@ proc ota_cmfb_devices {} {
     }
 }
 
-# Rows from the bottom up, devices from left to right
+# Rows from the bottom up, devices from left to right. A number is empty
+# space in um, which keeps each CMFB booster over the switches it drives.
 proc ota_cmfb_floorplan {} {
     return {
         {R1a R1b R1c R1d R1e R1f R1g R1h R1i R1j R1k R1l C1 C2 C3 C4 R2a R2b R2c R2d R2e R2f R2g R2h R2i R2j R2k R2l}
@@ -178,9 +179,9 @@ proc ota_cmfb_floorplan {} {
         {DA1 M7a M8a M8b M7b DA2}
         {M29 M33 M20 M21 M5 M49 M53 M40 M41 M11 M12 M46 M45 M56 M50 M6 M26 M25 M36 M30}
         {M28 M27 M17 M18 M19 M31 M32 M37 M38 M39 M51 M52 M71 M55 M54 M44 M43 M42 M35 M34 M24 M23 M22 M47 M48}
-        {CM17 CM19 CM23 CM25 CM24 CM26 M1 M3 M4 M2 CM33 CM35 CM34 CM36}
-        {CM21 CM27 CM29 CM31 CM37 CM39 CM18 CM1 CM3 CM4 CM9 CM11 CM12 CM2 CM10 CM14 CM6 CM16 CM15 CM13 CM8 CM7 CM5 CM20 CM40 CM38 CM32 CM30 CM28 CM22}
-        {CC7 CC9 CC3 CC5 CC1 CC2 CC6 CC4 CC10 CC8}
+        {CC7 CC8 CM17 CM18 M1 M3 M4 M2 CM20 CM19 CC10 CC9}
+        {CM29 CM27 CM25 CM23 CM21 CM22 CM24 CM26 CM28 CM30 34.8 CM40 CM38 CM36 CM34 CM32 CM31 CM33 CM35 CM37 CM39}
+        {CM1 CM5 CM10 CM14 CM2 CM6 CM9 CM13 CC3 CC5 CC1 CC2 CC6 CC4 CM4 CM8 CM11 CM15 CM12 CM16 CM3 CM7}
     }
 }
 
@@ -249,11 +250,15 @@ proc ota_cmfb {{resistorFolder .}} {
     # centred on one vertical axis in ota_cmfb.
     set pitch 0.6
     set gap 1.0
+    set cellWidth 146.19
+    set cellHeight 157.52
     set xStart 0.0
     set leftPorts {INAP INAN}
     set rightPorts {INBP INBN OUTP OUTN}
     set topPorts {VDD CK1 CK1B CK2 CK2B}
     set bottomPorts {VSS VBN VBNC VBPC VBP VOCM ENA ENB}
+    set boosted {TO1 TO2 TC1 TC2 QO1 QO2 QC1 QC2 GO1 GO2 GC1 GC2}
+    set cmfbFirstRow 7
     set shifts {}
     set spineOf {}
     foreach cell {ota_cmfb_measure ota_cmfb} {
@@ -274,6 +279,10 @@ proc ota_cmfb {{resistorFolder .}} {
             set pieces {}
             set lastKind ""
             foreach name $row {
+                if {[string is double -strict $name]} {
+                    set x [expr {$x + $name}]
+                    continue
+                }
                 lassign $device($name) kind w l nf drain gate source body
                 # wider gaps where the device kind or the N-well's body changes
                 if {$lastKind ne "" && $lastKind ne $kind} {set x [expr {$x + 1.0}]}
@@ -518,9 +527,19 @@ proc ota_cmfb {{resistorFolder .}} {
             set shared {}
             set ends {}
             set order {}
-            dict for {net span} $spanOf {lappend order [list [lindex $span 0] $net]}
-            foreach entry [lsort -real -index 0 $order] {
-                set net [lindex $entry 1]
+            # VCTRL runs the length of the control-side switches in the top
+            # channel, so there it gets a track to itself between free ones.
+            set isolated [expr {$rowIndex == [llength [ota_cmfb_floorplan]] - 1 && [dict exists $spanOf VCTRL]}]
+
+            # Boosted nodes of the CMFB take the lowest tracks, next to their
+            # devices, since every femtofarad on them costs boost. The booster
+            # cascode nodes come along, which saves a track above the boosters.
+            dict for {net span} $spanOf {
+                if {$isolated && $net eq "VCTRL"} continue
+                lappend order [list [expr {$net in $boosted || $net in {MO1 MO2 MC1 MC2} ? 0 : 1}] [lindex $span 0] $net]
+            }
+            foreach entry [lsort -integer -index 0 [lsort -real -index 1 $order]] {
+                set net [lindex $entry 2]
                 lassign [dict get $spanOf $net] x0 x1
                 set x0 [expr {$x0 - 0.15}]
                 set x1 [expr {max($x1 + 0.15, $x0 + 0.6)}]
@@ -537,6 +556,20 @@ proc ota_cmfb {{resistorFolder .}} {
                 }
                 lset shared $slot [concat [lindex $shared $slot] [list $net]]
             }
+            # a free track above every track of a boosted node
+            set lastBoosted -1
+            for {set i 0} {$i < [llength $shared]} {incr i} {
+                foreach member [lindex $shared $i] {
+                    if {$member in $boosted} {set lastBoosted $i}
+                }
+            }
+            if {$lastBoosted >= 0 && $lastBoosted < [llength $shared] - 1} {
+                set shared [linsert $shared [expr {$lastBoosted + 1}] {}]
+            }
+            for {set i $lastBoosted} {$i > 0} {incr i -1} {
+                set shared [linsert $shared $i {}]
+            }
+            if {$isolated} {lappend shared {} VCTRL}
             set nets [concat $last $shared $first]
             set trackY {}
             set k 0
@@ -561,16 +594,19 @@ proc ota_cmfb {{resistorFolder .}} {
             incr rowIndex
         }
         if {$cell eq "ota_cmfb_measure"} {
-            foreach band $bands {
-                lassign $band index yLow yHigh xEnd
-                dict set shifts $index [expr {round(($rowsRight - $gap - $xEnd) / 2.0 / 0.01) * 0.01}]
-            }
             # left spines counted so that the cell starts at the origin
             set leftCount 0
             foreach net [concat $topPorts $bottomPorts] {
                 incr leftCount [expr {$net in {VDD VSS} ? 3 : 1}]
             }
             set xStart [expr {0.95 + ($leftCount - 1) * $pitch}]
+            # The stage pair reads the port labels at fixed offsets, so the
+            # outline never shrinks below the size they were taken from.
+            set rowsRight [expr {max($rowsRight, $cellWidth - $xStart - 0.3)}]
+            foreach band $bands {
+                lassign $band index yLow yHigh xEnd
+                dict set shifts $index [expr {round(($rowsRight - $gap - $xEnd) / 2.0 / 0.01) * 0.01}]
+            }
 
             # spines are placed now, so that the tracks can be packed
             set axis [expr {$xStart + ($rowsRight - $gap) / 2.0}]
@@ -614,11 +650,17 @@ proc ota_cmfb {{resistorFolder .}} {
                 set low [lindex $indices 0]
                 set high [lindex $indices end]
                 set own {}
+                set ownLines {}
                 set blocked {}
                 dict for {key places} $spansMoved {
                     lassign [split $key ,] index other
                     if {$other eq $net} {set own [concat $own $places]}
-                    if {$index >= $low && $index <= $high} {set blocked [concat $blocked $places]}
+                    if {$index < $low || $index > $high} continue
+                    if {$other eq $net} {
+                        set ownLines [concat $ownLines $places]
+                    } else {
+                        set blocked [concat $blocked $places]
+                    }
                 }
                 foreach spine $taken {
                     lassign $spine xOther lowOther highOther
@@ -626,12 +668,59 @@ proc ota_cmfb {{resistorFolder .}} {
                 }
                 set own [lsort -real $own]
                 set middle [lindex $own [expr {[llength $own] / 2}]]
-                # a twin's spine is tried first at the mirror image of the other one
+                # For nets of the CMFB rows the middle moves into the range that
+                # all their tracks already cover. The OTA's nets keep the plain
+                # rule, since their spines set the track count below the side ports.
+                set coveredLow -1e9
+                set coveredHigh 1e9
+                foreach index $indices {
+                    set places [lsort -real [dict get $spansMoved $index,$net]]
+                    set coveredLow [expr {max($coveredLow, [lindex $places 0])}]
+                    set coveredHigh [expr {min($coveredHigh, [lindex $places end])}]
+                }
+                if {$coveredLow > $coveredHigh} {
+                    lassign [list $coveredHigh $coveredLow] coveredLow coveredHigh
+                }
+                if {$low >= $cmfbFirstRow} {
+                    set middle [expr {min(max($middle, $coveredLow), $coveredHigh)}]
+                }
+                # a twin's spine is tried first at the mirror image of the other
+                # one, if that lies among its own lines
                 set twin [string range $net 0 end-1][string map {P N N P} [string index $net end]]
                 if {$twin ne $net && [dict exists $spineOf $twin]} {
-                    set middle [expr {2 * $axis - [dict get $spineOf $twin]}]
+                    set mirror [expr {2 * $axis - [dict get $spineOf $twin]}]
+                    if {$mirror >= [lindex $own 0] && $mirror <= [lindex $own end]} {
+                        set middle $mirror
+                    }
                 }
-                for {set step 0} {$step < 4000} {incr step} {
+                # A boosted node's spine is laid over one of its own lines where
+                # it can, so that it adds no parallel wire of its own.
+                set found 0
+                if {$net in $boosted} {
+                    # the candidate that stretches the net's tracks least
+                    set candidates {}
+                    foreach xOwn $ownLines {
+                        set stretch 0.0
+                        foreach index $indices {
+                            set places [lsort -real [dict get $spansMoved $index,$net]]
+                            set stretch [expr {$stretch + max(0.0, [lindex $places 0] - $xOwn, $xOwn - [lindex $places end])}]
+                        }
+                        lappend candidates [list $stretch [expr {abs($xOwn - $middle)}] $xOwn]
+                    }
+                    foreach candidate [lsort -real -index 0 [lsort -real -index 1 $candidates]] {
+                        set xTry [lindex $candidate 2]
+                        set free 1
+                        foreach xOther $blocked {
+                            if {abs($xTry - $xOther) < 0.6} {set free 0; break}
+                        }
+                        foreach xOwn $ownLines {
+                            if {abs($xTry - $xOwn) > 0.001 && abs($xTry - $xOwn) < 0.6} {set free 0; break}
+                        }
+                        if {$free} {set found 1; break}
+                    }
+                }
+                set blocked [concat $blocked $ownLines]
+                for {set step 0} {!$found && $step < 4000} {incr step} {
                     set xTry [expr {$middle + (($step % 2) ? 1 : -1) * (($step + 1) / 2) * 0.05}]
                     set xTry [expr {round($xTry / 0.05) * 0.05}]
                     if {$xTry < $xStart} continue
@@ -653,7 +742,7 @@ proc ota_cmfb {{resistorFolder .}} {
     }
 
     set bottomEdge 0.0
-    set topEdge $rowBase
+    set topEdge [expr {max($rowBase, $cellHeight)}]
     set portAt {}
     set spineYs {}
 
