@@ -1,0 +1,498 @@
+# pipe8 stage pair, drawn from the kit's device generators and standard cells.
+# Run by "make layout" in Magic's batch mode; writes build/layout.
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set out $root/build/layout
+file mkdir $out
+foreach old [glob -nocomplain $out/*.mag] {
+    file delete $old
+}
+cd $out
+snap internal
+set fingers [dict create]
+
+# Geometry helpers
+
+
+proc um {value} {
+    return "[format %.3f [expr {round($value * 200.0) / 200.0}]]um"
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
+        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+proc open_cell {cell} {
+    global editcell
+    load $cell
+    set editcell $cell
+}
+
+proc cellbox {cell} {
+    global editcell
+    set edit $editcell
+    load $cell
+    select top cell
+    set values [box values]
+    load $edit
+    return $values
+}
+
+# Every port label of a cell, as name x y relative to its origin.
+proc cell_ports {cell} {
+    global editcell
+    set edit $editcell
+    load $cell
+    set result [dict create]
+    set seen {}
+    for {set index 1} {$index <= [port last]} {incr index} {
+        if {[catch {port $index name} name] || $name eq "" || $name in $seen} continue
+        lappend seen $name
+        findlabel $name
+        lassign [box values] x1 y1 x2 y2
+        dict set result $name [list $x1 $y1]
+    }
+    load $edit
+    return $result
+}
+
+# Net tracks. Every net runs on horizontal Metal4 tracks, and each terminal
+# reaches its track on a Metal3 vertical. A row has gate tracks on one side
+# and diffusion tracks on the other. The tracks of one net are joined by
+# Metal3 verticals left of everything else in the cell.
+
+proc track_reset {} {
+    global track span rowtag
+    set track [dict create]
+    set span [dict create]
+    set rowtag ""
+}
+
+proc track_set {side net y} {
+    global track rowtag
+    dict set track $rowtag$side,$net $y
+}
+
+proc track_has {side net} {
+    global track rowtag
+    return [dict exists $track $rowtag$side,$net]
+}
+
+proc track_y {side net} {
+    global track rowtag
+    return [dict get $track $rowtag$side,$net]
+}
+
+proc span_add {key x} {
+    global span
+    if {![dict exists $span $key]} {
+        dict set span $key [list $x $x]
+    } else {
+        lassign [dict get $span $key] low high
+        dict set span $key [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
+    }
+}
+
+proc via_at {layer x y} {
+    rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+# Metal2 at (x, y) to the net's track on that side
+proc drop {side net x y} {
+    global rowtag
+    set ytrack [track_y $side $net]
+    set dir [expr {$ytrack < $y ? -1 : 1}]
+    rect metal2 [expr {$x - 0.1}] [expr {$y - $dir * 0.15}] [expr {$x + 0.1}] [expr {$y + $dir * 0.6}]
+    rect metal3 [expr {$x - 0.1}] [expr {$y - $dir * 0.15}] [expr {$x + 0.1}] [expr {$ytrack + $dir * 0.15}]
+    via_at via2 $x $y
+    via_at via3 $x $ytrack
+    span_add $rowtag$side,$net $x
+}
+
+# Metal1 at (x, y): via1 first, then as drop
+proc drop1 {side net x y} {
+    rect metal1 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    via_at via1 $x $y
+    drop $side $net $x $y
+}
+
+# Metal4 at (x, y): a Metal3 jog to the track
+proc drop4 {side net x y} {
+    global rowtag
+    set ytrack [track_y $side $net]
+    rect metal4 [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {$y + 0.15}]
+    rect metal3 [expr {$x - 0.1}] [expr {min($y, $ytrack) - 0.15}] [expr {$x + 0.1}] [expr {max($y, $ytrack) + 0.15}]
+    via_at via3 $x $y
+    via_at via3 $x $ytrack
+    span_add $rowtag$side,$net $x
+}
+
+proc track_nets {} {
+    global span
+    set nets {}
+    dict for {key ends} $span {
+        set net [lindex [split $key ,] end]
+        if {$net ni $nets} {
+            lappend nets $net
+        }
+    }
+    return $nets
+}
+
+proc draw_tracks {xjoin} {
+    global track span
+    foreach net [track_nets] {
+        set keys [dict keys $span *,$net]
+        if {[llength $keys] > 1} {
+            set ys {}
+            foreach key $keys {
+                lappend ys [dict get $track $key]
+                span_add $key $xjoin
+            }
+            set ys [lsort -real $ys]
+            rect metal3 [expr {$xjoin - 0.1}] [expr {[lindex $ys 0] - 0.15}] [expr {$xjoin + 0.1}] [expr {[lindex $ys end] + 0.15}]
+            foreach y $ys {
+                via_at via3 $xjoin $y
+            }
+            set xjoin [expr {$xjoin - 0.6}]
+        }
+    }
+    dict for {key ends} $span {
+        lassign $ends low high
+        set y [dict get $track $key]
+        rect metal4 [expr {$low - 0.3}] [expr {$y - 0.15}] [expr {$high + 0.3}] [expr {$y + 0.15}]
+    }
+}
+
+proc pin {net x y layer} {
+    box [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
+    label $net FreeSans 0.2 0 0 0 c $layer
+    port make
+}
+
+proc track_pin {net} {
+    global track span
+    set keys [lsort [dict keys $span *,$net]]
+    if {$keys eq ""} {
+        error "no track for $net"
+    }
+    set key [lindex $keys 0]
+    pin $net [expr {[lindex [dict get $span $key] 0] - 0.2}] [dict get $track $key] metal4
+}
+
+# Places a cell with its origin at (x, y) and returns its ports in place.
+proc place {cell name x y} {
+    lassign [cellbox $cell] x1 y1 x2 y2
+    set ports [cell_ports $cell]
+    box [um [expr {$x + $x1}]] [um [expr {$y + $y1}]] [um [expr {$x + $x1}]] [um [expr {$y + $y1}]]
+    getcell $cell
+    identify $name
+    set result [dict create]
+    dict for {port at} $ports {
+        lassign $at px py
+        dict set result $port [list [expr {$x + $px}] [expr {$y + $py}]]
+    }
+    return $result
+}
+
+# Narrow devices get their poly contact further out, because the generator
+# puts it within Metal1 spacing of the diffusion contacts.
+proc mos {type w l nf {flip 0}} {
+    global fingers
+    set extra [expr {$flip ? {topc 0 botc 1} : {topc 1 botc 0}}]
+    if {$w / $nf < 0.6} {
+        lappend extra gate_to_polycont 0.4
+    }
+    set cell [magic::gencell_makecell sg13g2::sg13_lv_${type}mos w [expr {$w / $nf}] l $l nf $nf \
+        conn_gates 1 guard 0 {*}$extra]
+    dict set fingers $cell $nf
+    return $cell
+}
+
+# Places a transistor at (x, y) and drops each terminal to its net. The
+# generator labels only some diffusion strips, so the strips are counted from
+# the first drain (even strips are drains, odd ones sources). A PMOS gets an
+# ntap on its left, in an NWell joined to the device's.
+proc device {cell name x y d g s {b ""}} {
+    global fingers
+    set nf [dict get $fingers $cell]
+    set at [place $cell $name $x $y]
+    if {$nf == 1} {
+        set first [dict get $at D]
+        set second [dict get $at S]
+    } else {
+        set first [dict get $at D0]
+        set second [dict get $at S1]
+    }
+    lassign $first x0 y0
+    set pitch [expr {[lindex $second 0] - $x0}]
+    lassign [dict get $at G] xg yg
+    set away [expr {$yg > $y0 ? -1 : 1}]
+    for {set k 0} {$k <= $nf} {incr k} {
+        set net [expr {$k % 2 ? $s : $d}]
+        set xs [expr {$x0 + $k * $pitch}]
+        rect metal1 [expr {$xs - 0.1}] [expr {$y0 - $away * 0.1}] [expr {$xs + 0.1}] [expr {$y0 + $away * 0.4}]
+        drop diff $net $xs $y0
+    }
+    drop gate $g $xg $yg
+    if {$b ne ""} {
+        lassign [cellbox $cell] x1 y1 x2 y2
+        set xtap [expr {$x + $x1 - 0.5}]
+        rect nwell [expr {$xtap - 0.6}] [expr {$y + min($y1, -0.6)}] [expr {$x + $x1 + 0.1}] [expr {$y + max($y2, 0.6)}]
+        ntap $xtap $y
+        drop1 diff $b $xtap $y
+    }
+}
+
+proc ptap {x y} {
+    rect psubdiff [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+    rect psubdiffcont [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+proc ntap {x y} {
+    rect nsubdiff [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+    rect nsubdiffcont [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+# Devices in a row at height y, left to right from x. Each entry is
+# {name type w l nf drain gate source ?bulk?}, or {tap} for a substrate tie.
+# Gate tracks lie above the row (below it when flipped), diffusion tracks on
+# the other side, in order of first use. Returns the x after the last device.
+proc row {tag entries x y {flip 0} {first {VSS VDD}}} {
+    global rowtag
+    set rowtag $tag
+    set sign [expr {$flip ? -1 : 1}]
+    set cells {}
+    set half 0
+    foreach entry $entries {
+        if {[lindex $entry 0] eq "tap"} {
+            lappend cells {}
+            continue
+        }
+        lassign $entry name type w l nf d g s b
+        set cell [mos $type $w $l $nf $flip]
+        lappend cells $cell
+        lassign [cellbox $cell] x1 y1 x2 y2
+        set half [expr {max($half, $y2, -$y1)}]
+    }
+    set gate_nets {}
+    set diff_nets {}
+    foreach net $first {
+        if {![track_has diff $net]} {
+            lappend diff_nets $net
+        }
+    }
+    foreach entry $entries {
+        if {[lindex $entry 0] eq "tap"} continue
+        lassign $entry name type w l nf d g s b
+        if {![track_has gate $g] && $g ni $gate_nets} {
+            lappend gate_nets $g
+        }
+        foreach net [list $d $s $b] {
+            if {$net ne "" && ![track_has diff $net] && $net ni $diff_nets} {
+                lappend diff_nets $net
+            }
+        }
+    }
+    set k 0
+    foreach net $gate_nets {
+        track_set gate $net [expr {$y + $sign * ($half + 1.2 + 0.8 * $k)}]
+        incr k
+    }
+    set k 0
+    foreach net $diff_nets {
+        track_set diff $net [expr {$y - $sign * ($half + 1.2 + 0.8 * $k)}]
+        incr k
+    }
+    foreach entry $entries cell $cells {
+        if {[lindex $entry 0] eq "tap"} {
+            set x [expr {$x + 0.8}]
+            ptap $x $y
+            drop1 diff VSS $x $y
+            set x [expr {$x + 1.4}]
+            continue
+        }
+        lassign $entry name type w l nf d g s b
+        lassign [cellbox $cell] x1 y1 x2 y2
+        if {$type eq "p"} {
+            set x [expr {$x + 1.2}]
+        }
+        set x0 [expr {$x - $x1}]
+        device $cell $name $x0 $y $d $g $s $b
+        set x [expr {$x0 + $x2 + 1.0}]
+    }
+    return $x
+}
+
+# A single cap_cmim at (x, y) with both plates dropped to diffusion tracks
+# below it. Via4 and TopVia1 keep their distances from the MIM, so the cap
+# must sit at least 2 um above the tracks.
+proc cap {name w x y top bottom} {
+    global rowtag
+    set cell [magic::gencell_makecell sg13g2::cap_cmim w $w l $w]
+    place $cell $name $x $y
+    set plate [expr {$w / 2.0 + 0.6}]
+    set contact [expr {$w / 2.0 - 0.2}]
+    set xb [expr {$x - $w / 4.0}]
+    set xt [expr {$x + $w / 4.0}]
+    set yb [track_y diff $bottom]
+    set yt [track_y diff $top]
+    rect metal5 [expr {$xb - 0.3}] [expr {$yb - 0.35}] [expr {$xb + 0.3}] [expr {$y - $plate + 0.1}]
+    via_at via4 $xb $yb
+    span_add ${rowtag}diff,$bottom $xb
+    rect metal6 [expr {$xt - 0.85}] [expr {$yt - 1.0}] [expr {$xt + 0.85}] [expr {$y - $contact + 0.1}]
+    rect via5 [expr {$xt - 0.31}] [expr {$yt - 0.31}] [expr {$xt + 0.31}] [expr {$yt + 0.31}]
+    via_at via4 $xt $yt
+    span_add ${rowtag}diff,$top $xt
+}
+
+# Metal1 to Metal4 at one spot
+proc stack {x y} {
+    rect metal1 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect metal4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    via_at via1 $x $y
+    via_at via2 $x $y
+    via_at via3 $x $y
+}
+
+proc cell_extent {} {
+    select top cell
+    return [box values]
+}
+
+# A substrate ring around the whole cell, tied to the VSS track at its
+# left side.
+proc ptap_ring {margin yvss} {
+    lassign [cell_extent] x1 y1 x2 y2
+    set x1 [expr {$x1 - $margin}]
+    set y1 [expr {$y1 - $margin}]
+    set x2 [expr {$x2 + $margin}]
+    set y2 [expr {$y2 + $margin}]
+    foreach {a b c d} [list $x1 $y1 $x2 [expr {$y1 + 0.6}] $x1 [expr {$y2 - 0.6}] $x2 $y2 \
+                            $x1 $y1 [expr {$x1 + 0.6}] $y2 [expr {$x2 - 0.6}] $y1 $x2 $y2] {
+        rect psubdiff $a $b $c $d
+        rect metal1 $a $b $c $d
+    }
+    foreach {a b c d} [list $x1 $y1 $x2 [expr {$y1 + 0.6}] $x1 [expr {$y2 - 0.6}] $x2 $y2 \
+                            $x1 $y1 [expr {$x1 + 0.6}] $y2 [expr {$x2 - 0.6}] $y1 $x2 $y2] {
+        rect psubdiffcont [expr {$a + 0.2}] [expr {$b + 0.2}] [expr {$c - 0.2}] [expr {$d - 0.2}]
+    }
+    set xv [expr {$x1 + 0.3}]
+    stack $xv $yvss
+    rect metal4 $xv [expr {$yvss - 0.15}] [expr {$x1 + $margin + 0.5}] [expr {$yvss + 0.15}]
+}
+
+proc pins {nets} {
+    foreach net $nets {
+        track_pin $net
+    }
+}
+
+# Bootstrapped switch: three NMOS switches from one source node
+proc boot_switch {} {
+    open_cell boot_switch
+    track_reset
+    set devices {
+        {tap}
+        {msw0 n 4 0.13 2 IN G OUT0}
+        {msw1 n 4 0.13 2 IN G OUT1}
+        {msw2 n 8 0.13 4 IN G OUT2}
+        {mbin n 2 0.13 1 IN G B}
+        {tap}
+        {mxon n 1 0.13 1 X CK B}
+        {mxkeep n 0.5 0.13 1 X G B}
+        {mboff n 2 0.13 1 B CKB VSS}
+        {mbhold n 2 0.13 1 B CKD VSS}
+        {mgcas n 2 0.13 1 G VDD Y}
+        {mgoff n 2 0.13 1 Y CKB VSS}
+        {mdlyn n 0.15 1.2 1 CKD CK VSS}
+        {tap}
+        {mchg p 1 0.13 1 T G VDD T}
+        {mpass p 1.5 0.13 1 G X T T}
+        {mxup p 0.3 0.13 1 X G T T}
+        {tap}
+        {mdlyp p 0.5 0.13 1 CKD CK VDD VDD}
+    }
+    set x [row "" $devices 0 0]
+    set high [expr {max([track_y diff T], [track_y diff B])}]
+    cap cboot 11.5 [expr {$x + 7.0}] [expr {$high + 2.2 + 6.35}] T B
+    draw_tracks -1.0
+    pins {VDD VSS IN OUT0 OUT1 OUT2 CK CKB}
+    save boot_switch
+}
+
+# Dual-pair StrongARM comparator with SR latch, in its own substrate ring.
+# Each matched device is split in two halves placed ABBA between dummies.
+proc comparator {} {
+    open_cell comparator
+    track_reset
+    set nmos {
+        {tap}
+        {dn1 n 1.25 0.4 1 VSS VSS VSS}
+        {m1a n 1.25 0.4 1 X INP TAIL}
+        {m2a n 1.25 0.4 1 Y INN TAIL}
+        {m3a n 1.25 0.4 1 X REFN TAILR}
+        {m13a n 1.25 0.4 1 Y REFP TAILR}
+        {m13b n 1.25 0.4 1 Y REFP TAILR}
+        {m3b n 1.25 0.4 1 X REFN TAILR}
+        {m2b n 1.25 0.4 1 Y INN TAIL}
+        {m1b n 1.25 0.4 1 X INP TAIL}
+        {dn2 n 1.25 0.4 1 VSS VSS VSS}
+        {tap}
+        {m15 n 1 0.13 1 TAIL CK VSS}
+        {m4 n 1 0.13 1 TAILR CK VSS}
+        {tap}
+        {dn3 n 1 0.4 1 VSS VSS VSS}
+        {m5a n 1 0.4 1 OA OB X}
+        {m6a n 1 0.4 1 OB OA Y}
+        {m6b n 1 0.4 1 OB OA Y}
+        {m5b n 1 0.4 1 OA OB X}
+        {dn4 n 1 0.4 1 VSS VSS VSS}
+        {tap}
+        {m17 n 0.5 0.13 1 SET OA VSS}
+        {m19 n 0.5 0.13 1 RST OB VSS}
+        {m22 n 0.5 0.13 1 Q RST VSS}
+        {m23 n 0.5 0.13 1 Q QB VSS}
+        {m26 n 0.5 0.13 1 QB SET VSS}
+        {m27 n 0.5 0.13 1 QB Q VSS}
+        {tap}
+    }
+    set pmos {
+        {dp1 p 1 0.4 1 VDD VDD VDD VDD}
+        {m7a p 1 0.4 1 OA OB VDD VDD}
+        {m8a p 1 0.4 1 OB OA VDD VDD}
+        {m8b p 1 0.4 1 OB OA VDD VDD}
+        {m7b p 1 0.4 1 OA OB VDD VDD}
+        {dp2 p 1 0.4 1 VDD VDD VDD VDD}
+        {m9 p 0.5 0.13 1 OA CK VDD VDD}
+        {m10 p 0.5 0.13 1 OB CK VDD VDD}
+        {m11 p 0.5 0.13 1 X CK VDD VDD}
+        {m12 p 0.5 0.13 1 Y CK VDD VDD}
+        {m16 p 1 0.13 1 SET OA VDD VDD}
+        {m18 p 1 0.13 1 RST OB VDD VDD}
+        {m20 p 1 0.13 1 PQ RST VDD VDD}
+        {m21 p 1 0.13 1 Q QB PQ VDD}
+        {m24 p 1 0.13 1 PQB SET VDD VDD}
+        {m25 p 1 0.13 1 QB Q PQB VDD}
+    }
+    row n $nmos 0 0
+    row p $pmos 0 24
+    global rowtag
+    set rowtag n
+    set yvss [track_y diff VSS]
+    draw_tracks -1.0
+    pins {VDD VSS INP INN REFP REFN CK Q QB}
+    ptap_ring 1.5 $yvss
+    save comparator
+}
+
+boot_switch
+comparator
+
+writeall force
+quit -noprompt
