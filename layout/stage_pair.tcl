@@ -491,8 +491,137 @@ proc comparator {} {
     save comparator
 }
 
+# One stage's switches and capacitor array. The 4 x 4 units of 50 fF are
+# common-centroid within each half, positive half (SUMP) above the axis,
+# inside one ring of dummy units tied to VSS. The summing nodes are the top
+# plates, strapped on TopMetal1 over their own half only. Bottom plates leave
+# on Metal4 in the gaps between columns, upwards for the positive half and
+# downwards for the negative one.
+proc mdac {} {
+    global rowtag
+    open_cell mdac
+    track_reset
+    set pitch 8.6
+    set unit [magic::gencell_makecell sg13g2::cap_cmim w 5.75 l 5.75]
+    set plan {
+        {D D D D D D}
+        {D F A B F D}
+        {D F B A F D}
+        {D F B A F D}
+        {D F A B F D}
+        {D D D D D D}
+    }
+    set plate 3.475
+    set contact 2.675
+    for {set r 0} {$r < 6} {incr r} {
+        for {set c 0} {$c < 6} {incr c} {
+            place $unit c${r}_$c [expr {$c * $pitch}] [expr {-$r * $pitch}]
+        }
+    }
+    set left [expr {-$contact}]
+    set right [expr {5 * $pitch + $contact}]
+    set top [expr {$contact}]
+    set bottom [expr {-5 * $pitch - $contact}]
+
+    # summing straps, one half each
+    rect metal6 [expr {$pitch - $contact}] [expr {-2 * $pitch - $contact}] [expr {4 * $pitch + $contact}] [expr {-$pitch + $contact}]
+    rect metal6 [expr {$pitch - $contact}] [expr {-4 * $pitch - $contact}] [expr {4 * $pitch + $contact}] [expr {-3 * $pitch + $contact}]
+
+    # dummy ring, both plates
+    foreach {layer edge} [list metal6 $contact metal5 $plate] {
+        set x1 [expr {-$edge}]
+        set x2 [expr {5 * $pitch + $edge}]
+        set y1 [expr {-5 * $pitch - $edge}]
+        set y2 [expr {$edge}]
+        rect $layer $x1 [expr {-$edge}] $x2 $y2
+        rect $layer $x1 $y1 $x2 [expr {-5 * $pitch + $edge}]
+        rect $layer $x1 $y1 $edge $y2
+        rect $layer [expr {5 * $pitch - $edge}] $y1 $x2 $y2
+    }
+
+    # switch rows
+    set ytop [expr {$plate + 1.0}]
+    set ybottom [expr {-5 * $pitch - $plate - 1.0}]
+    set pside {
+        {tap}
+        {m1 n 8 0.13 4 SUMP RST VCMI}
+        {tap}
+        {m5 n 4 0.13 2 BAP DAP VREFN}
+        {m6 n 4 0.13 2 BBP DBP VREFN}
+        {tap}
+        {m2 p 16 0.13 8 SUMP RSTB VCMI VDD}
+        {m3 p 4 0.13 2 BAP UAPB VREFP VDD}
+        {m4 p 4 0.13 2 BBP UBPB VREFP VDD}
+    }
+    set nside {
+        {tap}
+        {m7 n 8 0.13 4 SUMN RST VCMI}
+        {tap}
+        {m11 n 4 0.13 2 BAN DAN VREFN}
+        {m12 n 4 0.13 2 BBN DBN VREFN}
+        {tap}
+        {m8 p 16 0.13 8 SUMN RSTB VCMI VDD}
+        {m9 p 4 0.13 2 BAN UANB VREFP VDD}
+        {m10 p 4 0.13 2 BBN UBNB VREFP VDD}
+    }
+    set first {VSS VDD VCMI VREFP VREFN SUMP BAP BBP BFP}
+    row p $pside 0 [expr {$ytop + 11.0}] 0 $first
+    set first {VSS VDD VCMI VREFP VREFN SUMN BAN BBN BFN}
+    row n $nside 0 [expr {$ybottom - 11.0}] 1 $first
+
+    # bottom plates: column gap, offset within the gap, row
+    set gaps {
+        {0 0.3 1} {0 0.3 2} {1 -0.3 1} {1 0.3 2} {3 -0.3 1} {3 0.3 2} {4 -0.3 1} {4 -0.3 2}
+        {0 0.3 3} {0 0.3 4} {1 -0.3 4} {1 0.3 3} {3 -0.3 4} {3 0.3 3} {4 -0.3 3} {4 -0.3 4}
+    }
+    foreach entry $gaps {
+        lassign $entry gap offset r
+        set c [expr {$gap < 2 ? $gap + 1 : $gap}]
+        set kind [lindex [lindex $plan $r] $c]
+        set positive [expr {$r <= 2}]
+        set net B$kind[expr {$positive ? "P" : "N"}]
+        set xg [expr {($gap + 0.5) * $pitch + $offset}]
+        set yu [expr {-$r * $pitch}]
+        set xc [expr {$c * $pitch}]
+        rect metal5 [expr {min($xg - 0.3, $xc)}] [expr {$yu - 0.3}] [expr {max($xg + 0.3, $xc)}] [expr {$yu + 0.3}]
+        via_at via4 $xg $yu
+        if {$positive} {
+            rect metal4 [expr {$xg - 0.1}] [expr {$yu - 0.15}] [expr {$xg + 0.1}] $ytop
+            set rowtag p
+            drop4 diff $net $xg $ytop
+        } else {
+            rect metal4 [expr {$xg - 0.1}] $ybottom [expr {$xg + 0.1}] [expr {$yu + 0.15}]
+            set rowtag n
+            drop4 diff $net $xg $ybottom
+        }
+    }
+
+    # summing nodes down to Metal4 between the four centre units of each half
+    set xs [expr {2.5 * $pitch}]
+    foreach {net yv yend tag} [list SUMP [expr {-1.5 * $pitch}] $ytop p SUMN [expr {-3.5 * $pitch}] $ybottom n] {
+        rect via5 [expr {$xs - 0.31}] [expr {$yv - 0.31}] [expr {$xs + 0.31}] [expr {$yv + 0.31}]
+        via_at via4 $xs $yv
+        rect metal4 [expr {$xs - 0.1}] [expr {min($yv, $yend) - 0.15}] [expr {$xs + 0.1}] [expr {max($yv, $yend) + 0.15}]
+        set rowtag $tag
+        drop4 diff $net $xs $yend
+    }
+
+    # dummies to VSS from the left column, between the top two rows
+    set yv [expr {-0.5 * $pitch}]
+    rect via5 -0.31 [expr {$yv - 0.31}] 0.31 [expr {$yv + 0.31}]
+    via_at via4 0 $yv
+    rect metal4 -0.1 [expr {$yv - 0.15}] 0.1 $ytop
+    set rowtag p
+    drop4 diff VSS 0 $ytop
+
+    draw_tracks [expr {$left - 2.0}]
+    pins {VDD VSS SUMP SUMN BAP BBP BFP BAN BBN BFN VREFP VREFN VCMI RST RSTB UAPB DAP UBPB DBP UANB DAN UBNB DBN}
+    save mdac
+}
+
 boot_switch
 comparator
+mdac
 
 writeall force
 quit -noprompt
