@@ -45,6 +45,7 @@ proc cell_ports {cell} {
     global editcell
     set edit $editcell
     load $cell
+    select top cell
     set result [dict create]
     set seen {}
     for {set index 1} {$index <= [port last]} {incr index} {
@@ -184,9 +185,16 @@ proc track_pin {net} {
 }
 
 # Places a cell with its origin at (x, y) and returns its ports in place.
-proc place {cell name x y} {
+# getcell puts a generated cell's bounding box at the box corner, but the
+# corner of a library cell's fixed bounding box, which for the kit's standard
+# cells is their origin.
+proc place {cell name x y {fixed 0}} {
     lassign [cellbox $cell] x1 y1 x2 y2
     set ports [cell_ports $cell]
+    if {$fixed} {
+        set x1 0
+        set y1 0
+    }
     box [um [expr {$x + $x1}]] [um [expr {$y + $y1}]] [um [expr {$x + $x1}]] [um [expr {$y + $y1}]]
     getcell $cell
     identify $name
@@ -619,9 +627,79 @@ proc mdac {} {
     save mdac
 }
 
+proc label_at {cell name} {
+    global editcell
+    set edit $editcell
+    load $cell
+    select top cell
+    findlabel $name
+    lassign [box values] x1 y1 x2 y2
+    load $edit
+    return [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
+}
+
+# DAC gating: the kit's NAND2 and NOR2 cells abutted in one row, each
+# entry {gate output A B}. A NOR2's B pin lies under its output, so its B
+# leaves downwards and its output upwards.
+proc gating {} {
+    global rowtag
+    open_cell gating
+    track_reset
+    set cells {
+        {nand2 AUAPB P2 AL} {nor2 ADAP P2B AL} {nand2 AUANB P2 ALB} {nor2 ADAN P2B ALB}
+        {nand2 AUBPB P2 AH} {nor2 ADBP P2B AH} {nand2 AUBNB P2 AHB} {nor2 ADBN P2B AHB}
+        {nand2 BUAPB P1 BL} {nor2 BDAP P1B BL} {nand2 BUANB P1 BLB} {nor2 BDAN P1B BLB}
+        {nand2 BUBPB P1 BH} {nor2 BDBP P1B BH} {nand2 BUBNB P1 BHB} {nor2 BDBN P1B BHB}
+    }
+    set pitch 1.92
+    set up {VDD P2 P2B P1 P1B AL ALB AH AHB BL BLB BH BHB ADAP ADAN ADBP ADBN BDAP BDAN BDBP BDBN}
+    set down {VSS AUAPB AUANB AUBPB AUBNB BUAPB BUANB BUBPB BUBNB AL ALB AH AHB BL BLB BH BHB}
+    set k 0
+    foreach net $up {
+        track_set gate $net [expr {5.4 + 0.8 * $k}]
+        incr k
+    }
+    set k 0
+    foreach net $down {
+        track_set diff $net [expr {-1.5 - 0.8 * $k}]
+        incr k
+    }
+    set x 0
+    set k 0
+    foreach entry $cells {
+        lassign $entry gate y a b
+        set cell sg13g2_${gate}_1
+        place $cell g$k $x 0 1
+        foreach {pin net} [list A $a B $b Y $y] {
+            lassign [label_at $cell $pin] px py
+            set px [expr {round(($x + $px) * 100) / 100.0}]
+            set py [expr {round($py * 100) / 100.0}]
+            set upwards [expr {$pin eq "A" || ($gate eq "nand2" && $pin eq "B") || ($gate eq "nor2" && $pin eq "Y")}]
+            via_at via1 $px $py
+            drop [expr {$upwards ? "gate" : "diff"}] $net $px $py
+        }
+        set x [expr {$x + $pitch}]
+        incr k
+    }
+
+    # rails out to the left
+    rect metal1 -2.0 -0.22 0 0.22
+    rect metal1 -2.0 3.56 0 4.0
+    drop1 diff VSS -1.5 0
+    drop1 gate VDD -1.5 3.78
+    draw_tracks -3.0
+    pins {VDD VSS P1 P1B P2 P2B AL ALB AH AHB BL BLB BH BHB
+        AUAPB ADAP AUANB ADAN AUBPB ADBP AUBNB ADBN BUAPB BDAP BUANB BDAN BUBPB BDBP BUBNB BDBN}
+    save gating
+}
+
+gds readonly true
+gds read $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
+
 boot_switch
 comparator
 mdac
+gating
 
 writeall force
 quit -noprompt
