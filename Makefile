@@ -10,7 +10,7 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 CONFIG := signoff/pipe8.toml
 
-.PHONY: all netlists test conv plots signoff switch-sweep crossed clean
+.PHONY: all netlists test conv plots signoff switch-sweep crossed layout layout-png clean
 
 all: netlists
 
@@ -22,6 +22,26 @@ build/netlist/%.spice: xschem/%.sch
 	xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' \
 	  --rcfile $(XSCHEMRC) -o $(CURDIR)/build/netlist -N $*.spice $<
 	@test -s $@ && grep -q '^\.subckt $* ' $@
+
+# The stage pair's schematic for LVS, one self-contained file
+PAIR_CHILDREN := $(addprefix build/netlist/,ota_dual.spice cmfb.spice mdac.spice boot_switch.spice comparator.spice)
+
+build/netlist/stage_pair.spice: spice/stage_pair.spice $(PAIR_CHILDREN) scripts/pair_netlist.tcl
+	tclsh scripts/pair_netlist.tcl spice/stage_pair.spice build/netlist $@
+
+netlists: build/netlist/stage_pair.spice
+
+# The drawn stage pair, by Magic in batch mode
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout:
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/stage_pair.tcl > build/layout/magic.log 2>&1 </dev/null
+	@test -s build/layout/stage_pair.gds && test -s build/layout/stage_pair.mag
+
+# A picture of the drawn pair, from KLayout
+layout-png: layout
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/stage_pair.gds doc/stage_pair_layout.png 1200 600
 
 # Measurement scripts against their cases
 test:

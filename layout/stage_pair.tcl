@@ -693,6 +693,223 @@ proc gating {} {
     save gating
 }
 
+# Top-level wiring. Every net of the pair has a Metal4 track in the channel
+# above the blocks or below them (or both, joined at the left edge). A block
+# pin fans out on Metal4 to a Metal3 vertical of its own in the band beside
+# its block, and the vertical climbs or drops to the net's channel track.
+
+proc channel_track {side net} {
+    global rowtag channel_next channel_base
+    set rowtag ""
+    if {![track_has $side $net]} {
+        set k [dict get $channel_next $side]
+        dict set channel_next $side [expr {$k + 1}]
+        set sign [expr {$side eq "top" ? 1 : -1}]
+        track_set $side $net [expr {[dict get $channel_base $side] + $sign * 0.8 * $k}]
+    }
+    return [track_y $side $net]
+}
+
+# Next vertical in a fan-out band, stepping away from its block
+proc band_next {band} {
+    global bands
+    lassign [dict get $bands $band] x step
+    dict set bands $band [list [expr {$x + $step}] $step]
+    return $x
+}
+
+proc hookup {net px py layer band side} {
+    set yc [channel_track $side $net]
+    set xv [expr {$band eq "" ? $px : [band_next $band]}]
+    if {$layer eq "metal5"} {
+        rect metal4 [expr {$px - 0.15}] [expr {$py - 0.15}] [expr {$px + 0.15}] [expr {$py + 0.15}]
+        via_at via4 $px $py
+    }
+    rect metal4 [expr {min($px, $xv) - 0.15}] [expr {$py - 0.15}] [expr {max($px, $xv) + 0.15}] [expr {$py + 0.15}]
+    rect metal3 [expr {$xv - 0.1}] [expr {min($py, $yc) - 0.15}] [expr {$xv + 0.1}] [expr {max($py, $yc) + 0.15}]
+    via_at via3 $xv $py
+    via_at via3 $xv $yc
+    span_add $side,$net $xv
+}
+
+proc home {net} {
+    set bottom {VSS VBN VBNC VBPC VBP VOCM VCMI VREFP VREFN VTHP VTHN INN OUTN
+        ABAN ABBN ABFN BBAN BBBN ASUMN BSUMN}
+    return [expr {$net in $bottom ? "bottom" : "top"}]
+}
+
+# Places a block with its bounding box at (left, bottom), joins each pin to
+# the net given in the map (cell port to pair net), and returns the box.
+proc block {cell name left bottom band map} {
+    lassign [cellbox $cell] x1 y1 x2 y2
+    set ports [place $cell $name [expr {$left - $x1}] [expr {$bottom - $y1}]]
+    dict for {port net} $map {
+        lassign [dict get $ports $port] px py
+        hookup $net $px $py metal4 $band [home $net]
+    }
+    return [list $left $bottom [expr {$left + $x2 - $x1}] [expr {$bottom + $y2 - $y1}]]
+}
+
+proc label_layer {cell name} {
+    global editcell
+    set edit $editcell
+    load $cell
+    select top cell
+    findlabel $name
+    select area label
+    set layer ""
+    foreach item [lindex [what -list] 1] {
+        if {[lindex $item 0] eq $name} {
+            set layer [lindex $item 1]
+        }
+    }
+    load $edit
+    return $layer
+}
+
+proc stage_pair {} {
+    global rowtag channel_next channel_base bands root
+    open_cell stage_pair
+    track_reset
+    set bands [dict create]
+    set gap 3.0
+
+    # input column: gating, input bootstraps and stage a's comparators
+    set x1 70.0
+    dict set bands in [list [expr {$x1 - 1.0}] -0.6]
+    set channel_base [dict create top 140.0 bottom -140.0]
+    set channel_next [dict create top 0 bottom 0]
+    foreach net {VDD P1 P1B P1E P1EB P2 P2B P2E P2EB} {
+        channel_track top $net
+    }
+    channel_track top INP
+    track_set top OUTP [track_y top INP]
+    foreach net {VSS VBN VBNC VBPC VBP VOCM VCMI VREFP VREFN VTHP VTHN} {
+        channel_track bottom $net
+    }
+    channel_track bottom INN
+    track_set bottom OUTN [track_y bottom INN]
+    set rowtag ""
+
+    set boot {VDD VDD VSS VSS CK CK CKB CKB}
+    set comparator {VDD VDD VSS VSS}
+    set box [block comparator xcompah $x1 1.5 in [dict merge $comparator \
+        {INP INP INN INN REFP VTHP REFN VTHN CK P1EB Q AH QB AHB}]]
+    set box [block boot_switch xbootainp $x1 [expr {[lindex $box 3] + $gap}] in [dict merge $boot \
+        {IN INP OUT0 ABAP OUT1 ABBP OUT2 ABFP CK P1 CKB P1B}]]
+    set box [block gating xgating $x1 [expr {[lindex $box 3] + $gap}] in {
+        VDD VDD VSS VSS P1 P1 P1B P1B P2 P2 P2B P2B AL AL ALB ALB AH AH AHB AHB
+        BL BL BLB BLB BH BH BHB BHB AUAPB AUAPB ADAP ADAP AUANB AUANB ADAN ADAN
+        AUBPB AUBPB ADBP ADBP AUBNB AUBNB ADBN ADBN BUAPB BUAPB BDAP BDAP BUANB BUANB
+        BDAN BDAN BUBPB BUBPB BDBP BDBP BUBNB BUBNB BDBN BDBN}]
+    lassign [cellbox comparator] cx1 cy1 cx2 cy2
+    set box [block comparator xcompal $x1 [expr {-1.5 - ($cy2 - $cy1)}] in [dict merge $comparator \
+        {INP INP INN INN REFP VTHN REFN VTHP CK P1EB Q AL QB ALB}]]
+    lassign [cellbox boot_switch] bx1 by1 bx2 by2
+    set box [block boot_switch xbootainn $x1 [expr {[lindex $box 1] - $gap - ($by2 - $by1)}] in [dict merge $boot \
+        {IN INN OUT0 ABAN OUT1 ABBN OUT2 ABFN CK P1 CKB P1B}]]
+    set right [expr {$x1 + max($bx2 - $bx1, $cx2 - $cx1, [lindex [cellbox gating] 2] - [lindex [cellbox gating] 0])}]
+
+    # stage a's array, its axis on the pair's
+    set mdac {VDD VDD VSS VSS VREFP VREFP VREFN VREFN VCMI VCMI}
+    lassign [cellbox mdac] mx1 my1 mx2 my2
+    set x2 [expr {$right + 20.0}]
+    dict set bands a [list [expr {$x2 - 1.0}] -0.6]
+    set box [block mdac xmdaca $x2 [expr {$my1 + 21.5}] a [dict merge $mdac {
+        SUMP ASUMP SUMN ASUMN BAP ABAP BBP ABBP BFP ABFP BAN ABAN BBN ABBN BFN ABFN
+        RST P1E RSTB P1EB UAPB AUAPB DAP ADAP UBPB AUBPB DBP ADBP
+        UANB AUANB DAN ADAN UBNB AUBNB DBN ADBN}]]
+    set right [lindex $box 2]
+
+    # OTA and CMFB, or an empty region of its size while it is drawn apart
+    set x3 [expr {$right + 6.0}]
+    set width 180.0
+    if {[info commands ota_cmfb] ne ""} {
+        set rowtag ""
+        set edit stage_pair
+        ota_cmfb $root/build/layout
+        open_cell stage_pair
+        lassign [cellbox ota_cmfb] ox1 oy1 ox2 oy2
+        set width [expr {$ox2 - $ox1}]
+        set ports [dict create]
+        foreach port {VDD VSS INAP INAN INBP INBN OUTP OUTN ENA ENB VBN VBNC VBPC VOCM VBP CK1 CK1B CK2 CK2B} {
+            dict set ports $port [concat [label_at ota_cmfb $port] [label_layer ota_cmfb $port]]
+        }
+        set ox [expr {$x3 + 3.0 - $ox1}]
+        set oy [expr {-($oy1 + $oy2) / 2.0}]
+        box [um [expr {$ox + $ox1}]] [um [expr {$oy + $oy1}]] [um [expr {$ox + $ox1}]] [um [expr {$oy + $oy1}]]
+        getcell ota_cmfb
+        identify xota_cmfb
+        dict set bands otaleft [list [expr {$x3 + 2.0}] -0.6]
+        dict set bands otaright [list [expr {$x3 + 4.0 + $width}] 0.6]
+        set map {VDD VDD VSS VSS INAP ASUMN INAN ASUMP INBP BSUMN INBN BSUMP OUTP OUTP OUTN OUTN
+            ENA P2 ENB P1 VBN VBN VBNC VBNC VBPC VBPC VOCM VOCM VBP VBP CK1 P1E CK1B P1EB CK2 P2E CK2B P2EB}
+        set middle [expr {$ox + ($ox1 + $ox2) / 2.0}]
+        dict for {port net} $map {
+            lassign [dict get $ports $port] px py layer
+            set px [expr {$ox + $px}]
+            set py [expr {$oy + $py}]
+            if {$layer eq "metal5"} {
+                set band [expr {$px < $middle ? "otaleft" : "otaright"}]
+                hookup $net $px $py metal5 $band [home $net]
+            } else {
+                set side [expr {$py > $oy + ($oy1 + $oy2) / 2.0 ? "top" : "bottom"}]
+                hookup $net $px $py metal4 "" $side
+            }
+        }
+    }
+    set right [expr {$x3 + 6.0 + $width}]
+
+    # stage b's array
+    set x4 [expr {$right + 20.0}]
+    dict set bands b [list [expr {$x4 - 1.0}] -0.6]
+    set box [block mdac xmdacb $x4 [expr {$my1 + 21.5}] b [dict merge $mdac {
+        SUMP BSUMP SUMN BSUMN BAP BBAP BBP BBBP BFP OUTP BAN BBAN BBN BBBN BFN OUTN
+        RST P2E RSTB P2EB UAPB BUAPB DAP BDAP UBPB BUBPB DBP BDBP
+        UANB BUANB DAN BDAN UBNB BUBNB DBN BDBN}]]
+    set right [lindex $box 2]
+
+    # output column: output bootstraps and stage b's comparators
+    set x5 [expr {$right + 30.0}]
+    dict set bands out [list [expr {$x5 - 1.0}] -0.6]
+    set box [block comparator xcompbh $x5 1.5 out [dict merge $comparator \
+        {INP OUTP INN OUTN REFP VTHP REFN VTHN CK P2EB Q BH QB BHB}]]
+    set box [block boot_switch xbootoutp $x5 [expr {[lindex $box 3] + $gap}] out [dict merge $boot \
+        {IN OUTP OUT0 BBAP OUT1 BBBP OUT2 ABFP CK P2 CKB P2B}]]
+    set box [block comparator xcompbl $x5 [expr {-1.5 - ($cy2 - $cy1)}] out [dict merge $comparator \
+        {INP OUTP INN OUTN REFP VTHN REFN VTHP CK P2EB Q BL QB BLB}]]
+    set box [block boot_switch xbootoutn $x5 [expr {[lindex $box 1] - $gap - ($by2 - $by1)}] out [dict merge $boot \
+        {IN OUTN OUT0 BBAN OUT1 BBBN OUT2 ABFN CK P2 CKB P2B}]]
+    set right [expr {$x5 + max($bx2 - $bx1, $cx2 - $cx1) + 2.0}]
+
+    # shared rails and lines run edge to edge, and the pair's inputs and
+    # outputs end on its edges at the same heights
+    set left 2.0
+    foreach side {top bottom} {
+        foreach net [dict keys [dict filter $::track key $side,*]] {
+            set net [lindex [split $net ,] 1]
+            if {$net in {INP INN}} {
+                span_add $side,$net $left
+            } elseif {$net in {OUTP OUTN}} {
+                span_add $side,$net $right
+            } elseif {$net in {VDD VSS VBN VBNC VBPC VBP VOCM VCMI VREFP VREFN VTHP VTHN P1 P1B P1E P1EB P2 P2B P2E P2EB}} {
+                span_add $side,$net $left
+                span_add $side,$net $right
+            }
+        }
+    }
+    draw_tracks [expr {$left + 14.0}]
+    foreach net {VDD VSS INP INN VREFP VREFN VCMI VOCM VTHP VTHN VBN VBNC VBPC VBP
+            P1 P1B P1E P1EB P2 P2B P2E P2EB AH AL BH BL} {
+        track_pin $net
+    }
+    lassign [dict get $::span top,OUTP] low high
+    pin OUTP [expr {$high + 0.1}] [track_y top OUTP] metal4
+    lassign [dict get $::span bottom,OUTN] low high
+    pin OUTN [expr {$high + 0.1}] [track_y bottom OUTN] metal4
+    save stage_pair
+}
+
 gds readonly true
 gds read $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
 
@@ -700,6 +917,11 @@ boot_switch
 comparator
 mdac
 gating
+if {[file exists $root/layout/ota_cmfb.tcl]} {
+    source $root/layout/ota_cmfb.tcl
+}
+stage_pair
 
 writeall force
+gds write stage_pair.gds
 quit -noprompt
