@@ -720,10 +720,22 @@ proc band_next {band} {
 
 proc hookup {net px py layer band side} {
     set yc [channel_track $side $net]
+    if {$band eq ""} {
+        # A pin on a block's top or bottom edge continues on Metal4 out of the
+        # block first, so that no via lands on the block's own Metal3.
+        set ye [expr {$py + ($yc > $py ? 1.2 : -1.2)}]
+        rect metal4 [expr {$px - 0.15}] [expr {min($py, $ye) - 0.15}] [expr {$px + 0.15}] [expr {max($py, $ye) + 0.15}]
+        set py $ye
+    }
     set xv [expr {$band eq "" ? $px : [band_next $band]}]
     if {$layer eq "metal5"} {
-        rect metal4 [expr {$px - 0.15}] [expr {$py - 0.15}] [expr {$px + 0.15}] [expr {$py + 0.15}]
-        via_at via4 $px $py
+        # Metal5 side pins continue outwards before the via, to keep the
+        # Metal4 stub off the block's own Metal4.
+        set out [expr {$xv > $px ? 1 : -1}]
+        set xo [expr {$px + $out * 1.0}]
+        rect metal5 [expr {min($px, $xo) - 0.15}] [expr {$py - 0.15}] [expr {max($px, $xo) + 0.15}] [expr {$py + 0.15}]
+        via_at via4 $xo $py
+        set px $xo
     }
     rect metal4 [expr {min($px, $xv) - 0.15}] [expr {$py - 0.15}] [expr {max($px, $xv) + 0.15}] [expr {$py + 0.15}]
     rect metal3 [expr {$xv - 0.1}] [expr {min($py, $yc) - 0.15}] [expr {$xv + 0.1}] [expr {max($py, $yc) + 0.15}]
@@ -822,7 +834,7 @@ proc stage_pair {} {
     set right [lindex $box 2]
 
     # OTA and CMFB, or an empty region of its size while it is drawn apart
-    set x3 [expr {$right + 6.0}]
+    set x3 [expr {$right + 8.0}]
     set width 180.0
     if {[info commands ota_cmfb] ne ""} {
         set rowtag ""
@@ -840,8 +852,8 @@ proc stage_pair {} {
         box [um [expr {$ox + $ox1}]] [um [expr {$oy + $oy1}]] [um [expr {$ox + $ox1}]] [um [expr {$oy + $oy1}]]
         getcell ota_cmfb
         identify xota_cmfb
-        dict set bands otaleft [list [expr {$x3 + 2.0}] -0.6]
-        dict set bands otaright [list [expr {$x3 + 4.0 + $width}] 0.6]
+        dict set bands otaleft [list [expr {$x3 + 1.0}] -0.6]
+        dict set bands otaright [list [expr {$x3 + 5.0 + $width}] 0.6]
         set map {VDD VDD VSS VSS INAP ASUMN INAN ASUMP INBP BSUMN INBN BSUMP OUTP OUTP OUTN OUTN
             ENA P2 ENB P1 VBN VBN VBNC VBNC VBPC VBPC VOCM VOCM VBP VBP CK1 P1E CK1B P1EB CK2 P2E CK2B P2EB}
         set middle [expr {$ox + ($ox1 + $ox2) / 2.0}]
@@ -858,7 +870,7 @@ proc stage_pair {} {
             }
         }
     }
-    set right [expr {$x3 + 6.0 + $width}]
+    set right [expr {$x3 + 8.0 + $width}]
 
     # stage b's array
     set x4 [expr {$right + 20.0}]
