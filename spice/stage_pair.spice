@@ -32,11 +32,6 @@ xota VDD VSS ASUMN ASUMP BSUMN BSUMP OUTP OUTN P2 P1 VBN VBNC VBPC VCTRL ota_dua
 * comparators strobing on the early edge had kicked the outputs down.
 xcmfb VDD VSS OUTP OUTN VCTRL VOCM VBP P1E P1EB P2E P2EB cmfb
 
-* Output wiring to the next pair and the comparators: about 300 um of Metal2
-* at 0.15 fF/um, an estimate until the pair is drawn.
-xwireoutp OUTP VSS cparasitic c=50f
-xwireoutn OUTN VSS cparasitic c=50f
-
 * Sub-ADC comparators strobe as the early phase falls, together with the
 * sampling instant. At the main edge the output switches open and the OTA loop
 * opens with them, so the output was moving while stage b's comparators decided.
