@@ -752,14 +752,48 @@ proc home {net} {
 
 # Places a block with its bounding box at (left, bottom), joins each pin to
 # the net given in the map (cell port to pair net), and returns the box.
-proc block {cell name left bottom band map} {
+# Places a block with its bounding box at (left, bottom), mirrored left to
+# right if asked, joins each pin to the net given in the map (cell port to
+# pair net), and returns the box. The pins in place are kept in pins_of.
+proc block {cell name left bottom band map {mirror 0}} {
+    global pins_of
     lassign [cellbox $cell] x1 y1 x2 y2
     set ports [place $cell $name [expr {$left - $x1}] [expr {$bottom - $y1}]]
+    set right [expr {$left + $x2 - $x1}]
+    if {$mirror} {
+        select cell $name
+        sideways
+        set flipped [dict create]
+        dict for {port at} $ports {
+            lassign $at px py
+            dict set flipped $port [list [expr {$left + $right - $px}] $py]
+        }
+        set ports $flipped
+    }
+    dict set pins_of $name $ports
     dict for {port net} $map {
         lassign [dict get $ports $port] px py
         hookup $net $px $py metal4 $band [home $net]
     }
-    return [list $left $bottom [expr {$left + $x2 - $x1}] [expr {$bottom + $y2 - $y1}]]
+    return [list $left $bottom $right [expr {$bottom + $y2 - $y1}]]
+}
+
+# A direct Metal4, Metal3, Metal4 path between two Metal4 points, with its
+# vertical at xv
+proc link {x1 y1 x2 y2 xv} {
+    rect metal4 [expr {min($x1, $xv) - 0.15}] [expr {$y1 - 0.15}] [expr {max($x1, $xv) + 0.15}] [expr {$y1 + 0.15}]
+    rect metal3 [expr {$xv - 0.1}] [expr {min($y1, $y2) - 0.15}] [expr {$xv + 0.1}] [expr {max($y1, $y2) + 0.15}]
+    rect metal4 [expr {min($x2, $xv) - 0.15}] [expr {$y2 - 0.15}] [expr {max($x2, $xv) + 0.15}] [expr {$y2 + 0.15}]
+    via_at via3 $xv $y1
+    via_at via3 $xv $y2
+}
+
+# A Metal5 side pin of the OTA, continued outwards and dropped to Metal4
+proc side_pin {px py out} {
+    set xo [expr {$px + $out * 1.0}]
+    rect metal5 [expr {min($px, $xo) - 0.15}] [expr {$py - 0.15}] [expr {max($px, $xo) + 0.15}] [expr {$py + 0.15}]
+    via_at via4 $xo $py
+    return $xo
 }
 
 proc label_layer {cell name} {
@@ -780,8 +814,9 @@ proc label_layer {cell name} {
 }
 
 proc stage_pair {} {
-    global rowtag channel_next channel_base bands root
+    global rowtag channel_next channel_base bands root pins_of
     open_cell stage_pair
+    set pins_of [dict create]
     track_reset
     set bands [dict create]
     set gap 3.0
@@ -822,23 +857,25 @@ proc stage_pair {} {
         {IN INN OUT0 ABAN OUT1 ABBN OUT2 ABFN CK P1 CKB P1B}]]
     set right [expr {$x1 + max($bx2 - $bx1, $cx2 - $cx1, [lindex [cellbox gating] 2] - [lindex [cellbox gating] 0])}]
 
-    # stage a's array, its axis on the pair's
+    # stage a's array, mirrored so that its pins face the OTA, its axis on
+    # the pair's
     set mdac {VDD VDD VSS VSS VREFP VREFP VREFN VREFN VCMI VCMI}
     lassign [cellbox mdac] mx1 my1 mx2 my2
-    set x2 [expr {$right + 20.0}]
-    dict set bands a [list [expr {$x2 - 1.0}] -0.6]
+    set x2 [expr {$right + 6.0}]
+    set mwidth [expr {$mx2 - $mx1}]
+    dict set bands a [list [expr {$x2 + $mwidth + 1.0}] 0.6]
     set box [block mdac xmdaca $x2 [expr {$my1 + 21.5}] a [dict merge $mdac {
-        SUMP ASUMP SUMN ASUMN BAP ABAP BBP ABBP BFP ABFP BAN ABAN BBN ABBN BFN ABFN
+        BAP ABAP BBP ABBP BFP ABFP BAN ABAN BBN ABBN BFN ABFN
         RST P1E RSTB P1EB UAPB AUAPB DAP ADAP UBPB AUBPB DBP ADBP
-        UANB AUANB DAN ADAN UBNB AUBNB DBN ADBN}]]
+        UANB AUANB DAN ADAN UBNB AUBNB DBN ADBN}] 1]
     set right [lindex $box 2]
 
-    # OTA and CMFB, or an empty region of its size while it is drawn apart
-    set x3 [expr {$right + 8.0}]
+    # OTA and CMFB, or an empty region of its size while it is drawn apart.
+    # The summing nodes go straight across the gaps to the OTA's inputs.
+    set x3 [expr {$right + 18.0}]
     set width 180.0
     if {[info commands ota_cmfb] ne ""} {
         set rowtag ""
-        set edit stage_pair
         ota_cmfb $root/build/layout
         open_cell stage_pair
         lassign [cellbox ota_cmfb] ox1 oy1 ox2 oy2
@@ -847,14 +884,13 @@ proc stage_pair {} {
         foreach port {VDD VSS INAP INAN INBP INBN OUTP OUTN ENA ENB VBN VBNC VBPC VOCM VBP CK1 CK1B CK2 CK2B} {
             dict set ports $port [concat [label_at ota_cmfb $port] [label_layer ota_cmfb $port]]
         }
-        set ox [expr {$x3 + 3.0 - $ox1}]
+        set ox [expr {$x3 - $ox1}]
         set oy [expr {-($oy1 + $oy2) / 2.0}]
         box [um [expr {$ox + $ox1}]] [um [expr {$oy + $oy1}]] [um [expr {$ox + $ox1}]] [um [expr {$oy + $oy1}]]
         getcell ota_cmfb
         identify xota_cmfb
-        dict set bands otaleft [list [expr {$x3 + 1.0}] -0.6]
-        dict set bands otaright [list [expr {$x3 + 5.0 + $width}] 0.6]
-        set map {VDD VDD VSS VSS INAP ASUMN INAN ASUMP INBP BSUMN INBN BSUMP OUTP OUTP OUTN OUTN
+        dict set bands otaright [list [expr {$x3 + $width + 2.0}] 0.6]
+        set map {VDD VDD VSS VSS OUTP OUTP OUTN OUTN
             ENA P2 ENB P1 VBN VBN VBNC VBNC VBPC VBPC VOCM VOCM VBP VBP CK1 P1E CK1B P1EB CK2 P2E CK2B P2EB}
         set middle [expr {$ox + ($ox1 + $ox2) / 2.0}]
         dict for {port net} $map {
@@ -862,23 +898,44 @@ proc stage_pair {} {
             set px [expr {$ox + $px}]
             set py [expr {$oy + $py}]
             if {$layer eq "metal5"} {
-                set band [expr {$px < $middle ? "otaleft" : "otaright"}]
-                hookup $net $px $py metal5 $band [home $net]
+                hookup $net $px $py metal5 otaright [home $net]
             } else {
                 set side [expr {$py > $oy + ($oy1 + $oy2) / 2.0 ? "top" : "bottom"}]
                 hookup $net $px $py metal4 "" $side
             }
         }
+        set k 0
+        foreach {port sum} {INAN SUMP INAP SUMN} {
+            lassign [dict get $ports $port] px py
+            set xo [side_pin [expr {$ox + $px}] [expr {$oy + $py}] -1]
+            lassign [dict get $pins_of xmdaca $sum] mx my
+            link $mx $my $xo [expr {$oy + $py}] [expr {$x3 - 3.0 - 0.6 * $k}]
+            incr k
+        }
+        set ota_sums [dict create]
+        foreach {port sum} {INBN SUMP INBP SUMN} {
+            lassign [dict get $ports $port] px py
+            dict set ota_sums $sum [list [side_pin [expr {$ox + $px}] [expr {$oy + $py}] 1] [expr {$oy + $py}]]
+        }
     }
-    set right [expr {$x3 + 8.0 + $width}]
+    set right [expr {$x3 + $width}]
 
     # stage b's array
-    set x4 [expr {$right + 20.0}]
+    set x4 [expr {$right + 24.0}]
     dict set bands b [list [expr {$x4 - 1.0}] -0.6]
     set box [block mdac xmdacb $x4 [expr {$my1 + 21.5}] b [dict merge $mdac {
-        SUMP BSUMP SUMN BSUMN BAP BBAP BBP BBBP BFP OUTP BAN BBAN BBN BBBN BFN OUTN
+        BAP BBAP BBP BBBP BFP OUTP BAN BBAN BBN BBBN BFN OUTN
         RST P2E RSTB P2EB UAPB BUAPB DAP BDAP UBPB BUBPB DBP BDBP
         UANB BUANB DAN BDAN UBNB BUBNB DBN BDBN}]]
+    if {[info exists ota_sums]} {
+        set k 0
+        foreach sum {SUMP SUMN} {
+            lassign [dict get $ota_sums $sum] xo yo
+            lassign [dict get $pins_of xmdacb $sum] mx my
+            link $xo $yo $mx $my [expr {$right + 5.0 + 0.6 * $k}]
+            incr k
+        }
+    }
     set right [lindex $box 2]
 
     # output column: output bootstraps and stage b's comparators
