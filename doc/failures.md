@@ -94,3 +94,15 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 **OTA gain short at the hot corners.** The held copy's 1 GOhm summing-node resistors carried about 0.2 nA of reset-device leakage at 105 C, which lifted the OTA inputs by 0.2 V and squeezed the input devices and cascodes: 52.3 dB at ff_hot. Fix: 1 GH inductors set the DC level of the summing nodes in the held copy. The old design then read 58.8 dB at ff_hot and the present one 61.4 dB.
 
 **Clocked output common mode above VOCM.** With the clocked copy on the real stage pair, the output common mode at the end of each phase sits 6 to 32 mV above VOCM (7.6 and 16.6 mV at tt), while the held copy sits at VOCM, so op_error_mv is 7.3 to 14.9 mV against 5 and the locked OTA figures are withheld. VCTRL agrees within 4 mV. Attempt 1: refresh capacitors of 60 fF instead of 30 fF moved the offset by -30 %. Attempt 2: all refresh switches at half width moved it by 0. Attempt 3: the four switches on VCTRL at half width moved it by +40 %. So the switches' own channel charge is not the cause. The waveforms around each phase end showed it: the comparators strobing on the early edge kick the output common mode down by 13 to 24 mV within 0.4 ns, and the CMFB's refresh switches, on the main phases, opened about 0.6 ns later, so the loop balanced the kicked values. Fix (attempt 4): the CMFB refreshes on P1E and P2E, and op_error_mv is 1.9 to 3.0 mV at every corner. A further trial with 100 kOhm of rppd in series with each refresh capacitor made the common mode worse (+1.5 and +10.4 mV at tt) and was dropped.
+
+## stage pair layout
+
+**Narrow transistors failed DRC from the generator.** The kit's Magic generator puts the poly contact of a device narrower than about 0.6 um per finger within 0.18 um of the diffusion contacts (M1.b), and the diffusion contact's Metal1 of a 0.15 um device is under the 0.09 um2 minimum (M1.d). Fix: the script passes gate_to_polycont 0.4 to the generator for those devices and adds a Metal1 stub on each diffusion contact, away from the gate.
+
+**Standard-cell pins missed by the vias.** The kit's NAND2 and NOR2 cells carry a fixed bounding box, and Magic's getcell puts that box's corner, the cell origin, at the cursor, where a generated device gets the corner of its drawn box. The gating row's vias landed 0.24 um beside the pins, and LVS found the inputs open. Fix: library cells are placed by their origin. Pin centres on a 5 nm half-grid then left 5 nm slivers between vias (M2.a, M3.a), so the pin centres are rounded to 10 nm first.
+
+**OUTP and OUTN shorted at the OTA.** The Metal4 stub under each of the OTA's Metal5 side pins reached into the OTA cell and touched its own Metal4, which shorted the two outputs in LVS. Fix: a side pin continues 1 um outwards on Metal5 before it drops to Metal4, and a top or bottom pin continues 1.2 um on Metal4 before its Via3.
+
+**Summing nodes routed through the channels.** The first top wired the summing nodes like every other net, up to the channel above the blocks and back down to the OTA, which gave 88 to 95 fF on each summing node in the extraction. Fix: stage a's array is mirrored so that its pins face the OTA, and each summing node takes a direct Metal4, Metal3, Metal4 path across the gap to its OTA input (52 to 69 fF, of which 14 fF is the summing track beside VCMI in the array's switch row).
+
+**Settling on the extraction misses.** `signoff sim signoff/stage_pair.toml settle --corner tt` on the first extraction gave error_lsb 0.251 against 0.25, with the output common mode 200 mV (P2) and 248 mV (P1) below VOCM, while the same deck on the schematic (`--schematic`) gave 0.00136 LSB and 3 mV. In the extraction the CMFB's boost and sense nodes inside the OTA cell carry 40 to 100 fF of wiring against their 30 to 37 fF capacitors (tc1 80 fF, tc2 100 fF, to1 81 fF, gc2 75 fF), so the bootstrapped refresh switches get a fraction of their boost and the common-mode loop no longer holds VOCM. The OTA's outputs also carry about 250 fF each against the 150 fF of the budget. Not fixed here; see the stage pair layout note.
