@@ -45,6 +45,10 @@ The figures below come from the extracted layout, with the OTA and CMFB drawn by
 | LVS against `build/netlist/stage_pair.spice` | match | same run |
 | Area | 186,260 um2 | same run |
 | Settling, extracted, tt | 0.134 LSB (limit 0.25) | `signoff sim signoff/stage_pair.toml settle --corner tt`, 7.3 minutes |
+| Settling, extracted, ss_cold | 0.545 LSB, missed | same at ss_cold, 7.5 minutes |
+| Settling, extracted, ss_hot | 0.513 LSB, missed | same at ss_hot, 6.8 minutes |
+| Settling, extracted, ff_cold | 0.096 LSB | same at ff_cold, 6.8 minutes |
+| Settling, extracted, ff_hot | 2.85 LSB, missed | same at ff_hot, 6.5 minutes |
 | Settling, schematic through the same deck, tt | 0.0014 LSB | same, with `--schematic`, 3.1 minutes |
 
 Each subcell was also checked alone (DRC and LVS against its own subcircuit) before the next one was drawn: boot_switch (1261 um2), comparator (3174 um2), mdac (4815 um2) and the gating row (1385 um2) all gave 0 DRC errors and an LVS match. A single 5.75 um cap_cmim unit was checked the same way before the arrays were built.
@@ -64,7 +68,7 @@ Extracted wiring capacitance on the critical nodes (sum of all coupling capacito
 
 ## Not met
 
-The settling row holds at tt, but the extracted pair is not right. Its output common mode sits 156 mV (P2) and 214 mV (P1) above VOCM at the end of each phase, against 3 mV on the schematic, and the residues differ from the schematic's by up to 13 % (stage b's residue of the first sample, 0.222 V against 0.196 V). The CMFB's boost and sense nodes inside the OTA cell carry 42 to 129 fF of wiring against their 30 to 37 fF capacitors (tc1 126 fF, to1 113 fF, gc2 82 fF), and VCTRL 138 fF, so the bootstrapped refresh switches get only part of their boost. The settle bench compares each residue with its own final value, so it does not see this error.
+The settling row holds at tt and ff_cold only, and the extracted pair is not right at any corner. Its output common mode sits 156 mV (P2) and 214 mV (P1) above VOCM at tt at the end of each phase, and 120 to 560 mV off at the other corners, against 3 mV on the schematic, and the residues differ from the schematic's by up to 13 % (stage b's residue of the first sample, 0.222 V against 0.196 V). The CMFB's boost and sense nodes inside the OTA cell carry 42 to 129 fF of wiring against their 30 to 37 fF capacitors (tc1 126 fF, to1 113 fF, gc2 82 fF), and VCTRL 138 fF, and the cross-coupled pumps that boost the refresh switches never start. A scratch probe at tt read the CMFB's switch gates GO1 and GC1 at 33 mV and 91 mV at most, against 1.65 V and 1.79 V on the schematic, so the refresh switches never close and nothing holds the output common mode. The settle bench compares each residue with its own final value, so it does not see this error.
 
 The summing nodes carry 52 to 69 fF, five to seven times the schematic's estimate. About 14 fF of each is the reset switches' interleaved fingers beside VCMI, and the rest is the summing track in the array's switch row and the path to the OTA. The noise bench reads these from the extraction once the pair is a listed leaf of the converter, so the noise row must be checked again.
 
