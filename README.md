@@ -71,7 +71,7 @@ Two commands do all the set-up and work on a fresh machine of this project's kin
 | `make conv` | builds the netlists and runs the whole converter at the typical corner, printing sndr_db and power_mw |
 | `make test` | runs the tests of the measurement scripts, ending in `N passed, N failed` |
 
-`make netlists` builds the leaf netlists from the xschem schematics and `make signoff` runs every check as CI does. Design checks that hold no locked row run outside CI from `checks/`: `make switch-sweep` runs the switch on-resistance and gate-stress check at ss_cold, ff_cold and ff_hot, `signoff sim checks/design.toml ladder` the ladder's tap recovery, and `make crossed` each block's shortest bench at the crossed corners. `.ci/run` installs what it needs and runs the netlists, the tests and `signoff run signoff/pipe8.toml`.
+`make netlists` builds the leaf netlists from the xschem schematics and `make signoff` runs every check as CI does. Design checks that hold no locked row run outside CI from `checks/`: `make switch-sweep` runs the switch on-resistance and gate-stress check at ss_cold, ff_cold and ff_hot, `signoff sim checks/design.toml ladder` the ladder's tap recovery, and `make crossed` each block's shortest bench at the crossed corners. `.ci/run` installs what it needs and runs the netlists, the tests and `signoff run signoff/pipe8.toml`. `make layout` draws the stage pair with Magic into `build/layout`, `make layout-png` renders `doc/stage_pair_layout.png` from it, and `signoff run signoff/stage_pair.toml` checks the drawn pair alone (DRC, LVS and the settling row on its extraction).
 
 The project needs the `signoff` command, the sign-off tool installed on these machines. It judges every bench against the locked limits at five corners, and its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list, `signoff/pending`, which CI prints.
 
@@ -80,10 +80,11 @@ The project needs the `signoff` command, the sign-off tool installed on these ma
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf cells as xschem schematics |
+| `layout/` | the Magic script that draws the stage pair |
 | `spice/` | hand-written SPICE above the leaf cells: stage_pair, flash2, pipe8_analog |
 | `benches/` | ngspice decks, one for each bench, and `supplies.inc`, the bench supply network that every deck includes |
 | `checks/` | configurations for design checks outside CI: the crossed corners and the switch and ladder checks |
-| `scripts/` | Tcl measurement code: code reconstruction, coherent spectra and the stage-pair transfer fit |
+| `scripts/` | Tcl measurement code: code reconstruction, coherent spectra and the stage-pair transfer fit; the stage pair's LVS netlist writer and layout picture |
 | `tests/` | tests of the measurement code, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `doc/` | design notes, block notes, the design review, the crossed corners and the failure log |
