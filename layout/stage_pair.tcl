@@ -826,16 +826,19 @@ proc stage_pair {} {
     dict set bands in [list [expr {$x1 - 1.0}] -0.6]
     set channel_base [dict create top 140.0 bottom -140.0]
     set channel_next [dict create top 0 bottom 0]
+    # The signal tracks come first, next to the blocks, with a supply track
+    # between them and the phase lines: beside P2EB the output picked up
+    # 24 fF from the comparator clock.
+    channel_track top INP
+    track_set top OUTP [track_y top INP]
     foreach net {VDD P1 P1B P1E P1EB P2 P2B P2E P2EB} {
         channel_track top $net
     }
-    channel_track top INP
-    track_set top OUTP [track_y top INP]
+    channel_track bottom INN
+    track_set bottom OUTN [track_y bottom INN]
     foreach net {VSS VBN VBNC VBPC VBP VOCM VCMI VREFP VREFN VTHP VTHN} {
         channel_track bottom $net
     }
-    channel_track bottom INN
-    track_set bottom OUTN [track_y bottom INN]
     set rowtag ""
 
     set boot {VDD VDD VSS VSS CK CK CKB CKB}
