@@ -108,3 +108,5 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 **Settling on the extraction misses.** `signoff sim signoff/stage_pair.toml settle --corner tt` on the first extraction gave error_lsb 0.251 against 0.25, with the output common mode 200 mV (P2) and 248 mV (P1) below VOCM, while the same deck on the schematic (`--schematic`) gave 0.00136 LSB and 3 mV. In the extraction the CMFB's boost and sense nodes inside the OTA cell carry 40 to 100 fF of wiring against their 30 to 37 fF capacitors (tc1 80 fF, tc2 100 fF, to1 81 fF, gc2 75 fF), so the bootstrapped refresh switches get a fraction of their boost and the common-mode loop no longer holds VOCM. The OTA's outputs also carry about 250 fF each against the 150 fF of the budget. Not fixed here; see the stage pair layout note.
 
 **CMFB charge pumps dead in the extraction.** With the OTA cell's later version the settle bench on the extraction gave 0.134 LSB at tt and 0.096 at ff_cold, and missed at ss_cold (0.545), ss_hot (0.513) and ff_hot (2.85), with the output common mode 120 to 560 mV off VOCM. A scratch probe of the same deck, cut to 700 ns at tt, read the CMFB's gate nodes from 500 to 700 ns: GO1 peaked at 33 mV and GC1 at 91 mV, against 1.65 V and 1.79 V on the schematic, and the pump node TO1 swung from 0.09 to 0.55 V against 0.47 to 1.67 V. The pump nodes TO1, TO2, TC1 and TC2 carry 113 to 129 fF of wiring against their 37.5 fF pump capacitors, so the cross-coupled pumps never start and the refresh switches never close. The wiring lies inside the OTA cell. Not fixed here.
+
+**Output beside the comparator clock.** In the first channel order the shared OUTP and INP track lay next to P2EB, the strobe of stage b's comparators, and the extraction gave 24 fF from OUTP to P2EB. Fix: the signal tracks are the first tracks of each channel, next to the blocks, with VDD (above) and VSS (below) between them and the phase and bias lines. OUTP then couples 33 fF to VDD and nothing to a phase line.
