@@ -16,7 +16,7 @@ Signal flows from left to right through five regions. The positive half lies abo
 | stage b array | `mdac` again |
 | output | the output bootstraps (OUTP above, OUTN below) and stage b's comparators (BH above, BL below) |
 
-Above all blocks runs a channel of horizontal Metal4 tracks with VDD, the eight phase lines, the gating and comparator outputs, the positive bottom plates and summing node. Below them a second channel carries VSS, the bias lines, the references, VCMI, VOCM, the thresholds and the negative nodes. VDD, VSS, the phases and every bias, reference and threshold line run from edge to edge, so the next pair continues them at the same height. INP and OUTP share one track height and INN and OUTN another, with INP and INN ending on the left edge and OUTP and OUTN on the right edge, so three pairs abut. Each block pin fans out on Metal4 to a Metal3 vertical of its own in a band beside the block, and the vertical reaches its channel track through Via3. A net that needs a track in both channels (P1 and P2, which the OTA takes at its bottom edge) is joined by a vertical at the left edge. There is one ground, VSS.
+Above all blocks runs a channel of horizontal Metal4 tracks with the signal track next to the blocks, then VDD, the eight phase lines, the gating and comparator outputs, the positive bottom plates and summing node. Below them a second channel carries the negative signal track, VSS, the bias lines, the references, VCMI, VOCM, the thresholds and the negative nodes. VDD, VSS, the phases and every bias, reference and threshold line run from edge to edge, so the next pair continues them at the same height. INP and OUTP share one track height and INN and OUTN another, with INP and INN ending on the left edge and OUTP and OUTN on the right edge, so three pairs abut. Each block pin fans out on Metal4 to a Metal3 vertical of its own in a band beside the block, and the vertical reaches its channel track through Via3. A net that needs a track in both channels (P1 and P2, which the OTA takes at its bottom edge) is joined by a vertical at the left edge. There is one ground, VSS.
 
 Inside each block the same scheme is used on a small scale. The devices sit in a row with their gate contacts on top, gate nets run on Metal4 tracks above the row and drain, source and bulk nets on tracks below it, and every diffusion strip and gate reaches its track on its own Metal3 vertical. Each PMOS gets an n-tap in an NWell joined to its own, and substrate taps sit between groups of NMOS.
 
@@ -44,11 +44,11 @@ The figures below come from the extracted layout, with the OTA and CMFB drawn by
 | DRC, kit KLayout deck | 0 errors | `signoff run signoff/stage_pair.toml --only drc,lvs` |
 | LVS against `build/netlist/stage_pair.spice` | match | same run |
 | Area | 186,260 um2 | same run |
-| Settling, extracted, tt | 0.134 LSB (limit 0.25) | `signoff sim signoff/stage_pair.toml settle --corner tt`, 7.3 minutes |
-| Settling, extracted, ss_cold | 0.545 LSB, missed | same at ss_cold, 7.5 minutes |
+| Settling, extracted, tt | 0.130 LSB (limit 0.25) | `signoff sim signoff/stage_pair.toml settle --corner tt`, 7.8 minutes |
+| Settling, extracted, ss_cold | 0.515 LSB, missed | same at ss_cold, 8.5 minutes |
 | Settling, extracted, ss_hot | 0.513 LSB, missed | same at ss_hot, 6.8 minutes |
-| Settling, extracted, ff_cold | 0.096 LSB | same at ff_cold, 6.8 minutes |
-| Settling, extracted, ff_hot | 2.85 LSB, missed | same at ff_hot, 6.5 minutes |
+| Settling, extracted, ff_cold | 0.093 LSB | same at ff_cold, 6.9 minutes |
+| Settling, extracted, ff_hot | 2.86 LSB, missed | same at ff_hot, 6.5 minutes |
 | Settling, schematic through the same deck, tt | 0.0014 LSB | same, with `--schematic`, 3.1 minutes |
 
 Each subcell was also checked alone (DRC and LVS against its own subcircuit) before the next one was drawn: boot_switch (1261 um2), comparator (3174 um2), mdac (4815 um2) and the gating row (1385 um2) all gave 0 DRC errors and an LVS match. A single 5.75 um cap_cmim unit was checked the same way before the arrays were built.
@@ -63,12 +63,12 @@ Extracted wiring capacitance on the critical nodes (sum of all coupling capacito
 | BSUMP, BSUMN | 55, 52 | |
 | ASUMP to ASUMN | 2.0 | |
 | BSUMP to BSUMN | 3.1 | |
-| OUTP, OUTN | 251, 252 | budget 150 fF for wiring and drains |
+| OUTP, OUTN | 247, 246 | budget 150 fF for wiring and drains |
 | OUTP to OUTN | 12.3 | |
 
 ## Not met
 
-The settling row holds at tt and ff_cold only, and the extracted pair is not right at any corner. Its output common mode sits 156 mV (P2) and 214 mV (P1) above VOCM at tt at the end of each phase, and 120 to 560 mV off at the other corners, against 3 mV on the schematic, and the residues differ from the schematic's by up to 13 % (stage b's residue of the first sample, 0.222 V against 0.196 V). The CMFB's boost and sense nodes inside the OTA cell carry 42 to 129 fF of wiring against their 30 to 37 fF capacitors (tc1 126 fF, to1 113 fF, gc2 82 fF), and VCTRL 138 fF, and the cross-coupled pumps that boost the refresh switches never start. A scratch probe at tt read the CMFB's switch gates GO1 and GC1 at 33 mV and 91 mV at most, against 1.65 V and 1.79 V on the schematic, so the refresh switches never close and nothing holds the output common mode. The settle bench compares each residue with its own final value, so it does not see this error.
+The settling row holds at tt and ff_cold only, and the extracted pair is not right at any corner. Its output common mode sits 156 mV (P2) and 214 mV (P1) above VOCM at tt at the end of each phase, and 120 to 560 mV off at the other corners, against 3 mV on the schematic, and the residues differ from the schematic's by up to 13 % (stage b's residue of the first sample, 0.221 V against 0.196 V). The CMFB's boost and sense nodes inside the OTA cell carry 42 to 129 fF of wiring against their 30 to 37 fF capacitors (tc1 126 fF, to1 113 fF, gc2 82 fF), and VCTRL 138 fF, and the cross-coupled pumps that boost the refresh switches never start. A scratch probe at tt read the CMFB's switch gates GO1 and GC1 at 33 mV and 91 mV at most, against 1.65 V and 1.79 V on the schematic, so the refresh switches never close and nothing holds the output common mode. The settle bench compares each residue with its own final value, so it does not see this error.
 
 The summing nodes carry 52 to 69 fF, five to seven times the schematic's estimate. About 14 fF of each is the reset switches' interleaved fingers beside VCMI, and the rest is the summing track in the array's switch row and the path to the OTA. The noise bench reads these from the extraction once the pair is a listed leaf of the converter, so the noise row must be checked again.
 
