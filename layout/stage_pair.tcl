@@ -750,8 +750,6 @@ proc home {net} {
     return [expr {$net in $bottom ? "bottom" : "top"}]
 }
 
-# Places a block with its bounding box at (left, bottom), joins each pin to
-# the net given in the map (cell port to pair net), and returns the box.
 # Places a block with its bounding box at (left, bottom), mirrored left to
 # right if asked, joins each pin to the net given in the map (cell port to
 # pair net), and returns the box. The pins in place are kept in pins_of.
