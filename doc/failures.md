@@ -120,3 +120,19 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 ## model
 
 **Model bench over its CPU plan.** The plan gave the model bench 8 CPU minutes a corner, from an estimate of 0.5 minutes per microsecond of stage-pair simulation. The stage pair with flash2, clkgen, bias, ladder, decoupling and the bench supply network runs at about 2.1 minutes per microsecond at tt instead, in the transfer bench (11.6 minutes for 5.28 us) as in the model bench's pair run (11.2 minutes for 5.61 us: warm-up to 1 us, 42 levels, then 0, -FS and 0). The thresholds deck adds 4.8 to 6.3 minutes for its 2.3 us, the sampler run 1.4 to 1.8 and the noise run 0.2, so a corner takes 17.5 to 21.7 CPU minutes (model bench at the five corners, schematic). A 2 us scratch run of the pair deck at tt shows where the time goes: 6412 accepted and 1961 rejected time points, 31,339 solver iterations at 8.5 ms each for 619 MOS devices (stage pair 365, flash2 120, clkgen 100, bias 34), and 231 of its 268 s in loading the device models, against 24 s in factoring the matrix. So KLU, which cut a scratch run of the transfer deck by 5 % only (663 s against 695 s, side by side), cannot help much, and the decks keep the default solver. Not fixed. The staircase already runs one period a level after a single warm-up, and the remaining cost is set by the 45 levels and the device count.
+
+## stage pair layout
+
+**Narrow transistors failed DRC from the generator.** The kit's Magic generator puts the poly contact of a device narrower than about 0.6 um per finger within 0.18 um of the diffusion contacts (M1.b), and the diffusion contact's Metal1 of a 0.15 um device is under the 0.09 um2 minimum (M1.d). Fix: the script passes gate_to_polycont 0.4 to the generator for those devices and adds a Metal1 stub on each diffusion contact, away from the gate.
+
+**Standard-cell pins missed by the vias.** The kit's NAND2 and NOR2 cells carry a fixed bounding box, and Magic's getcell puts that box's corner, the cell origin, at the cursor, where a generated device gets the corner of its drawn box. The gating row's vias landed 0.24 um beside the pins, and LVS found the inputs open. Fix: library cells are placed by their origin. Pin centres on a 5 nm half-grid then left 5 nm slivers between vias (M2.a, M3.a), so the pin centres are rounded to 10 nm first.
+
+**OUTP and OUTN shorted at the OTA.** The Metal4 stub under each of the OTA's Metal5 side pins reached into the OTA cell and touched its own Metal4, which shorted the two outputs in LVS. Fix: a side pin continues 1 um outwards on Metal5 before it drops to Metal4, and a top or bottom pin continues 1.2 um on Metal4 before its Via3.
+
+**Summing nodes routed through the channels.** The first top wired the summing nodes like every other net, up to the channel above the blocks and back down to the OTA, which gave 88 to 95 fF on each summing node in the extraction. Fix: stage a's array is mirrored so that its pins face the OTA, and each summing node takes a direct Metal4, Metal3, Metal4 path across the gap to its OTA input (52 to 69 fF, of which 14 fF is the summing track beside VCMI in the array's switch row).
+
+**Settling on the extraction misses.** `signoff sim signoff/stage_pair.toml settle --corner tt` on the first extraction gave error_lsb 0.251 against 0.25, with the output common mode 200 mV (P2) and 248 mV (P1) below VOCM, while the same deck on the schematic (`--schematic`) gave 0.00136 LSB and 3 mV. In the extraction the CMFB's boost and sense nodes inside the OTA cell carry 40 to 100 fF of wiring against their 30 to 37 fF capacitors (tc1 80 fF, tc2 100 fF, to1 81 fF, gc2 75 fF), so the bootstrapped refresh switches get a fraction of their boost and the common-mode loop no longer holds VOCM. The OTA's outputs also carry about 250 fF each against the 150 fF of the budget. Not fixed here; see the stage pair layout note.
+
+**CMFB charge pumps dead in the extraction.** With the OTA cell's later version the settle bench on the extraction gave 0.134 LSB at tt and 0.096 at ff_cold, and missed at ss_cold (0.545), ss_hot (0.513) and ff_hot (2.85), with the output common mode 120 to 560 mV off VOCM. A scratch probe of the same deck, cut to 700 ns at tt, read the CMFB's gate nodes from 500 to 700 ns: GO1 peaked at 33 mV and GC1 at 91 mV, against 1.65 V and 1.79 V on the schematic, and the pump node TO1 swung from 0.09 to 0.55 V against 0.47 to 1.67 V. The pump nodes TO1, TO2, TC1 and TC2 carry 113 to 129 fF of wiring against their 37.5 fF pump capacitors, so the cross-coupled pumps never start and the refresh switches never close. The wiring lies inside the OTA cell. Not fixed here.
+
+**Output beside the comparator clock.** In the first channel order the shared OUTP and INP track lay next to P2EB, the strobe of stage b's comparators, and the extraction gave 24 fF from OUTP to P2EB. Fix: the signal tracks are the first tracks of each channel, next to the blocks, with VDD (above) and VSS (below) between them and the phase and bias lines. OUTP then couples 33 fF to VDD and nothing to a phase line.
