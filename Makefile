@@ -10,7 +10,7 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 CONFIG := signoff/pipe8.toml
 
-.PHONY: all netlists test conv plots datasheet-plots model model-plots signoff switch-sweep crossed layout layout-png clean
+.PHONY: all netlists test conv plots datasheet-plots model model-plots signoff switch-sweep crossed layout extracted layout-png clean
 
 all: netlists
 
@@ -38,6 +38,12 @@ layout:
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/stage_pair.tcl > build/layout/magic.log 2>&1 </dev/null
 	@test -s build/layout/stage_pair.gds && test -s build/layout/stage_pair.mag
+
+# The pair's extraction for the benches: Magic's netlist from signoff, then each
+# transistor's fingers merged back into one device
+extracted: layout netlists
+	signoff extract layout/extract.toml stage_pair
+	tclsh scripts/merge_fingers.tcl build/extracted/stage_pair.spice build/extracted/stage_pair_merged.spice
 
 # A picture of the drawn pair, from KLayout
 layout-png: layout

@@ -108,8 +108,21 @@ xsnfn outn low nfn vssa sg13_lv_nmos w=8u l=0.13u ng=4
 
 xcomph vdda vssa outp outn t5 t3 vssa qh qhb comparator
 xcompl vdda vssa outp outn t3 t5 vssa ql qlb comparator
-xwirep outp vssa cparasitic c=150f
-xwiren outn vssa cparasitic c=150f
+
+* wiring of the pair
+.param sum_cross_a=0 sum_extra_ap=0 sum_extra_an=0 sum_cross_b=0 sum_extra_bp=0 sum_extra_bn=0 out_cross=0 out_wire_p=150f out_wire_n=150f
+* The defaults are the schematic's estimates: 10 fF on each summing node inside mdac and
+* 150 fF on each output. The noise command replaces them with the drawn pair's extracted
+* wiring, so the figure follows the layout.
+xwirep outp vssa cparasitic c={out_wire_p}
+xwiren outn vssa cparasitic c={out_wire_n}
+xwireo outp outn cparasitic c={max(out_cross, 1e-18)}
+xsumap asump vssa cparasitic c={max(sum_extra_ap, 1e-18)}
+xsuman asumn vssa cparasitic c={max(sum_extra_an, 1e-18)}
+xsumax asump asumn cparasitic c={max(sum_cross_a, 1e-18)}
+xsumbp bsump vssa cparasitic c={max(sum_extra_bp, 1e-18)}
+xsumbn bsumn vssa cparasitic c={max(sum_extra_bn, 1e-18)}
+xsumbx bsump bsumn cparasitic c={max(sum_cross_b, 1e-18)}
 
 * CMFB, .ac model: sense and refresh capacitors of the cell's size (30 fF) on the outputs,
 * and each of the four refresh branches as its switched-capacitor conductance f Cr, acting

@@ -211,7 +211,8 @@ proc bench::evaluate {transistor_seconds started} {
     set sampler [model::fit_sampler [model::read_table [file join $folder sampler.txt] {time held}] \
         [expr {$bench::full_scale * pow(10.0, -1.0 / 20.0)}] $bench::sampler_frequency]
     set comparators [model::read_figures [file join $folder thresholds.log] \
-        {threshold_mv_ah threshold_mv_al threshold_mv_bh threshold_mv_bl threshold_mv_f2 threshold_mv_f1 threshold_mv_f0}]
+        {threshold_mv_ah threshold_mv_al threshold_mv_bh threshold_mv_bl threshold_mv_f2 threshold_mv_f1 threshold_mv_f0
+        stage_error_mv flash_error_mv}]
     set noise [model::read_figures [file join $folder noise.log] {input_uv sampling_uv amplification_uv}]
 
     set thresholds {}
@@ -313,6 +314,8 @@ proc bench::evaluate {transistor_seconds started} {
     puts [format "sampler_cubic = %.4e" [dict get $sampler sampler_cubic]]
     puts [format "noise_uv = %.1f" [dict get $noise input_uv]]
     puts [format "threshold_error_mv = %.2f" [expr {$threshold_error * 1e3}]]
+    puts [format "stage_error_mv = %.3f" [dict get $comparators stage_error_mv]]
+    puts [format "flash_error_mv = %.3f" [dict get $comparators flash_error_mv]]
     puts [format "transfer_error_lsb = %.4f" $transfer_error]
     puts [format "sndr_db = %.3f" [dict get $spectrum sndr_db]]
     puts [format "sfdr_db = %.3f" [dict get $spectrum sfdr_db]]

@@ -32,6 +32,12 @@ xota VDD VSS ASUMN ASUMP BSUMN BSUMP OUTP OUTN P2 P1 VBN VBNC VBPC VCTRL ota_dua
 * comparators strobing on the early edge had kicked the outputs down.
 xcmfb VDD VSS OUTP OUTN VCTRL VOCM VBP P1E P1EB P2E P2EB cmfb
 
+* Output wiring to the next pair and the comparators, an estimate for the schematic benches of
+* the converter. The drawn pair's extraction reads 212 to 229 fF on each output; the LVS
+* netlist leaves this estimate out.
+xwireoutp OUTP VSS cparasitic c=50f
+xwireoutn OUTN VSS cparasitic c=50f
+
 * Sub-ADC comparators strobe as the early phase falls, together with the
 * sampling instant. At the main edge the output switches open and the OTA loop
 * opens with them, so the output was moving while stage b's comparators decided.

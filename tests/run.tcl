@@ -10,6 +10,7 @@ source [file join $root scripts logic.tcl]
 source [file join $root flow flow.tcl]
 source [file join $root scripts spectrum_table.tcl]
 source [file join $root scripts merge_fingers.tcl]
+source [file join $root scripts noise.tcl]
 source [file join $root scripts model_fit.tcl]
 source [file join $here encoder.tcl]
 source [file join $here pair.tcl]
@@ -221,6 +222,20 @@ check merge_capacitors_kept [expr {[regexp -all -line {cap_cmim} $merged] == 2 &
 check merge_garbled_value [fails {merge::fingers [read_case fingers_garbled.spice]} "*0.76q is not a number*"]
 check merge_missing_length [fails {merge::fingers [read_case fingers_no_length.spice]} "*gives no l*"]
 check merge_continued_device [fails {merge::fingers "X1 D G S B sg13_lv_nmos w=1u l=1u ad=0 as=0 pd=0 ps=0\n+ ng=2"} "*continues a transistor*"]
+
+# noise: wiring of the pair's nets, with the cross capacitors kept apart
+set parameters [noise::parameters [noise::wiring [file join $here cases noise_wiring.spice] stage_pair]]
+check noise_wiring_sum [expr {[near [dict get $parameters sum_extra_ap] 20e-15 1e-18] && [near [dict get $parameters sum_extra_an] 15e-15 1e-18]
+    && [near [dict get $parameters sum_cross_a] 2e-15 1e-18]}] $parameters
+check noise_wiring_outputs [expr {[near [dict get $parameters out_wire_p] 200e-15 1e-18] && [near [dict get $parameters out_wire_n] 190e-15 1e-18]
+    && [near [dict get $parameters out_cross] 10e-15 1e-18]}] $parameters
+check noise_wiring_stage_b [expr {[near [dict get $parameters sum_extra_bp] 2e-15 1e-18] && [near [dict get $parameters sum_cross_b] 0.0 1e-18]}] $parameters
+check noise_schematic_keeps_estimates [expr {[noise::parameters [noise::wiring [file join $here cases noise_schematic.spice] stage_pair]] eq {}}]
+check noise_no_subcircuit [fails {noise::wiring [file join $here cases noise_wiring.spice] flash2} "*no subcircuit flash2*"]
+check noise_missing_netlist [fails {noise::wiring [file join $scratch none.spice] stage_pair} "*no file*"]
+set deck "title\n* wiring of the pair\n.param out_wire_p=150f\nxwirep outp 0 cparasitic c={out_wire_p}\n"
+check noise_apply [string match "*\n.param sum_cross_a=2.0000e-15 *\nxwirep*" [noise::apply $deck $parameters]] [noise::apply $deck $parameters]
+check noise_apply_no_marker [fails {noise::apply "title\n.param a=1\n" $parameters} "*no line*"]
 
 # reconstruct: a record whose stages are named in reverse gives other codes
 set reversed {S6H S6L S5H S5L S4H S4L S3H S3L S2H S2L S1H S1L F2 F1 F0}

@@ -117,6 +117,8 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **Boost lost in the CMFB.** With the cell in the stage pair, the extracted pair held its output common mode 156 to 214 mV above VOCM at the end of each phase (3 mV on the schematic), because the bootstrapped refresh switches no longer turned on fully. The boosted nodes carried about as much wiring as their 38 fF boost capacitors or more (in the cell alone TO1 71 fF, TO2 82 fF, TC1 69 fF, GO1 54 fF, extracted layout, `signoff extract`). The floorplan had spread each booster over the whole width of rows 8 to 10 (CM21 at the left end, CM22 at the right end, the booster capacitors at the two ends of the top row), so the top plates and gate lines ran as long tracks side by side, and TO1 alone coupled 30 fF to TO2 and 18 fF to TC2. Fix: each booster is placed directly below the eight switches it drives and above its two capacitors, its nodes take the lowest tracks of their channels with a free track above each, and their spines lie over their own Metal4 lines. TO, TC, QO and QC fell to 4.5 to 13.8 fF and the gate lines to 13.8 to 15.2 fF, with DRC clean and the match unchanged. The stage pair has not been simulated again with these figures.
 
+**VBP replica four times stiffer.** After the CMFB boosters were compacted (below), the settle bench on the extraction met at tt, ss_cold, ff_cold and ff_hot (0.111, 0.244, 0.036 and 0.060 LSB) and missed at ss_hot (2.05 LSB). A probe of the settle deck on the extraction at tt (0.8 us, scratch run) showed the output common mode 243 to 284 mV above VOCM, VCTRL equal to VBP instead of set apart from it by the common-mode error, VBP drifting from 0.52 to 0.79 V over the first 500 ns, and the VOCM booster's top plates reaching only about VDD (1.19 V) where the schematic reaches about 1.7 V. Attempt: the VBP replica at four times its width and current, so that the refresh charge cannot drag VBP. VBP drifted exactly as before, at tt and at ss_hot, so the replica's stiffness is not the cause. Reverted. The booster top plates, which reach VDD and no higher, are the next thing to explain.
+
 ## model
 
 **Model bench over its CPU plan.** The plan gave the model bench 8 CPU minutes a corner, from an estimate of 0.5 minutes per microsecond of stage-pair simulation. The stage pair with flash2, clkgen, bias, ladder, decoupling and the bench supply network runs at about 2.1 minutes per microsecond at tt instead, in the transfer bench (11.6 minutes for 5.28 us) as in the model bench's pair run (11.2 minutes for 5.61 us: warm-up to 1 us, 42 levels, then 0, -FS and 0). The thresholds deck adds 4.8 to 6.3 minutes for its 2.3 us, the sampler run 1.4 to 1.8 and the noise run 0.2, so a corner takes 17.5 to 21.7 CPU minutes (model bench at the five corners, schematic). A 2 us scratch run of the pair deck at tt shows where the time goes: 6412 accepted and 1961 rejected time points, 31,339 solver iterations at 8.5 ms each for 619 MOS devices (stage pair 365, flash2 120, clkgen 100, bias 34), and 231 of its 268 s in loading the device models, against 24 s in factoring the matrix. So KLU, which cut a scratch run of the transfer deck by 5 % only (663 s against 695 s, side by side), cannot help much, and the decks keep the default solver. Not fixed. The staircase already runs one period a level after a single warm-up, and the remaining cost is set by the 45 levels and the device count.
