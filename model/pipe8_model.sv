@@ -92,12 +92,14 @@ module pipe8_model;
     return 2.0 * gaussian($sqrt(sampling_noise ** 2 + amplification_noise ** 2));
   endfunction
 
-  // One sample through the converter: the raw decisions and the corrected code
-  task automatic convert(input real x, output int code);
+  // One sample through the converter: the raw decisions (S1H S1L ... S6H S6L F2 F1 F0, as
+  // 0 and 1 characters) and the corrected code
+  task automatic convert(input real x, output int code, output string decisions);
     real residue, next;
     int side, pair, high, low, flash;
     residue = sampler(x);
     code = 0;
+    decisions = "";
     for (int index = 1; index <= STAGES; index++) begin
       side = (index + 1) % 2;
       pair = (index - 1) / 2;
@@ -107,24 +109,37 @@ module pipe8_model;
       if (side == 1) previous_b[pair] = next;
       residue = next;
       code += (high + low) << (STAGES + 1 - index);
+      decisions = {decisions, high ? "1" : "0", low ? "1" : "0"};
     end
-    flash = (residue > flash_threshold[0]) + (residue > flash_threshold[1]) + (residue > flash_threshold[2]);
+    flash = 0;
+    for (int index = 0; index < 3; index++) begin
+      flash += residue > flash_threshold[index];
+      decisions = {decisions, residue > flash_threshold[index] ? "1" : "0"};
+    end
     code += flash;
   endtask
 
-  // coherent sine record, one code a line
+  // coherent sine record, one code a line, and on request the raw decisions of each sample
   task automatic record(input string path, input int samples, input int cycles, input real amplitude,
-                        input real phase);
-    int handle, code;
+                        input real phase, input string decisions_path);
+    int handle, raw, code;
     real x;
+    string decisions;
     handle = $fopen(path, "w");
     if (handle == 0) $fatal(1, "model: cannot write %s", path);
+    raw = 0;
+    if (decisions_path != "") begin
+      raw = $fopen(decisions_path, "w");
+      if (raw == 0) $fatal(1, "model: cannot write %s", decisions_path);
+    end
     for (int index = 0; index < samples; index++) begin
       x = amplitude * $sin(2.0 * PI * cycles * index / samples + phase);
-      convert(x, code);
+      convert(x, code, decisions);
       $fdisplay(handle, "%0d", code);
+      if (raw != 0) $fdisplay(raw, "%s", decisions);
     end
     $fclose(handle);
+    if (raw != 0) $fclose(raw);
   endtask
 
   // The stage pair driven with given decisions, noiseless and without the sampler, as the
@@ -171,7 +186,8 @@ module pipe8_model;
       if (!$value$plusargs("amplitude=%f", amplitude)) $fatal(1, "model: +amplitude=V missing");
       if (!$value$plusargs("phase=%f", phase)) phase = 0.3;
       noisy = !$test$plusargs("noiseless");
-      record(path, samples, cycles, amplitude, phase);
+      if (!$value$plusargs("decisions=%s", levels)) levels = "";
+      record(path, samples, cycles, amplitude, phase, levels);
     end
     $finish;
   end

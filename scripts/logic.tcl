@@ -40,11 +40,23 @@ proc logic::main {root folder} {
     set output [simulate $folder exhaustive [list $design [file join $root benches logic_tb.sv]] {}]
     set codes [figures $output {checked failures}]
 
+    # the model's raw decisions of a near-Nyquist sine at -1 dBFS, with its typical parameters
+    set model [file join $folder model.vvp]
+    exec iverilog -g2012 -o $model [file join $root model pipe8_model.sv]
+    set decisions [file join $folder model_decisions.txt]
+    exec vvp -n $model +parameters=[file join $root benches logic_model_parameters.txt] \
+        +codes=[file join $folder model_codes.txt] +samples=4096 +cycles=2011 +amplitude=0.3565 \
+        +decisions=$decisions
+    set output [simulate $folder model_decisions [list $design [file join $root benches logic_tb.sv]] \
+        [list +vectors=$decisions]]
+    set sine [figures $output {checked failures}]
+
     set output [simulate $folder reset [list $design [file join $root benches logic_reset_tb.sv]] {}]
     set reset [figures $output {checks reset_unknowns}]
 
-    puts "checked = [dict get $codes checked]"
-    puts "failures = [dict get $codes failures]"
+    puts "checked = [expr {[dict get $codes checked] + [dict get $sine checked]}]"
+    puts "model_checked = [dict get $sine checked]"
+    puts "failures = [expr {[dict get $codes failures] + [dict get $sine failures]}]"
     puts "reset_checks = [dict get $reset checks]"
     puts "reset_unknowns = [dict get $reset reset_unknowns]"
 }
