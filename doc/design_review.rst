@@ -102,21 +102,21 @@ The plan was reviewed before design work by working concrete cases through it at
      - minor
      - The transfer bench runs a staircase of held levels through one pair and fits the step at every threshold, with 10 mismatch samples at typical.
      - project row transfer_step (at most 0.25 LSB, 10 samples)
-   * - R16
-     - Reset released as the supply settles lets DVALID rise 0.7 us later, while the CMFB needs about 1.5 us, so at least nine wrong codes leave flagged valid.
-     - minor
-     - DVALID rises on the 35th rising CLK edge after RST_N rises (a two-register reset synchroniser, then a count of 32), 3.4 us after release at 10 MS/s. The conv records start 0.85 us after the clock and are right at every corner, so the count has a margin of about four. The datasheet gives the count.
-     - logic bench (no valid code missing after the count) and the reset test (no unknown output, no valid flag before the count, after both a power-up and an asynchronous mid-period reset)
    * - R10
      - The model's thresholds come from a separate comparator run while the transistors decide inside the pair. A check level 6 to 9 mV from a threshold can take the other decision, which moves a residue by Vref (32 or 64 LSB) although the code stays right.
      - serious
      - The model's stage pair is driven with the decisions that the transistors took, residues are compared, and the thresholds are compared apart.
      - model bench, row model_agreement (transfer_error_lsb) and threshold_error_mv, and the test model_agreement_beside_threshold with a level 2.4 mV from stage b's threshold
+   * - R11
+     - The noise row could not see the layout: the held-phase schematic carries 10 fF on each summing node, and summing straps that cross units of the other polarity would add about 18 fF across them.
+     - serious
+     - Each array half is strapped over its own eight units only, so no summing strap crosses a unit of the other polarity (2.2 fF across stage a's summing nodes in the extraction). The noise bench reads the summing-node, cross and output wiring of the drawn pair's extraction and sets them in its deck: 41 fF more on each summing node and 202 to 219 fF on the outputs give 253.6 uV at tt against 254.0 uV on the schematic estimates.
+     - noise bench (command), noise and noise_margin at every corner, and the tests noise_wiring_*
    * - R12
      - The model bench as first planned, 42 levels each with its own warm-up and a sampler rerun, takes about 36 minutes a corner.
      - serious
      - One warm-up, then one period a level, a 16-sample sampler run, and the runs side by side.
-     - model bench, transistor_cpu_minutes (17.5 to 21.7 CPU minutes over the five corners against the 8 planned, see doc/model.md and the failure log)
+     - model bench, transistor_cpu_minutes (17.5 to 21.7 CPU minutes over the five corners against the 8 planned, see the model notes and the failure log); open on the pending list
    * - R13
      - At held levels the previous residue is a fixed multiple of the input, so a fit folds the memory coefficient into the gain.
      - minor
@@ -132,3 +132,8 @@ The plan was reviewed before design work by working concrete cases through it at
      - minor
      - DNL comes from a second model run, 65536 samples 0.5 dB over full scale.
      - model bench, stretch row dnl_stretch (dnl_lsb)
+   * - R16
+     - Reset released as the supply settles lets DVALID rise 0.7 us later, while the CMFB needs about 1.5 us, so at least nine wrong codes leave flagged valid.
+     - minor
+     - DVALID rises on the 35th rising CLK edge after RST_N rises (a two-register reset synchroniser, then a count of 32), 3.4 us after release at 10 MS/s. The conv records start 0.85 us after the clock and are right at every corner, so the count has a margin of about four. The datasheet gives the count.
+     - logic bench (no valid code missing after the count) and the reset test (no unknown output, no valid flag before the count, after both a power-up and an asynchronous mid-period reset)
