@@ -37,39 +37,45 @@ The summing nodes are the top plates. Each half's top plates are strapped by one
 
 ## Results
 
-The figures below come from the extracted layout, with the OTA and CMFB drawn by `ota_cmfb` as committed on its own branch (commit "OTA layout: CMFB switches and sense capacitors mirrored about the vertical axis, outputs at the centre"), sourced by this script.
+The figures below come from the extracted layout of the final scripts, the OTA and CMFB drawn by `ota_cmfb` with its compacted boosters (see "OTA and CMFB layout"). The benches simulate the extraction with each transistor's fingers merged back into one device (`make extracted`, `scripts/merge_fingers.tcl`), which gives the schematic's 368 transistors instead of 632 and cuts a settle run from about 8 to about 5.3 CPU minutes. The CI record of `signoff run signoff/stage_pair.toml` is in the README.
 
 | Check | Result | Run |
 |---|---|---|
-| DRC, kit KLayout deck | 0 errors | `signoff run signoff/stage_pair.toml --only drc,lvs` |
+| DRC, kit KLayout deck | 0 errors | `signoff run signoff/stage_pair.toml --only drc,lvs,pex` |
 | LVS against `build/netlist/stage_pair.spice` | match | same run |
-| Area | 186,260 um2 | same run |
-| Settling, extracted, tt | 0.130 LSB (limit 0.25) | `signoff sim signoff/stage_pair.toml settle --corner tt`, 7.8 minutes |
-| Settling, extracted, ss_cold | 0.515 LSB, missed | same at ss_cold, 8.5 minutes |
-| Settling, extracted, ss_hot | 0.513 LSB, missed | same at ss_hot, 6.8 minutes |
-| Settling, extracted, ff_cold | 0.093 LSB | same at ff_cold, 6.9 minutes |
-| Settling, extracted, ff_hot | 2.86 LSB, missed | same at ff_hot, 6.5 minutes |
-| Settling, schematic through the same deck, tt | 0.0014 LSB | same, with `--schematic`, 3.1 minutes |
+| pex, the merged extraction against the schematic | pass | same run |
+| Area | 176,494 um2 | same run |
+| Settling, extracted, tt | 0.111 LSB (limit 0.25) | `signoff sim signoff/stage_pair.toml settle --corner tt`, 5.3 CPU minutes |
+| Settling, extracted, ss_cold | 0.244 LSB | same at ss_cold |
+| Settling, extracted, ss_hot | 2.05 LSB, missed | same at ss_hot |
+| Settling, extracted, ff_cold | 0.036 LSB | same at ff_cold |
+| Settling, extracted, ff_hot | 0.060 LSB | same at ff_hot |
+| Settling, schematic through the same deck, tt | 0.0014 LSB | same, with `--schematic`, 3.3 CPU minutes |
 
 Each subcell was also checked alone (DRC and LVS against its own subcircuit) before the next one was drawn: boot_switch (1261 um2), comparator (3174 um2), mdac (4815 um2) and the gating row (1385 um2) all gave 0 DRC errors and an LVS match. A single 5.75 um cap_cmim unit was checked the same way before the arrays were built.
 
-The LVS schematic is written by `make netlists` (`scripts/pair_netlist.tcl`): the hand-written top with the xschem netlists of its children inlined, leaving out the estimated wire loads (cparasitic), because the extraction replaces them. The settle bench of this configuration is `benches/settle_pair.sp`, the converter's settle deck without the schematic of the pair, so that signoff supplies the extraction. The planted layout fault `comparator_precharge_node` (a comparator's precharge device drawn on the wrong node) fails LVS, as checked on a patched copy.
+The LVS schematic is written by `make netlists` (`scripts/pair_netlist.tcl`): the hand-written top with the xschem netlists of its children inlined, leaving out the estimated wire loads (cparasitic), because the extraction replaces them. The settle bench of this configuration is `benches/settle_pair.sp`, the converter's settle deck without the schematic of the pair, so that signoff supplies the extraction. The planted layout fault `comparator_precharge_node` (a comparator's precharge device drawn on the wrong node) must fail LVS.
 
-Extracted wiring capacitance on the critical nodes (sum of all coupling capacitors of the net, from `signoff extract signoff/stage_pair.toml stage_pair`):
+Extracted wiring capacitance on the critical nodes (sum of every capacitor on the net, from `make extracted`):
 
 | Net | fF | Note |
 |---|---|---|
-| ASUMP, ASUMN | 69, 69 | schematic estimate 10 fF |
-| BSUMP, BSUMN | 55, 52 | |
-| ASUMP to ASUMN | 2.0 | |
-| BSUMP to BSUMN | 3.1 | |
-| OUTP, OUTN | 247, 246 | budget 150 fF for wiring and drains |
-| OUTP to OUTN | 12.3 | |
+| ASUMP, ASUMN | 53, 55 | schematic estimate 10 fF, 14 fF of it to VCMI beside the reset switches |
+| BSUMP, BSUMN | 52, 53 | |
+| ASUMP to ASUMN | 2.2 | |
+| BSUMP to BSUMN | 2.7 | |
+| OUTP, OUTN | 212, 229 | the converter's schematic benches keep their 50 fF estimate |
+| OUTP to OUTN | 9.9 | |
+| CMFB boost nodes TO1, TO2, TC1, TC2 | 12 to 14 | 37.5 fF boost capacitors |
+| CMFB switch gates GO1, GC1, GC2 | 14 to 15 | |
+| VCTRL | 63 | |
+
+The noise bench reads the summing-node, cross and output wiring from this extraction: 253.6 uV at tt against 254.0 uV with the schematic's estimates.
 
 ## Not met
 
-The settling row holds at tt and ff_cold only, and the extracted pair is not right at any corner. Its output common mode sits 156 mV (P2) and 214 mV (P1) above VOCM at tt at the end of each phase, and 120 to 560 mV off at the other corners, against 3 mV on the schematic, and the residues differ from the schematic's by up to 13 % (stage b's residue of the first sample, 0.221 V against 0.196 V). The CMFB's boost and sense nodes inside the OTA cell carry 42 to 129 fF of wiring against their 30 to 37 fF capacitors (tc1 126 fF, to1 113 fF, gc2 82 fF), and VCTRL 138 fF, and the cross-coupled pumps that boost the refresh switches never start. A scratch probe at tt read the CMFB's switch gates GO1 and GC1 at 33 mV and 91 mV at most, against 1.65 V and 1.79 V on the schematic, so the refresh switches never close and nothing holds the output common mode. The settle bench compares each residue with its own final value, so it does not see this error.
+The settling row misses at ss_hot, and the extracted pair does not hold its output common mode at any corner. A probe of the settle deck on the extraction at tt (0.8 us, scratch run) read the output common mode 243 to 284 mV above VOCM, 415 to 434 mV at ss_hot, against 3 mV on the schematic. VCTRL sits at VBP instead of apart from it by the common-mode error, VBP drifts from 0.52 to 0.79 V over the first 500 ns, and the VOCM booster's top plates reach only about VDD (1.19 V), where the schematic reaches about 1.7 V. The settle bench compares each residue with its own final value, so it sees the slower settling but not the offset. Three attempts are in the failure log: the first layout (booster nodes at 113 to 129 fF, the pumps never started), the compacted boosters (12 to 14 fF, the pumps start) and a four times stiffer VBP replica (no change). The booster top plates, which stop at VDD, are the next thing to explain.
 
-The summing nodes carry 52 to 69 fF, five to seven times the schematic's estimate. About 14 fF of each is the reset switches' interleaved fingers beside VCMI, and the rest is the summing track in the array's switch row and the path to the OTA. The noise bench reads these from the extraction once the pair is a listed leaf of the converter, so the noise row must be checked again.
+Because of this, and because every converter bench runs 1.3 to 1.5 times longer on the extraction than on the schematic, the converter's configuration still simulates the pair's schematic; both are on the pending list.
 
 The pair is about 690 um by 275 um, far larger than it needs to be. The blocks are wired through two channels with one track per net, so the outputs run a long way on Metal3 and Metal4. A tighter floorplan, with the comparators and bootstraps beside the arrays and shorter output paths, is the next step.
