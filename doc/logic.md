@@ -31,12 +31,12 @@ The analog needs about 1.5 us after a valid supply and clock before its residues
 
 | Check | What it does | Figure |
 |---|---|---|
-| logic bench, self-checking | every stage bit pair (the redundant 01 and 10 too) with every flash pattern, 32768 samples in a scrambled order; each bit changes 2.5 ns after its own strobe edge, so a capture on the wrong edge or cycle reads a neighbouring sample; D is compared with a reference formed in the testbench, and every sample after the warm-up count must be flagged valid | logic.failures |
+| logic bench, self-checking | every stage bit pair (the redundant 01 and 10 too) with every flash pattern, 32768 samples in a scrambled order, then the real-number model's raw decisions of a 4096-sample sine at -1 dBFS near Nyquist (typical fitted parameters in `benches/logic_model_parameters.txt`, taken from the model bench at tt); each bit changes 2.5 ns after its own strobe edge, so a capture on the wrong edge or cycle reads a neighbouring sample; D is compared with a reference formed in the testbench, and every sample after the warm-up count must be flagged valid | logic.failures |
 | reset test | power-up with reset asserted and unknown inputs, release away from an edge, an asynchronous assertion mid-period and a second release; any X or Z on D or DVALID after reset, any valid flag before the 35th edge and any missing one after it are counted | logic.reset_unknowns |
 | conv bench | the timed decisions of the whole-converter transient are replayed through this RTL in Icarus, and the SNDR is computed from its codes; the bench prints rtl_mismatches against its own table reconstruction | conv.sndr_db |
 | stock flow | `flow/flow.tcl` runs the kit's OpenROAD flow with CORNERS = slow fast, then OpenSTA on the routed netlist and its parasitics at each Liberty corner with a 5 % derate | flow.route_violations and four slacks |
 
-The planted logic fault (stages 2, 4 and 6 captured on rising CLK) is a patch applied to a copy; the logic bench counts 32477 failures with it (scratch run of `tclsh scripts/logic.tcl` on a patched copy).
+The planted logic fault (stages 2, 4 and 6 captured on rising CLK) is a patch applied to a copy; the logic bench counts 36453 failures with it (`tclsh scripts/logic.tcl` on a patched copy).
 
 The conv replay builds the logic with a warm-up count of one cycle, because the bench's record starts 8.5 periods after its clock, where the settle waveforms show every corner warmed up. The product's count stays 32.
 
@@ -46,7 +46,7 @@ The SDC (`flow/constraint.sdc`) launches the odd-stage and flash inputs 5 ns aft
 
 | Figure | Value | Run |
 |---|---|---|
-| checked samples, failures | 32737, 0 | `signoff sim signoff/pipe8.toml logic` |
+| checked samples, failures | 36802 (4065 of them the model's sine), 0 | `tclsh scripts/logic.tcl` |
 | reset checks, reset_unknowns | 185, 0 | same run |
 | route violations | 0 | `signoff sim signoff/pipe8.toml flow` (2.3 minutes) |
 | setup slack slow, fast | 44.28 ns, 44.42 ns | same run |
