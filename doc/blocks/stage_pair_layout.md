@@ -37,7 +37,7 @@ The summing nodes are the top plates. Each half's top plates are strapped by one
 
 ## Results
 
-The figures below come from the extracted layout of the final scripts, the OTA and CMFB drawn by `ota_cmfb` with its compacted boosters (see "OTA and CMFB layout"). The benches simulate the extraction with each transistor's fingers merged back into one device (`make extracted`, `scripts/merge_fingers.tcl`), which gives the schematic's 368 transistors instead of 632 and cuts a settle run from about 8 to about 5.3 CPU minutes. The CI record of `signoff run signoff/stage_pair.toml` is in the README.
+The figures below come from the extracted layout of the final scripts, the OTA and CMFB drawn by `ota_cmfb` with its compacted boosters (see "ota_cmfb layout"). The benches simulate the extraction with each transistor's fingers merged back into one device (`make extracted`, `scripts/merge_fingers.tcl`), which gives the schematic's 368 transistors instead of 632 and cuts a settle run from about 8 to about 5.3 CPU minutes. The CI record of `signoff run signoff/stage_pair.toml` is in the README.
 
 | Check | Result | Run |
 |---|---|---|
