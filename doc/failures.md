@@ -117,7 +117,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **Boost lost in the CMFB.** With the cell in the stage pair, the extracted pair held its output common mode 156 to 214 mV above VOCM at the end of each phase (3 mV on the schematic), because the bootstrapped refresh switches no longer turned on fully. The boosted nodes carried about as much wiring as their 38 fF boost capacitors or more (in the cell alone TO1 71 fF, TO2 82 fF, TC1 69 fF, GO1 54 fF, extracted layout, `signoff extract`). The floorplan had spread each booster over the whole width of rows 8 to 10 (CM21 at the left end, CM22 at the right end, the booster capacitors at the two ends of the top row), so the top plates and gate lines ran as long tracks side by side, and TO1 alone coupled 30 fF to TO2 and 18 fF to TC2. Fix: each booster is placed directly below the eight switches it drives and above its two capacitors, its nodes take the lowest tracks of their channels with a free track above each, and their spines lie over their own Metal4 lines. TO, TC, QO and QC fell to 4.5 to 13.8 fF and the gate lines to 13.8 to 15.2 fF, with DRC clean and the match unchanged. The stage pair has not been simulated again with these figures.
 
-**VBP replica four times stiffer.** After the CMFB boosters were compacted (below), the settle bench on the extraction met at tt, ss_cold, ff_cold and ff_hot (0.111, 0.244, 0.036 and 0.060 LSB) and missed at ss_hot (2.05 LSB). A probe of the settle deck on the extraction at tt (0.8 us, scratch run) showed the output common mode 243 to 284 mV above VOCM, VCTRL equal to VBP instead of set apart from it by the common-mode error, VBP drifting from 0.52 to 0.79 V over the first 500 ns, and the VOCM booster's top plates reaching only about VDD (1.19 V) where the schematic reaches about 1.7 V. Attempt: the VBP replica at four times its width and current, so that the refresh charge cannot drag VBP. VBP drifted exactly as before, at tt and at ss_hot, so the replica's stiffness is not the cause. Reverted. The booster top plates, which reach VDD and no higher, are the next thing to explain.
+**VBP replica four times stiffer.** After the CMFB boosters were compacted (below), the settle bench on the extraction met at tt, ss_cold, ff_cold and ff_hot (0.111, 0.244, 0.036 and 0.060 LSB) and missed at ss_hot (2.05 LSB). A probe of the settle deck on the extraction at tt (0.8 us, scratch run) showed the output common mode 243 to 284 mV above VOCM, VCTRL equal to VBP instead of set apart from it by the common-mode error, VBP drifting from 0.52 to 0.79 V over the first 500 ns, and the VOCM booster's top plates reaching only about VDD (1.19 V) where the schematic reaches about 1.7 V. Attempt: the VBP replica at four times its width and current, so that the refresh charge cannot drag VBP. VBP drifted exactly as before, at tt and at ss_hot, so the replica's stiffness is not the cause. Reverted. The booster top plates explain it: TO1 rests at VOCM (0.63 V) and rises by only 0.55 V when its plate driver rises by 1.2 V, because its 37.5 fF boost capacitor now shares the charge with about 14 fF of its own wiring, 14 fF on the switch-gate line GO1 that it drives and a few fF of device capacitance. The schematic has almost none of that and boosts by about 1.05 V. With their gates near 1.16 V, the refresh switches pass VOCM and the outputs (0.6 to 1.0 V) with a few hundred mV of overdrive or none, so the refresh stops working as the outputs rise. The VBP booster does the same from VBP. Next step: boost capacitors of about 150 fF (10 um square), which keep more than 80 % of the boost against these parasitics, in the schematic and the drawn cell together.
 
 ## model
 

@@ -74,7 +74,7 @@ The noise bench reads the summing-node, cross and output wiring from this extrac
 
 ## Not met
 
-The settling row misses at ss_hot, and the extracted pair does not hold its output common mode at any corner. A probe of the settle deck on the extraction at tt (0.8 us, scratch run) read the output common mode 243 to 284 mV above VOCM, 415 to 434 mV at ss_hot, against 3 mV on the schematic. VCTRL sits at VBP instead of apart from it by the common-mode error, VBP drifts from 0.52 to 0.79 V over the first 500 ns, and the VOCM booster's top plates reach only about VDD (1.19 V), where the schematic reaches about 1.7 V. The settle bench compares each residue with its own final value, so it sees the slower settling but not the offset. Three attempts are in the failure log: the first layout (booster nodes at 113 to 129 fF, the pumps never started), the compacted boosters (12 to 14 fF, the pumps start) and a four times stiffer VBP replica (no change). The booster top plates, which stop at VDD, are the next thing to explain.
+The settling row misses at ss_hot, and the extracted pair does not hold its output common mode at any corner. A probe of the settle deck on the extraction at tt (0.8 us, scratch run) read the output common mode 243 to 284 mV above VOCM, 415 to 434 mV at ss_hot, against 3 mV on the schematic. VCTRL sits at VBP instead of apart from it by the common-mode error, VBP drifts from 0.52 to 0.79 V over the first 500 ns, and the VOCM booster's top plates reach only about VDD (1.19 V), where the schematic reaches about 1.7 V. The settle bench compares each residue with its own final value, so it sees the slower settling but not the offset. Three attempts are in the failure log: the first layout (booster nodes at 113 to 129 fF, the pumps never started), the compacted boosters (12 to 14 fF, the pumps start) and a four times stiffer VBP replica (no change). The boosters' top plates rise by only 0.55 V, because each 37.5 fF boost capacitor shares its charge with about 30 fF of extracted wiring on its own node and on the switch-gate line, so the refresh switches barely turn on; boost capacitors of about 150 fF are the next step.
 
 Because of this, and because every converter bench runs 1.3 to 1.5 times longer on the extraction than on the schematic, the converter's configuration still simulates the pair's schematic; both are on the pending list.
 
