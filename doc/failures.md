@@ -14,7 +14,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **Flash F2 at ff_cold.** After the fix the flash's upper threshold reads 176.3 mV at ff_cold and 211 mV at ss_cold, so the flash and stage b thresholds drift outward by about 35 mV from fast to slow corners, against the direction that a single comparator shows with ideal references. Attempt 1: separate tails (above), 30.8 mV of error at ff_cold against 20. Attempt 2: a reference pair 5 % wider, in a shorter scratch run, gave 194 mV at ff_cold but over 213 mV at ss_cold. A size ratio cannot hold both ends. Kickback between comparators that share the OTA output is the next suspect, not yet tested. After the CMFB moved to the early phases, which lowered the output common mode, the CI record gives 16.1 mV at ff_cold and 21.0 mV at ss_cold, where F2 and F0 reach the bench's input limit of +-215 mV.
 
-**Flash outer thresholds at ss_cold, third attempt.** The bench searched the outer flash thresholds only within +-215 mV, and at ss_cold it reported its own edge (21 mV). With the search widened to +-250 mV (scratch runs of the thresholds bench), F2 still never fires at +241 mV and F0 always does at -241 mV at ss_cold, so the error there is more than 41 mV, while ff_cold reads +205.6 and -208.2 mV. Attempt 3 took the outer references one ladder segment higher (0.55 and 0.75 V, reference common mode 0.65 V instead of 0.6 V), so that they sit nearer the OTA output's common mode. ff_cold moved to +211.6 and -212.4 mV, and tt and ss_hot went beyond 215 mV (7.4 and 12.2 mV before), so a higher reference common mode moves the thresholds outward by about 12 % at every corner, and ss_cold stayed beyond 241 mV. The spread between ff_cold and ss_cold (more than 35 mV) is larger than the 40 mV window of the row, so no tap choice can centre it. Reverted. The stage-b comparators on the same output sit at +-107 mV at ss_cold, so whatever compresses the flash's input grows with the 200 mV reference: the next suspects are the CMFB refresh, which now switches on the early edge where the flash strobes, and the dummy stage-a load that the flash switches at the same instant. The bench keeps the wider search.
+**Flash outer thresholds at ss_cold, third attempt.** The bench searched the outer flash thresholds only within +-215 mV, and at ss_cold it reported its own edge (21 mV). With the search widened to +-250 mV, the CI record (model bench's thresholds run) puts F2 at +219.6 and F0 at -219.5 mV at ss_cold and +187.4 and -189.5 mV at ff_cold, so the outer thresholds move outward by about 32 mV from fast to slow devices. Attempt 3 took the outer references one ladder segment higher (0.55 and 0.75 V, reference common mode 0.65 V instead of 0.6 V), so that they sit nearer the OTA output's common mode. In scratch runs of the thresholds bench ff_cold moved to +211.6 and -212.4 mV (+205.6 and -208.2 with the original taps in a scratch run of the wide search) and tt and ss_hot went beyond 215 mV (7.4 and 12.2 mV before), so a higher reference common mode moves the thresholds outward by about 12 % at every corner. Reverted. A scratch run at ss_cold read F2 beyond +241 mV, but it agreed digit for digit with the run on the shifted taps and contradicts the CI record, so it is not counted. The stage-b comparators on the same output sit at +-107 mV at ss_cold, so whatever compresses the flash's input grows with the 200 mV reference: the next suspects are the CMFB refresh, which switches on the early edge where the flash strobes, and the dummy stage-a load that the flash switches at the same instant. The bench keeps the wider search.
 
 **First decision unreliable.** The first decision after the operating point can be wrong even 4 mV from the trip point. The comparator bench strobes twice well below each ramp before it starts.
 
