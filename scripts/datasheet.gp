@@ -9,7 +9,8 @@ set xlabel "frequency (MHz)"
 set ylabel "power (dBFS)"
 set yrange [-90:5]
 set grid
-plot spectrum using 2:3 with impulses lw 2 notitle
+# bars rise from the bottom of the plot, since every level is negative in dBFS
+plot spectrum using 2:(-90):(0):($3 + 90) with vectors nohead lw 2 notitle
 
 set output "doc/ota_loop.png"
 set title "ota bench, tt, schematic: loop gain of pair A, held phase, real stage-pair load\n(the rise below 100 Hz is the 1 GH inductors that set the floating summing nodes)"
