@@ -12,79 +12,107 @@ VINP/N --[boot]--> stage 1 ==OTA A/B== stage 2 --> stage 3 ==OTA== stage 4 --> s
  CLK --> clkgen --> P1 P1E P2 P2E      bias --> tails, cascodes, VCMI, VOCM      ladder --> comparator thresholds
 ```
 
+
+The datasheet for an integrator is [doc/datasheet.md](doc/datasheet.md). Design notes are in `doc/design.md`, each block's notes in `doc/blocks/`, the real-number model in `doc/model.md`, the correction logic in `doc/logic.md`, the design review in `doc/design_review.rst` and every design failure with its fix in `doc/failures.md`.
+
 ## Results
 
-Every figure below comes from the schematic netlists (no layout is drawn yet), from one run of `.ci/run` on a clean clone of commit b8196ff, which ran `signoff run signoff/pipe8.toml` at the five locked corners and ended SIGNOFF OPEN. Later commits changed only documents, the pending list, time-outs and a line of `.ci/run` that prints the pending list. The noise figure is an estimate from .noise, since ngspice transient is noiseless. The model, the correction logic and the layout are later parts, and their rows stand on the pending list.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit a6d8906 (8 cores, empty HOME), which ran `signoff run signoff/pipe8.toml` and `signoff run signoff/stage_pair.toml` at the five locked corners. The View column says where each figure comes from: the schematic netlists, the drawn stage pair's extraction, or the real-number model fitted to the schematic at the same corner. Noise figures are estimates from .noise, because ngspice transient is noiseless.
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Bench | State |
-|---|---|---|---|---|---|---|---|---|
-| conversion_tt, conversion: SNDR of the whole converter | at least 46 dB | 48.9 | 48.8 | 50.4 | 48.5 | 49.4 | conv | met |
-| SFDR of the whole converter (printed, the row is the model's) | | 55.4 | 57.4 | 56.1 | 55.2 | 57.5 | conv | |
-| power | at most 1.2 mW | 0.407 | | | | | conv | met |
-| memory_effect | at most 0.1 LSB | 0.0126 | 0.0038 | 0.0071 | 0.0230 | 0.0225 | memory | met |
-| ota_gain_a, ota_gain_b | at least 56 dB | 63.2, 63.2 | 63.7, 63.7 | 60.4, 60.4 | 64.3, 64.3 | 61.4, 61.4 | ota | met |
-| ota_pm_a, ota_pm_b | at least 60 deg | 87.1, 87.4 | 92.7, 93.1 | 88.2, 88.6 | 86.4, 86.6 | 83.7, 84.0 | ota | met |
-| cmfb_pm | at least 60 deg | 100.2 | 99.8 | 100.8 | 100.0 | 102.3 | ota | met |
-| ota_operating_point (project row) | at most 5 mV | 1.8 | 2.7 | 3.0 | 2.1 | 3.0 | ota | met |
-| settling | at most 0.25 LSB | 0.0014 | 0.0016 | 0.0026 | 0.0007 | 0.0044 | settle | met |
-| sampler_thd | at most -60 dBc | -96.2 | -92.3 | -96.3 | -101.8 | -108.9 | sampler | met |
-| comparator_offset, sigma of 30 samples | at most 15 mV | 11.4 | | | | | comparator | met |
-| stage_thresholds (project row) | at most 30 mV | 15.2 | 15.0 | 15.0 | 15.2 | 15.3 | thresholds | met |
-| flash_thresholds (project row) | at most 20 mV | 7.4 | 21.0 | 12.2 | 16.1 | 10.5 | thresholds | open |
-| noise, input-referred (estimate), and noise_margin (project row, at most 360 uV) | at most 400 uV | 254 | 234 | 294 | 219 | 289 | noise | met |
-| startup, startup_slow_ramp | at most 5 us | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | startup | met |
-| transfer_step, 10 mismatch samples (project row) | at most 0.25 LSB | 0.453 worst, 0.063 to 0.246 in eight samples | | | | | transfer | open |
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Bench | View | State |
+|---|---|---|---|---|---|---|---|---|---|
+| conversion_tt, conversion: SNDR of the whole converter | at least 46 dB | 48.93 | 48.82 | 50.44 | 48.49 | 49.38 | conv | schematic, codes through the correction RTL | met |
+| SFDR of the whole converter (printed) | | 55.38 | 57.39 | 56.13 | 55.21 | 57.48 | conv | schematic | |
+| power | at most 1.2 mW | 0.407 | | | | | conv | schematic | met |
+| memory_effect | at most 0.1 LSB | 0.0126 | 0.0038 | 0.0071 | 0.0230 | 0.0225 | memory | schematic | met |
+| ota_gain_a, ota_gain_b | at least 56 dB | 63.2, 63.2 | 63.7, 63.7 | 60.4, 60.4 | 64.3, 64.3 | 61.4, 61.4 | ota | schematic | met |
+| ota_pm_a, ota_pm_b | at least 60 deg | 87.1, 87.4 | 92.7, 93.1 | 88.2, 88.6 | 86.4, 86.6 | 83.7, 84.0 | ota | schematic | met |
+| cmfb_pm | at least 60 deg | 100.2 | 99.8 | 100.8 | 100.0 | 102.3 | ota | schematic | met |
+| ota_operating_point (project row) | at most 5 mV | 1.8 | 2.7 | 3.0 | 2.1 | 3.0 | ota | schematic | met |
+| settling (converter configuration) | at most 0.25 LSB | 0.0014 | 0.0016 | 0.0026 | 0.0007 | 0.0044 | settle | schematic | met |
+| settling (stage-pair configuration) | at most 0.25 LSB | 0.111 | 0.244 | 2.05 | 0.036 | 0.060 | settle | extracted | open at ss_hot |
+| sampler_thd | at most -60 dBc | -96.2 | -92.3 | -96.3 | -101.8 | -108.9 | sampler | schematic | met |
+| comparator_offset, sigma of 30 samples | at most 15 mV | 11.4 | | | | | comparator | schematic | met |
+| stage_thresholds (project row) | at most 30 mV | 15.2 | 15.0 | 15.0 | 15.2 | 15.3 | model (its thresholds run) | schematic | met |
+| flash_thresholds (project row) | at most 20 mV | 10.0 | 23.6 | 14.3 | 16.2 | 10.7 | model (its thresholds run) | schematic | open at ss_cold |
+| noise, noise_margin (project row, at most 360 uV) | at most 400 uV | 253.6 | 232.4 | 292.8 | 219.3 | 289.0 | noise | schematic with the extraction's summing-node and output wiring | met |
+| startup, startup_slow_ramp | at most 5 us | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | startup | schematic | met |
+| transfer_step, 10 mismatch samples (project row) | at most 0.25 LSB | 0.063 to 0.453 (two of ten samples above 0.25) | | | | | transfer | schematic | open |
+| sndr | at least 46 dB (stretch 48) | 48.60 | 48.49 | 48.28 | 48.54 | 48.31 | model | model | met |
+| sfdr | at least 54 dB | 67.26 | 67.19 | 64.64 | 66.47 | 66.56 | model | model | met |
+| model_agreement | at most 0.5 LSB | 0.0053 | 0.0066 | 0.0196 | 0.0112 | 0.0147 | model | model against schematic | met |
+| dnl_stretch | at most 0.5 LSB (stretch) | 0.118 | 0.175 | 0.193 | 0.169 | 0.188 | model | model | met |
+| logic_bench, logic_reset | 0 | 0 failures in 36,802 checked codes (4,065 of them the model's sine), 0 unknowns in 185 reset checks | | | | | logic | RTL in Icarus | met |
+| flow_violations | 0 | 0 | | | | | flow | stock OpenROAD flow | met |
+| setup and hold slack, slow and fast corners, 5 % derate | at least 0 ns | setup 44.28 slow, 44.42 fast; hold 0.87 slow, 0.07 fast (ns) | | | | | flow | routed netlist with parasitics | met |
 
-Stage thresholds are found by bisection to within 15 mV, and the bench counts the far end of each bracket, so stage_thresholds reads 15 mV wherever the thresholds sit within a bracket of +-100 mV. The planted circuit fault (mdac units at a quarter of their area) was caught by the noise row in the same run.
+The drawn stage pair has zero DRC errors in the kit's deck and matches LVS (176,494 um2), and its merged extraction passes the pex check. The planted faults: the mdac units at a quarter of their area (noise row), the bias resistor at a quarter of its length (model sndr), the even stages captured on rising CLK (logic bench) and a comparator's precharge device on the wrong node (LVS of the stage pair) are rerun by the faults check of each configuration; the stage-pair configuration's layout fault was caught in the CI record, and the result of the converter's three is in the closing record of this run.
 
-The whole-converter record has 64 points, 31 cycles, -1 dBFS at 4.84 MHz. The crossed corners (slow devices at high supply, fast devices at low supply, and each with the other kind of passives) were run outside CI, and `doc/crossed_corners.md` gives their figures.
+Stage thresholds are found by bisection to within 15 mV, and the bench counts the far end of each bracket, so stage_thresholds reads 15 mV wherever the thresholds sit within a bracket of +-100 mV. The whole-converter record has 64 points, 31 cycles, -1 dBFS at 4.84 MHz, and its codes come from the timed raw decisions replayed through `rtl/pipe8_logic.sv` (rtl_mismatches 0 against the bench's own reconstruction at every corner). The crossed corners (slow devices at high supply, fast devices at low supply, and each with the other kind of passives) were run outside CI, and `doc/crossed_corners.md` gives their figures.
+
+What is not met, and why, stands in `signoff/pending`, which CI prints. In short: the flash's outer thresholds drift outward by 32 mV from ff_cold to ss_cold; two of ten mismatch samples of the stage-pair transfer step exceed 0.25 LSB; and the drawn pair's CMFB does not hold the output common mode in the extraction (243 to 434 mV above VOCM at tt, ss_cold and ss_hot), so settling misses at ss_hot and the converter's own benches still simulate the pair's schematic.
 
 ![Stage-pair outputs](doc/conv_handover.png)
 
-The plot shows the differential output of each stage pair in the conv bench at tt (schematic, the same CI run, 0.9 to 1.3 us), with each pair handing over between its two stages at every phase. `make plots` draws it with gnuplot from the `handover.txt` that each conv run writes.
+The plot shows the differential output of each stage pair in the conv bench at tt (schematic, 0.9 to 1.3 us), with each pair handing over between its two stages at every phase. `make plots` draws it from the `handover.txt` that each conv run writes.
 
 ### CPU time
 
-Each bench runs one ngspice thread a corner. The minutes below come from the same CI run, and each bench's time-out in `signoff/pipe8.toml` is at least 2.5 times its longest run.
+Each ngspice run uses one thread. The minutes below come from the same CI run, between the start of each run's folder and its last file, with every core busy, so they are close to and no lower than the CPU time. Each bench's time-out is at least 2.5 times its longest run.
 
 | Bench | Runs | Minutes a run | Time-out |
 |---|---|---|---|
-| conv | 5 corners | 40.9 to 43.6 | 110 |
-| transfer | 10 samples at tt | 10.3 to 11.6 | 30 |
-| sampler | 5 corners | 6.2 to 7.2 | 18 |
-| memory | 5 corners | 5.1 to 7.0 | 18 |
-| thresholds | 5 corners | 4.7 to 5.1 | 13 |
-| ota | 5 corners | 3.5 to 4.7 | 12 |
-| settle | 5 corners | 3.3 to 3.7 | 10 |
-| comparator | 30 samples at tt | 1.0 to 1.3 | 4 |
-| noise | 5 corners, and 5 for the planted fault | 0.1 to 0.2 | 3 |
+| conv | 5 corners | 40.7 to 43.8 | 110 |
+| model | 5 corners, and 5 for the planted model fault | 19.5 to 20.6 | 55 |
+| transfer | 10 samples at tt | 10.5 to 12.3 | 30 |
+| sampler | 5 corners | 5.9 to 6.8 | 18 |
+| memory | 5 corners | 4.8 to 5.9 | 18 |
+| ota | 5 corners | 3.4 to 4.8 | 12 |
+| settle | 5 corners | 3.1 to 3.4 | 10 |
+| settle of the drawn pair (stage-pair configuration) | 5 corners | about 5.3 CPU minutes (scratch runs) | 19 |
+| flow | once | 2.7 | 12 |
+| comparator | 30 samples at tt | 1.2 to 1.5 | 4 |
+| noise | 5 corners, and 5 for the planted circuit fault | 0.2 to 0.3 | 3 |
 | startup | 5 corners | 0.1 | 2 |
+| logic | once | 0.1 | 2 |
 
-The minutes are those between the start and the end of each run's log, with every core busy, and for its first 20 minutes with up to four more simulations on the machine, so they are close to and no lower than the CPU time. The whole `.ci/run` took 66 minutes on 8 cores and 453 CPU minutes, against the 35 minutes and 250 core-minutes planned. The conv bench sets both: it takes about 40 minutes a corner with 1424 transistors at 18 ms a solver iteration, and the failure log has the three attempts to cut it. On a machine with two cores the run would not fit in CI's 120 minutes.
+The converter's spec check took 75 minutes of the run on 8 cores, and the planted faults rerun the model bench at five corners after it. The conv bench (41 to 44 minutes a corner against the 12 planned) and the model bench (about 20 minutes a corner against 8) are the two that miss their plan, and both stand on the pending list. On the extraction every stage-pair bench runs 1.3 to 1.5 times longer, which is why the converter's benches stay on the schematic.
 
 ## Use
 
-Two commands do all the set-up and work on a fresh machine of this project's kind (Debian with the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, xschem and signoff):
+Two commands do all the set-up and work on a fresh machine of this project's kind (Debian with the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, xschem, Magic, netgen, KLayout, Icarus, the OpenROAD flow and signoff):
 
 | Command | What it does |
 |---|---|
 | `make conv` | builds the netlists and runs the whole converter at the typical corner, printing sndr_db and power_mw |
-| `make test` | runs the tests of the measurement scripts, ending in `N passed, N failed` |
+| `make test` | runs the tests of the measurement and flow scripts, ending in `N passed, N failed` |
 
-`make netlists` builds the leaf netlists from the xschem schematics and `make signoff` runs every check as CI does. Design checks that hold no locked row run outside CI from `checks/`: `make switch-sweep` runs the switch on-resistance and gate-stress check at ss_cold, ff_cold and ff_hot, `signoff sim checks/design.toml ladder` the ladder's tap recovery, and `make crossed` each block's shortest bench at the crossed corners. `.ci/run` installs what it needs and runs the netlists, the tests and `signoff run signoff/pipe8.toml`. `make layout` draws the stage pair with Magic into `build/layout`, `make layout-png` renders `doc/stage_pair_layout.png` from it, and `signoff run signoff/stage_pair.toml` checks the drawn pair alone (DRC, LVS and the settling row on its extraction).
+| Target | What it does |
+|---|---|
+| `make netlists` | leaf netlists from the xschem schematics, and the stage pair's LVS netlist |
+| `make layout` | draws the stage pair with Magic into `build/layout` |
+| `make extracted` | the pair's extraction from signoff, with each transistor's fingers merged back into one device, for the benches |
+| `make layout-png` | renders `doc/stage_pair_layout.png` |
+| `make model`, `make model-plots` | the model bench at tt, and its spectrum and DNL plots |
+| `make plots`, `make datasheet-plots` | the hand-over plot, the conv spectrum and the OTA loop gain from a sign-off run |
+| `make signoff` | `signoff run signoff/pipe8.toml`, as CI runs it |
+| `make switch-sweep`, `make crossed` | design checks outside CI: switch on-resistance and gate stress, and each block's shortest bench at the crossed corners |
 
-The project needs the `signoff` command, the sign-off tool installed on these machines. It judges every bench against the locked limits at five corners, and its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list, `signoff/pending`, which CI prints.
+The project needs the `signoff` command, the sign-off tool installed on these machines. It judges every bench against the locked limits at five corners, and its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list, `signoff/pending`, which CI prints. `.ci/run` installs what it needs, builds the netlists, the layout and its extraction, runs `make test`, and then runs `signoff run` on both configurations in `signoff/`.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf cells as xschem schematics |
-| `layout/` | the Magic script that draws the stage pair |
 | `spice/` | hand-written SPICE above the leaf cells: stage_pair, flash2, pipe8_analog |
-| `benches/` | ngspice decks, one for each bench, and `supplies.inc`, the bench supply network that every deck includes |
-| `checks/` | configurations for design checks outside CI: the crossed corners and the switch and ladder checks |
-| `scripts/` | Tcl measurement code: code reconstruction, coherent spectra and the stage-pair transfer fit; the stage pair's LVS netlist writer and layout picture |
+| `layout/` | the Magic script that draws the stage pair and its OTA, and the configuration that extracts it |
+| `rtl/` | the alignment and correction logic in SystemVerilog |
+| `model/` | the real-number SystemVerilog model |
+| `flow/` | the stock OpenROAD flow's configuration, constraints and the script that runs it and reads its slack |
+| `benches/` | ngspice decks, the logic testbenches, and `supplies.inc`, the bench supply network that every deck includes |
+| `checks/` | configurations for design checks outside CI: the crossed corners, the switch, ladder and threshold checks |
+| `scripts/` | Tcl measurement code (code reconstruction and RTL replay, coherent spectra, the transfer fit, the model's fit, noise wiring, finger merge), the LVS netlist writer and the layout picture |
 | `tests/` | tests of the measurement code, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `doc/` | design notes, block notes, the design review, the crossed corners and the failure log |
+| `signoff/` | both sign-off configurations, the locked limits and the pending list |
+| `doc/` | datasheet, design notes, block notes, model and logic notes, the design review, the crossed corners and the failure log |
