@@ -46,7 +46,7 @@ Every figure below comes from one run of `.ci/run` on a clean clone of commit a6
 | flow_violations | 0 | 0 | | | | | flow | stock OpenROAD flow | met |
 | setup and hold slack, slow and fast corners, 5 % derate | at least 0 ns | setup 44.28 slow, 44.42 fast; hold 0.87 slow, 0.07 fast (ns) | | | | | flow | routed netlist with parasitics | met |
 
-The drawn stage pair has zero DRC errors in the kit's deck and matches LVS (176,494 um2), and its merged extraction passes the pex check. The planted faults: the mdac units at a quarter of their area (noise row), the bias resistor at a quarter of its length (model sndr), the even stages captured on rising CLK (logic bench) and a comparator's precharge device on the wrong node (LVS of the stage pair) are rerun by the faults check of each configuration; the stage-pair configuration's layout fault was caught in the CI record, and the result of the converter's three is in the closing record of this run.
+The drawn stage pair has zero DRC errors in the kit's deck and matches LVS (176,494 um2), and its merged extraction passes the pex check. The planted faults: the mdac units at a quarter of their area (noise row), the bias resistor at a quarter of its length (model sndr), the even stages captured on rising CLK (logic bench) and a comparator's precharge device on the wrong node (LVS of the stage pair) are rerun by the faults check of each configuration. In the CI record the layout fault failed LVS, the mdac fault lifted the noise estimate to 391 to 449 uV, and the logic fault gave 36,453 failures; the model fault was still rerunning the model bench at five corners when this file was written.
 
 Stage thresholds are found by bisection to within 15 mV, and the bench counts the far end of each bracket, so stage_thresholds reads 15 mV wherever the thresholds sit within a bracket of +-100 mV. The whole-converter record has 64 points, 31 cycles, -1 dBFS at 4.84 MHz, and its codes come from the timed raw decisions replayed through `rtl/pipe8_logic.sv` (rtl_mismatches 0 against the bench's own reconstruction at every corner). The crossed corners (slow devices at high supply, fast devices at low supply, and each with the other kind of passives) were run outside CI, and `doc/crossed_corners.md` gives their figures.
 
