@@ -121,10 +121,10 @@ proc ota_cmfb_devices {} {
         CC4  c 4.5 4.5 1  TXN   BXN   -     -
         CC5  c 4.5 4.5 1  TYP   BYP   -     -
         CC6  c 4.5 4.5 1  TYN   BYN   -     -
-        CC7  c 5   5   1  TO1   BOT1  -     -
-        CC8  c 5   5   1  TO2   BOT2  -     -
-        CC9  c 5   5   1  TC1   BOT1  -     -
-        CC10 c 5   5   1  TC2   BOT2  -     -
+        CC7  c 10  10  1  TO1   BOT1  -     -
+        CC8  c 10  10  1  TO2   BOT2  -     -
+        CC9  c 10  10  1  TC1   BOT1  -     -
+        CC10 c 10  10  1  TC2   BOT2  -     -
         CM1  n 0.3 0.13 1 TXP   GO1   VOCM  VSS
         CM2  n 0.3 0.13 1 TXP   GO2   OUTP  VSS
         CM3  n 0.3 0.13 1 BXP   GC1   VBP   VSS

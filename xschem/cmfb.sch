@@ -50,11 +50,11 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 0 1210 0 0 {name=M18 l=0.13u w=1u ng=1 m=1 model=
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 1150 0 0 {name=M19 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 1210 0 0 {name=M20 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {booster referenced to VOCM: TO1 and TO2 rest at VOCM and rise by about 0.9 VDD in their phase} 2000 -220 0 0 0.3 0.3 {}
-T {38 fF lifts the four switch gates and the well of the pass device with 85 percent efficiency.
+T {150 fF (10 um square) keeps over 80 percent of the lift against about 30 fF of drawn wiring on the top plate and gate line.
 Cross-coupled NMOS restore each top plate to VOCM while the other one is high, so only the gate charge is drawn.
 PMOS pass and cascode keep every gate-to-terminal voltage near VDD; their wells sit on the top plate} 2000 -190 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2020 30 0 0 {name=C7 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 2620 30 0 0 {name=C8 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2020 30 0 0 {name=C7 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2620 30 0 0 {name=C8 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 60 0 0 {name=M21 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2500 60 0 1 {name=M22 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2200 60 0 0 {name=M23 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -67,8 +67,8 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 2400 240 0 1 {name=M28 l=0.13u w=0.3u ng=1 m=1 mo
 C {sg13g2_pr/sg13_lv_nmos.sym} 2200 330 0 0 {name=M29 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 330 0 1 {name=M30 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {booster referenced to VBP, same sizes: it feeds the control-side gates} 3000 -220 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 3020 30 0 0 {name=C9 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 3620 30 0 0 {name=C10 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3020 30 0 0 {name=C9 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3620 30 0 0 {name=C10 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3100 60 0 0 {name=M31 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3500 60 0 1 {name=M32 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3200 60 0 0 {name=M33 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}

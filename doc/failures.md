@@ -119,6 +119,8 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **VBP replica four times stiffer.** After the CMFB boosters were compacted (below), the settle bench on the extraction met at tt, ss_cold, ff_cold and ff_hot (0.111, 0.244, 0.036 and 0.060 LSB) and missed at ss_hot (2.05 LSB). A probe of the settle deck on the extraction at tt (0.8 us, scratch run) showed the output common mode 243 to 284 mV above VOCM, VCTRL equal to VBP instead of set apart from it by the common-mode error, VBP drifting from 0.52 to 0.79 V over the first 500 ns, and the VOCM booster's top plates reaching only about VDD (1.19 V) where the schematic reaches about 1.7 V. Attempt: the VBP replica at four times its width and current, so that the refresh charge cannot drag VBP. VBP drifted exactly as before, at tt and at ss_hot, so the replica's stiffness is not the cause. Reverted. The booster top plates explain it: TO1 rests at VOCM (0.63 V) and rises by only 0.55 V when its plate driver rises by 1.2 V, because its 37.5 fF boost capacitor now shares the charge with about 14 fF of its own wiring, 14 fF on the switch-gate line GO1 that it drives and a few fF of device capacitance. The schematic has almost none of that and boosts by about 1.05 V. With their gates near 1.16 V, the refresh switches pass VOCM and the outputs (0.6 to 1.0 V) with a few hundred mV of overdrive or none, so the refresh stops working as the outputs rise. The VBP booster does the same from VBP. Next step: boost capacitors of about 150 fF (10 um square), which keep more than 80 % of the boost against these parasitics, in the schematic and the drawn cell together.
 
+**Boost capacitors of 150 fF.** Fix of the two entries above: the four CMFB boost capacitors C7 to C10 at 10 um square (about 150 fF) instead of 5 um, in the cmfb schematic and in the drawn cell, whose outline and pins stay where they were (DRC clean and the match passes, `signoff run signoff/stage_pair.toml --only drc,lvs`). The extracted wiring on TO1, TO2, TC1 and TC2 stays at 13.5 to 15.3 fF. The settle bench on the new extraction gave 0.0083 (tt), 0.0204 (ss_cold), 0.0365 (ss_hot), 0.0028 (ff_cold) and 0.0061 LSB (ff_hot), against 0.25, with the output common mode 50 to 65 mV above VOCM at the end of P2 and -22 to +7 mV at the end of P1 (`signoff sim signoff/stage_pair.toml settle`, scratch runs). The P2 offset, against 3 mV on the schematic, is not explained yet.
+
 ## model
 
 **Model bench over its CPU plan.** The plan gave the model bench 8 CPU minutes a corner, from an estimate of 0.5 minutes per microsecond of stage-pair simulation. The stage pair with flash2, clkgen, bias, ladder, decoupling and the bench supply network runs at about 2.1 minutes per microsecond at tt instead, in the transfer bench (11.6 minutes for 5.28 us) as in the model bench's pair run (11.2 minutes for 5.61 us: warm-up to 1 us, 42 levels, then 0, -FS and 0). The thresholds deck adds 4.8 to 6.3 minutes for its 2.3 us, the sampler run 1.4 to 1.8 and the noise run 0.2, so a corner takes 17.5 to 21.7 CPU minutes (model bench at the five corners, schematic). A 2 us scratch run of the pair deck at tt shows where the time goes: 6412 accepted and 1961 rejected time points, 31,339 solver iterations at 8.5 ms each for 619 MOS devices (stage pair 365, flash2 120, clkgen 100, bias 34), and 231 of its 268 s in loading the device models, against 24 s in factoring the matrix. So KLU, which cut a scratch run of the transfer deck by 5 % only (663 s against 695 s, side by side), cannot help much, and the decks keep the default solver. Not fixed. The staircase already runs one period a level after a single warm-up, and the remaining cost is set by the 45 levels and the device count.

@@ -23,7 +23,7 @@ In the stage pair the cell runs on the early phases (CK1 = P1E, CK2 = P2E). The 
 
 VOCM, VBP and the outputs all sit at mid-rail, where a transmission gate at 1.14 V does not conduct. Every refresh switch is therefore a small NMOS (0.3/0.13 um) whose gate is lifted about VDD above its node. Two boosters make these gates, one referenced to VOCM for the output-side switches and one referenced to VBP for the control-side switches. VCTRL never supplies gate charge: it has no DC path, and charge taken from it each phase would move the output common mode.
 
-Each booster is a cross-coupled pair. A 38 fF capacitor per phase has its bottom plate driven from 0 to VDD by an inverter, and its top plate T rests at the reference while the other phase is active, restored by an NMOS whose gate is the other top plate. In its phase T rises to about the reference plus 0.85 VDD and is passed to the switch gates by a PMOS, with a PMOS cascode (gate at the reference) on the gate side. Outside its phase the gate line is pulled to VSS through an NMOS cascoded by a VDD-gated device. With these cascodes the largest gate-to-terminal voltage is that of an output-side switch at the low end of the swing, about 1.3 V at 1.26 V supply by hand calculation (VOCM + 0.85 VDD - 0.43 V); it was not checked in simulation.
+Each booster is a cross-coupled pair. A 150 fF capacitor (10 um square) per phase has its bottom plate driven from 0 to VDD by an inverter, and its top plate T rests at the reference while the other phase is active, restored by an NMOS whose gate is the other top plate. The first cells had 38 fF, which the schematic lifts by about 0.85 VDD but which in the drawn cell shares its charge with about 30 fF of wiring on T and the gate line and lifted T by only 0.55 V (failure log, "Boost capacitors of 150 fF"). In its phase T rises to about the reference plus 0.9 VDD and is passed to the switch gates by a PMOS, with a PMOS cascode (gate at the reference) on the gate side. Outside its phase the gate line is pulled to VSS through an NMOS cascoded by a VDD-gated device. With these cascodes the largest gate-to-terminal voltage is that of an output-side switch at the low end of the swing, about 1.4 V at 1.26 V supply by hand calculation (VOCM + 0.95 VDD - 0.43 V); it was not checked in simulation.
 
 Only the charge of the switch gates leaves the references, about 10 fC per phase and booster. For three stage pairs this is about 0.6 uA from each of VOCM and VBP, which the bias cell's buffer and replica absorb with a shift of 2 to 3 mV.
 

@@ -26,7 +26,7 @@ Devices sit in rows, each row followed by a routing channel. The rows are centre
 | 5 | input pair A, M7 and M8 |
 | 6 | NMOS cascodes M11, M12 at the centre and M5, M6 further out, the NMOS part of each booster beside its cascode |
 | 7 | PMOS parts of the four boosters above their NMOS parts, VBT diode M71 at the centre, the per-side references and enable switches (M27, M28, M47, M48) at the ends |
-| 8 | PMOS loads M1, M2 and cascodes M3, M4 at the centre, the CMFB clock inverters beside them, the four booster capacitors at the ends |
+| 8 | PMOS loads M1, M2 and cascodes M3, M4 at the centre, the CMFB clock inverters beside them, the four booster capacitors (10 um square) at the ends |
 | 9 | the two CMFB boosters, the VOCM-referred one on the left and the VBP-referred one on the right, with empty space between them |
 | 10 | CMFB refresh switches, output side (gates GO1, GO2) on the left and control side (GC1, GC2) on the right, the refresh and sense capacitors between them |
 
@@ -40,7 +40,7 @@ The positive half of the OTA lies left of the vertical axis, not above a horizon
 
 Each transistor is wired the same way. Its drain and source strips run down on Metal2 to two Metal3 bars below it, its gates are joined on Metal1 above it and lifted to a Metal2 strap 0.45 um higher, and its body tap (ptap for NMOS, ntap in the device's own N-well for PMOS) runs under it. From the tap, the gate strap, the source bar and the drain bar, one Metal4 line each rises into the channel above the row, in that order from left to right so that the drain line is never next to the gate line, and ends on its net's Metal5 track there. Nets share a track where their spans do not overlap. Nets that reach more than one channel are joined by Metal4 spines. A net with a port on the top or bottom edge has its spine left of the rows. Every other spine runs among the devices, from the net's lowest channel to its highest, at the free position nearest the middle of the net's own lines (for the second of two twin nets, nearest the mirror image of the first one's spine if that lies among its own lines), keeping 0.6 um from every Metal4 line of the rows it crosses and from other spines. VDD and VSS have 1.2 um spines, the other wires are 0.3 um on a 0.6 um pitch. MIM capacitors leave on TopMetal1 to the left (top plate) and on Metal5 to the right (bottom plate), and the resistor segments leave at both ends through a via stack.
 
-The boosted nodes of the CMFB (TO1, TO2, TC1, TC2, QO1, QO2, QC1, QC2, GO1, GO2, GC1, GC2) are wired with more care, because every femtofarad on them is taken from a 38 fF boost capacitor. In each channel they take the lowest tracks, so their Metal4 lines are short, and every track of theirs has a free track above it, which keeps them apart from each other and from the long supply and clock tracks. The spine of a boosted node is laid over one of its own Metal4 lines where one is free (the one that lengthens its tracks least), so it adds almost no wire of its own. The booster cascode nodes (MO1, MO2, MC1, MC2) share the low tracks, which saves a track in row 9. In the top channel VCTRL gets a track of its own with a free track on either side, because there it runs from the sense capacitors along the control-side switches.
+The boosted nodes of the CMFB (TO1, TO2, TC1, TC2, QO1, QO2, QC1, QC2, GO1, GO2, GC1, GC2) are wired with more care, because every femtofarad on them is taken from the boost (150 fF boost capacitors, 38 fF in the first cells). In each channel they take the lowest tracks, so their Metal4 lines are short, and every track of theirs has a free track above it, which keeps them apart from each other and from the long supply and clock tracks. The spine of a boosted node is laid over one of its own Metal4 lines where one is free (the one that lengthens its tracks least), so it adds almost no wire of its own. The booster cascode nodes (MO1, MO2, MC1, MC2) share the low tracks, which saves a track in row 9. In the top channel VCTRL gets a track of its own with a free track on either side, because there it runs from the sense capacitors along the control-side switches.
 
 The generator's gate contact lies 0.16 um from the drain and source Metal1 of fingers narrower than 0.45 um, so on those (all 0.3 um CMFB switches) the gate is extended on poly and contacted 0.55 um above the diffusion by the script.
 
@@ -124,7 +124,7 @@ The table below gives the boosted nodes of the CMFB, summed the same way, before
 | VCTRL | 75.8 | 63.0 |
 | OUTP, OUTN | 78.3, 75.7 | 72.2, 69.3 |
 
-We aimed at no more than 15 fF on the top plates and their PMOS nodes (TO, TC, QO, QC) and 25 fF on a gate line, which reaches four switch gates. Counting wiring only, 14 fF against 38 fF of boost capacitor keeps about 73 % of the bottom-plate swing on the top plate, where 70 fF kept about 35 %. The stage pair carrying this cell has not been extracted or simulated again, so the output common mode with these figures is still open.
+We aimed at no more than 15 fF on the top plates and their PMOS nodes (TO, TC, QO, QC) and 25 fF on a gate line, which reaches four switch gates. Counting wiring only, 14 fF against 38 fF of boost capacitor keeps about 73 % of the bottom-plate swing on the top plate, where 70 fF kept about 35 %. With these figures the 38 fF capacitors still lifted the top plates by only 0.55 V in the extracted pair, and the capacitors went to 150 fF (failure log, "Boost capacitors of 150 fF"), which keeps over 80 % of the lift.
 
 The input nets are the summing nodes of the stage arrays, so the 7 to 10 fF each adds to the capacitance at the summing nodes that the noise estimate assumes. The settling and noise rows have not been run on this extraction yet.
 

@@ -37,7 +37,7 @@ The summing nodes are the top plates. Each half's top plates are strapped by one
 
 ## Results
 
-The figures below come from the extracted layout of the final scripts, the OTA and CMFB drawn by `ota_cmfb` with its compacted boosters (see "ota_cmfb layout"). The benches simulate the extraction with each transistor's fingers merged back into one device (`make extracted`, `scripts/merge_fingers.tcl`), which gives the schematic's 368 transistors instead of 632 and cuts a settle run from about 8 to about 5.3 CPU minutes. The CI record of `signoff run signoff/stage_pair.toml` is in the README.
+The figures below come from the extracted layout of the final scripts, the OTA and CMFB drawn by `ota_cmfb` with its compacted boosters and 150 fF boost capacitors (see "ota_cmfb layout"), in scratch runs of this layout; the CI record is in the README. The benches simulate the extraction with each transistor's fingers merged back into one device (`make extracted`, `scripts/merge_fingers.tcl`), which gives the schematic's 368 transistors instead of 632 and cuts a settle run from about 8 to about 5.3 CPU minutes. The CI record of `signoff run signoff/stage_pair.toml` is in the README.
 
 | Check | Result | Run |
 |---|---|---|
@@ -45,11 +45,11 @@ The figures below come from the extracted layout of the final scripts, the OTA a
 | LVS against `build/netlist/stage_pair.spice` | match | same run |
 | pex, the merged extraction against the schematic | pass | same run |
 | Area | 176,494 um2 | same run |
-| Settling, extracted, tt | 0.111 LSB (limit 0.25) | `signoff sim signoff/stage_pair.toml settle --corner tt`, 5.3 CPU minutes |
-| Settling, extracted, ss_cold | 0.244 LSB | same at ss_cold |
-| Settling, extracted, ss_hot | 2.05 LSB, missed | same at ss_hot |
-| Settling, extracted, ff_cold | 0.036 LSB | same at ff_cold |
-| Settling, extracted, ff_hot | 0.060 LSB | same at ff_hot |
+| Settling, extracted, tt | 0.0083 LSB (limit 0.25) | `signoff sim signoff/stage_pair.toml settle --corner tt` |
+| Settling, extracted, ss_cold | 0.0204 LSB | same at ss_cold |
+| Settling, extracted, ss_hot | 0.0365 LSB | same at ss_hot |
+| Settling, extracted, ff_cold | 0.0028 LSB | same at ff_cold |
+| Settling, extracted, ff_hot | 0.0061 LSB | same at ff_hot |
 | Settling, schematic through the same deck, tt | 0.0014 LSB | same, with `--schematic`, 3.3 CPU minutes |
 
 Each subcell was also checked alone (DRC and LVS against its own subcircuit) before the next one was drawn: boot_switch (1261 um2), comparator (3174 um2), mdac (4815 um2) and the gating row (1385 um2) all gave 0 DRC errors and an LVS match. A single 5.75 um cap_cmim unit was checked the same way before the arrays were built.
@@ -66,16 +66,14 @@ Extracted wiring capacitance on the critical nodes (sum of every capacitor on th
 | BSUMP to BSUMN | 2.7 | |
 | OUTP, OUTN | 212, 229 | the converter's schematic benches keep their 50 fF estimate |
 | OUTP to OUTN | 9.9 | |
-| CMFB boost nodes TO1, TO2, TC1, TC2 | 12 to 14 | 37.5 fF boost capacitors |
+| CMFB boost nodes TO1, TO2, TC1, TC2 | 13.5 to 15.3 | 150 fF boost capacitors |
 | CMFB switch gates GO1, GC1, GC2 | 14 to 15 | |
 | VCTRL | 63 | |
 
 The noise bench reads the summing-node, cross and output wiring from this extraction: 253.6 uV at tt against 254.0 uV with the schematic's estimates.
 
-## Not met
+## Common mode
 
-The settling row misses at ss_hot, and the extracted pair does not hold its output common mode at any corner. A probe of the settle deck on the extraction at tt (0.8 us, scratch run) read the output common mode 243 to 284 mV above VOCM, 415 to 434 mV at ss_hot, against 3 mV on the schematic. VCTRL sits at VBP instead of apart from it by the common-mode error, VBP drifts from 0.52 to 0.79 V over the first 500 ns, and the VOCM booster's top plates reach only about VDD (1.19 V), where the schematic reaches about 1.7 V. The settle bench compares each residue with its own final value, so it sees the slower settling but not the offset. Three attempts are in the failure log: the first layout (booster nodes at 113 to 129 fF, the pumps never started), the compacted boosters (12 to 14 fF, the pumps start) and a four times stiffer VBP replica (no change). The boosters' top plates rise by only 0.55 V, because each 37.5 fF boost capacitor shares its charge with about 30 fF of extracted wiring on its own node and on the switch-gate line, so the refresh switches barely turn on; boost capacitors of about 150 fF are the next step.
+With 37.5 fF boost capacitors the extracted CMFB did not hold the output common mode: 243 to 284 mV above VOCM at tt and 415 to 434 mV at ss_hot, where settling missed (2.05 LSB), because each boost capacitor shared its charge with about 30 fF of extracted wiring on its top plate and switch-gate line, so the refresh switches barely turned on. The failure log holds the four steps, the last being boost capacitors of 150 fF in the schematic and the cell. With them the settle runs above read the output common mode 50 to 65 mV above VOCM at the end of P2 and -22 to +7 mV at the end of P1, against 3 mV on the schematic; the P2 offset is not explained yet.
 
-Because of this, and because every converter bench runs 1.3 to 1.5 times longer on the extraction than on the schematic, the converter's configuration still simulates the pair's schematic; both are on the pending list.
-
-The pair is about 690 um by 275 um, far larger than it needs to be. The blocks are wired through two channels with one track per net, so the outputs run a long way on Metal3 and Metal4. A tighter floorplan, with the comparators and bootstraps beside the arrays and shorter output paths, is the next step.
+The converter's configuration still simulates the pair's schematic, because every converter bench runs 1.3 to 1.5 times longer on the extraction; that stands on the pending list.
