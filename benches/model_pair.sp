@@ -45,8 +45,13 @@ xwiref0 f0 vssd cparasitic c=5f
 * Levels 0 to 41 run from -0.4 V to +0.4 V as in the transfer bench, one period each from
 * 1 us on. Levels 42 to 44 are 0, -FS and 0, so after the +FS of level 41 the pair sees
 * the alternating full-scale pairs of the memory bench: +FS then 0, -FS then 0.
-let levels = 45
+* This run takes levels first to last, the first one at 1 us after the warm-up at mid-scale.
+* The model bench sets the three lines below to run the levels in two halves side by side.
+let first = 0
+let last = 44
+set table = pair.txt
 let staircase = 42
+let levels = last - first + 1
 let positive = vector(4*levels + 4)
 let negative = vector(4*levels + 4)
 let ramp_p = @vinp[pwl]
@@ -58,9 +63,10 @@ while k < 4
   let k = k + 1
 end
 let before = 0
-let j = 0
-while j < levels
-  let change = 1u + j*100n
+let k = 0
+while k < levels
+  let j = first + k
+  let change = 1u + k*100n
   let after = -0.4 + 0.8*j/(staircase - 1)
   if j eq 42
     let after = 0
@@ -71,24 +77,26 @@ while j < levels
   if j eq 44
     let after = 0
   end
-  let positive[4*j + 4] = change - 0.5n
-  let positive[4*j + 5] = 0.6 + before/2
-  let positive[4*j + 6] = change + 0.5n
-  let positive[4*j + 7] = 0.6 + after/2
-  let negative[4*j + 4] = change - 0.5n
-  let negative[4*j + 5] = 0.6 - before/2
-  let negative[4*j + 6] = change + 0.5n
-  let negative[4*j + 7] = 0.6 - after/2
+  let positive[4*k + 4] = change - 0.5n
+  let positive[4*k + 5] = 0.6 + before/2
+  let positive[4*k + 6] = change + 0.5n
+  let positive[4*k + 7] = 0.6 + after/2
+  let negative[4*k + 4] = change - 0.5n
+  let negative[4*k + 5] = 0.6 - before/2
+  let negative[4*k + 6] = change + 0.5n
+  let negative[4*k + 7] = 0.6 - after/2
   let before = after
-  let j = j + 1
+  let k = k + 1
 end
 alter @vinp[pwl] = positive
 alter @vinn[pwl] = negative
 
-tran 0.5n 5.61u 0 1n uic
+* 1.11 us past the last level's change: its flash decision is read 0.135 us after it
+let stop_time = 1.11u + levels*100n
+tran 0.5n $&stop_time 0 1n uic
 
-* Read on the 0.5 ns grid as the transfer bench does: level j is sampled at 1.07505 us
-* + j x 100 ns, index 2200 + 200 j lies 25 ns later. The flash decides on stage b's
+* Read on the 0.5 ns grid as the transfer bench does: the k-th level of this run is sampled
+* at 1.07505 us + k x 100 ns, index 2200 + 200 k lies 25 ns later. The flash decides on stage b's
 * residue as P1E falls and is read 25 ns after that. previous_b is stage b's residue of
 * the sample before, which the shared output carried into stage a's amplification.
 let last_time = time[length(time) - 1]
@@ -97,13 +105,14 @@ let input = v(inp_src) - v(inn_src)
 let residue = v(outp) - v(outn)
 linearize input residue v(ah) v(al) v(bh) v(bl) v(f2) v(f1) v(f0) v(vddd_src)
 let half = v(vddd_src)[length(v(vddd_src)) - 1]/2
-shell rm -f pair.txt
-if $run_end gt 5.609e-6
-  echo "# stage-pair levels, volts differential, raw decisions 1 when the comparator output is high" > pair.txt
-  echo "level input residue_a residue_b previous_b ah al bh bl f2 f1 f0" >> pair.txt
-  let j = 0
-  while j < levels
-    let start = 2200 + 200*j
+shell rm -f $table
+if $run_end gt $&stop_time - 1e-9
+  echo "# stage-pair levels, volts differential, raw decisions 1 when the comparator output is high" > $table
+  echo "level input residue_a residue_b previous_b ah al bh bl f2 f1 f0" >> $table
+  let k = 0
+  while k < levels
+    let j = first + k
+    let start = 2200 + 200*k
     let level_input = input[start - 100]
     let level_a = residue[start + 49]
     let level_b = residue[start + 149]
@@ -115,8 +124,8 @@ if $run_end gt 5.609e-6
     let level_f2 = v(f2)[start + 200] gt half
     let level_f1 = v(f1)[start + 200] gt half
     let level_f0 = v(f0)[start + 200] gt half
-    echo "$&j $&level_input $&level_a $&level_b $&level_previous $&level_ah $&level_al $&level_bh $&level_bl $&level_f2 $&level_f1 $&level_f0" >> pair.txt
-    let j = j + 1
+    echo "$&j $&level_input $&level_a $&level_b $&level_previous $&level_ah $&level_al $&level_bh $&level_bl $&level_f2 $&level_f1 $&level_f0" >> $table
+    let k = k + 1
   end
 else
   echo "error: the run stopped before the last level"

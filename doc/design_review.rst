@@ -100,7 +100,7 @@ The plan was reviewed before design work by working concrete cases through it at
    * - D7
      - cap_cmim mismatch moves each stage's DAC step against its gain, which leaves a step in the corrected transfer at each stage threshold. No run showed how much of the budget it takes.
      - minor
-     - The transfer bench runs a staircase of held levels through one pair and fits the step at every threshold, with 10 mismatch samples at typical.
+     - The transfer bench runs a staircase of held levels through one pair and fits the step at every threshold, with 10 mismatch samples at typical. Its first run missed (0.453 LSB), because the mdac drew Cs and Cf as m = 2 and m = 4 instances, which the kit mismatches as single units; the schematic now draws one instance a unit, as the array is drawn, and the run gives 0.049 to 0.220 LSB.
      - project row transfer_step (at most 0.25 LSB, 10 samples)
    * - R10
      - The model's thresholds come from a separate comparator run while the transistors decide inside the pair. A check level 6 to 9 mV from a threshold can take the other decision, which moves a residue by Vref (32 or 64 LSB) although the code stays right.

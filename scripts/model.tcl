@@ -14,8 +14,11 @@ namespace eval bench {
     variable full_scale 0.4
     variable seed 1
     variable sampler_frequency [expr {7.0 / 16.0 / 100e-9}]
+    # The pair's levels run in two halves, each after its own warm-up: run name, first and
+    # last level
+    variable halves {pair_low 0 21 pair_high 22 44}
     # ngspice runs side by side; MODEL_JOBS=1 runs them one after the other
-    variable jobs 3
+    variable jobs 4
     if {[info exists ::env(MODEL_JOBS)]} {
         if {![string is integer -strict $::env(MODEL_JOBS)] || $::env(MODEL_JOBS) < 1} {
             error "model: MODEL_JOBS is $::env(MODEL_JOBS), not a count"
@@ -182,17 +185,69 @@ proc bench::run_model {arguments} {
     }
 }
 
-# The four transistor runs at the corner, in the run folder
+# The pair deck for levels first to last, writing its table to "table"
+proc bench::level_range {text first last table} {
+    foreach {pattern line} [list {let first = \d+} "let first = $first" {let last = \d+} "let last = $last" \
+            {set table = \S+} "set table = $table"] {
+        if {[regsub -all -line "^$pattern\$" $text $line text] != 1} {
+            error "model: the pair deck has no single line \"$pattern\""
+        }
+    }
+    return $text
+}
+
+# The pair's tables of both halves as one, in level order
+proc bench::join_tables {names path} {
+    global folder
+    set text ""
+    set columns ""
+    foreach name $names {
+        set source [file join $folder $name]
+        set handle [open $source r]
+        set lines [split [string trim [read $handle]] \n]
+        close $handle
+        set header [lsearch -inline -not -glob $lines "#*"]
+        if {$header eq ""} {
+            error "model: $name holds no column names"
+        }
+        if {$columns eq ""} {
+            set columns $header
+            append text [join [lrange $lines 0 [lsearch -exact $lines $header]] \n]\n
+        } elseif {$header ne $columns} {
+            error "model: $name names the columns \"$header\", not \"$columns\""
+        }
+        foreach line [lrange $lines [lsearch -exact $lines $header]+1 end] {
+            if {[string index $line 0] ne "#"} {
+                append text $line\n
+            }
+        }
+    }
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+# The transistor runs at the corner, in the run folder
 proc bench::transistor_runs {} {
     global env folder root
+    variable halves
     set cells [bench::defined $env(SIGNOFF_NETLIST)]
-    set decks [dict create pair model_pair.sp sampler model_sampler.sp thresholds thresholds.sp noise noise.sp]
+    set pair [bench::flatten [file join $root benches model_pair.sp] $cells]
+    set runs {}
+    foreach {name first last} $halves {
+        set handle [open [file join $folder $name.sp] w]
+        puts -nonewline $handle [bench::level_range $pair $first $last $name.txt]
+        close $handle
+        lappend runs $name $name.txt
+    }
+    set decks [dict create sampler model_sampler.sp thresholds thresholds.sp noise noise.sp]
     dict for {name deck} $decks {
         set handle [open [file join $folder $name.sp] w]
         puts -nonewline $handle [bench::flatten [file join $root benches $deck] $cells]
         close $handle
     }
-    set seconds [bench::simulate {pair pair.txt thresholds "" sampler sampler.txt noise ""}]
+    set seconds [bench::simulate [concat $runs {thresholds "" sampler sampler.txt noise ""}]]
+    bench::join_tables [lmap {name first last} $halves {string cat $name.txt}] [file join $folder pair.txt]
     set transistor_seconds 0.0
     dict for {name value} $seconds {
         puts [format "%s run: %.2f CPU minutes" $name [expr {$value / 60.0}]]

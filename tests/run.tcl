@@ -649,6 +649,25 @@ check model_deck_listed_pair [expr {![regexp -line {^\.subckt stage_pair } $deck
 write_file [file join $folder broken.sp] "title\n.include no_such_file.spice\n.end\n"
 check model_deck_missing_include [fails {bench::flatten [file join $folder broken.sp] {}} "*no file*"]
 
+# model: the pair deck split into two level ranges, and their tables joined in order
+set text [bench::level_range $deck 22 44 pair_high.txt]
+check model_range_lines [expr {[regexp -line {^let first = 22$} $text] && [regexp -line {^let last = 44$} $text]
+    && [regexp -line {^set table = pair_high.txt$} $text] && ![regexp -line {^let first = 0$} $text]}]
+check model_range_missing_line [fails {bench::level_range [regsub -line {^let last = \d+$} $deck ""] 0 21 a.txt} "*no single line*let last*"]
+check model_range_twice [fails {bench::level_range "$deck\nlet first = 3\n" 0 21 a.txt} "*no single line*let first*"]
+write_file [file join $folder low.txt] "# levels\nlevel input\n0 -0.4\n1 -0.38\n"
+write_file [file join $folder high.txt] "# levels\nlevel input\n2 -0.36\n"
+bench::join_tables {low.txt high.txt} [file join $folder joined.txt]
+set channel [open [file join $folder joined.txt]]
+set joined [read $channel]
+close $channel
+check model_join_order [expr {$joined eq "# levels\nlevel input\n0 -0.4\n1 -0.38\n2 -0.36\n"}] $joined
+write_file [file join $folder other.txt] "level residue\n2 0.1\n"
+check model_join_other_columns [fails {bench::join_tables {low.txt other.txt} [file join $folder joined.txt]} "*names the columns*"]
+write_file [file join $folder empty.txt] ""
+check model_join_empty [fails {bench::join_tables {low.txt empty.txt} [file join $folder joined.txt]} "*no column names*"]
+check model_join_missing [fails {bench::join_tables {low.txt none.txt} [file join $folder joined.txt]} "*no such file*"]
+
 # model: the bench command without a corner fails
 set status [catch {exec env -u SIGNOFF_DIR -u SIGNOFF_HEADER -u SIGNOFF_NETLIST tclsh [file join $root scripts model.tcl] 2>@1} output]
 check model_bench_needs_corner [expr {$status != 0 && [string match "*not set*" $output]}] $output

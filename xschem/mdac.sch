@@ -9,11 +9,11 @@ T {reset to VCMI: at ss_cold both devices sit near
 threshold with VCMI at 0.6 V, and 2u/4u let the summing
 node move 30 mV with the input (sampler THD -47 dBc).
 8u/16u bring the pair near 3.5 kOhm} -480 -180 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=C1 model=cap_cmim w=5.75u l=5.75u m=2 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=C1[1:0] model=cap_cmim w=5.75u l=5.75u m=1 spiceprefix=X}
 C {lab_pin.sym} -180 -120 0 1 {name=l1 lab=VCMI}
 C {lab_pin.sym} -220 -90 0 0 {name=l2 lab=RSTB}
 C {lab_pin.sym} -180 -90 0 1 {name=l3 lab=VDD}
-C {sg13g2_pr/cap_cmim.sym} 300 0 0 0 {name=C2 model=cap_cmim w=5.75u l=5.75u m=2 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 0 0 0 {name=C2[1:0] model=cap_cmim w=5.75u l=5.75u m=1 spiceprefix=X}
 C {lab_pin.sym} -80 0 0 1 {name=l4 lab=VCMI}
 C {lab_pin.sym} -120 -30 0 0 {name=l5 lab=RST}
 C {lab_pin.sym} -80 -30 0 1 {name=l6 lab=VSS}
@@ -25,12 +25,12 @@ N 300 -60 600 -60 {lab=SUMP}
 N 600 -60 800 -60 {lab=SUMP}
 N 800 -60 900 -60 {lab=SUMP}
 T {Cs half A, 2 x 50 fF: kT/C budget with Cf} -40 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 600 0 0 0 {name=C3 model=cap_cmim w=5.75u l=5.75u m=4 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 600 0 0 0 {name=C3[3:0] model=cap_cmim w=5.75u l=5.75u m=1 spiceprefix=X}
 N 0 -60 0 -30 {lab=SUMP}
 T {Cs half B, 2 x 50 fF} 260 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 800 0 0 0 {name=C4 model=cparasitic C=10f spiceprefix=X}
 N 300 -60 300 -30 {lab=SUMP}
-T {Cf, 4 x 50 fF: gain of 2 against Cs} 560 -20 0 0 0.2 0.2 {}
+T {Cf, 4 x 50 fF: gain of 2 against Cs. One instance a unit, as drawn, so each unit mismatches on its own} 560 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -100 -30 0 0 {name=M1 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 600 -60 600 -30 {lab=SUMP}
 C {lab_pin.sym} 600 80 0 1 {name=l8 lab=BFP}
@@ -67,11 +67,11 @@ N 300 30 300 150 {lab=BBP}
 N 300 150 460 150 {lab=BBP}
 N 300 150 300 240 {lab=BBP}
 T {negative side, a copy of the positive side} -300 380 0 0 0.4 0.4 {}
-C {sg13g2_pr/cap_cmim.sym} 0 600 0 0 {name=C5 model=cap_cmim w=5.75u l=5.75u m=2 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 600 0 0 {name=C5[1:0] model=cap_cmim w=5.75u l=5.75u m=1 spiceprefix=X}
 C {lab_pin.sym} -180 480 0 1 {name=l24 lab=VCMI}
 C {lab_pin.sym} -220 510 0 0 {name=l25 lab=RSTB}
 C {lab_pin.sym} -180 510 0 1 {name=l26 lab=VDD}
-C {sg13g2_pr/cap_cmim.sym} 300 600 0 0 {name=C6 model=cap_cmim w=5.75u l=5.75u m=2 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 600 0 0 {name=C6[1:0] model=cap_cmim w=5.75u l=5.75u m=1 spiceprefix=X}
 C {lab_pin.sym} -80 600 0 1 {name=l27 lab=VCMI}
 C {lab_pin.sym} -120 570 0 0 {name=l28 lab=RST}
 C {lab_pin.sym} -80 570 0 1 {name=l29 lab=VSS}
@@ -82,7 +82,7 @@ N 0 540 300 540 {lab=SUMN}
 N 300 540 600 540 {lab=SUMN}
 N 600 540 800 540 {lab=SUMN}
 N 800 540 900 540 {lab=SUMN}
-C {sg13g2_pr/cap_cmim.sym} 600 600 0 0 {name=C7 model=cap_cmim w=5.75u l=5.75u m=4 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 600 600 0 0 {name=C7[3:0] model=cap_cmim w=5.75u l=5.75u m=1 spiceprefix=X}
 N 0 540 0 570 {lab=SUMN}
 C {sg13g2_pr/cap_cpara.sym} 800 600 0 0 {name=C8 model=cparasitic C=10f spiceprefix=X}
 N 300 540 300 570 {lab=SUMN}

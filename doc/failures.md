@@ -30,6 +30,8 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **Sampler THD at ss_cold.** With VCMI at 0.6 V and 1.14 V of supply, the 2u/4u summing-node reset pair sat near threshold (up to 13.5 kOhm). The tracking current through it moved the summing node by up to 30 mV, nonlinearly, at the sampling instant, and the sampler's THD was -46.7 dBc against -60 (sampler bench, ss_cold). Fix: the reset pair is four times as wide (8u NMOS, 16u PMOS), which gave -78 dBc in a shorter scratch run. The DAC switches measured 3.7 kOhm (PMOS) and 7 kOhm (NMOS) at ss_cold and are now 4u each.
 
+**Capacitor step at the stage thresholds.** The transfer bench's mismatch run at tt gave step_lsb 0.453 in sample 2 and 0.327 in sample 8 against 0.25 (CI record of the previous session, schematic). The finite OTA gain (stage gain 1.996) alone leaves about 0.13 LSB at each stage-a threshold, and the rest is Cs against Cf. The schematic drew Cs as m = 2 and Cf as m = 4 instances of the 50 fF unit, and the kit's cap_cmim draws one mismatch figure for an instance whatever its m, so the m = 4 Cf mismatched as one 50 fF unit would: twice the sigma of four units that the drawn array holds. Fix: one instance a unit in the mdac schematic (C1[1:0], C3[3:0] and so on), as drawn. The same run then gave 0.0488 to 0.2195 LSB over the ten samples, worst in sample 6 (`signoff sim signoff/pipe8.toml transfer --corner tt`, scratch run). Second recorded attempt; the first was the run that found it.
+
 ## ota_dual, cmfb and bias
 
 **Telescopic gain short.** The kit's NMOS intrinsic gain is only 15 to 25, so a plain telescopic stage reached 42 to 50 dB against the 56 dB row. Fix: each NMOS cascode gate is driven by a small PMOS-input booster.

@@ -45,11 +45,11 @@ The stage gains come from held levels, so they include the sampler's gain at DC.
 
 ## Model bench
 
-The command `tclsh scripts/model.tcl` runs at the corner it is given. It writes four decks into the run folder, each with the corner's header and the configuration's netlist in place of its own cells, and runs them as separate ngspice processes of one thread each, three side by side (MODEL_JOBS=1 in the environment runs them one after the other).
+The command `tclsh scripts/model.tcl` runs at the corner it is given. It writes five decks into the run folder, each with the corner's header and the configuration's netlist in place of its own cells, and runs them as separate ngspice processes of one thread each, four side by side (MODEL_JOBS=N in the environment sets how many). The pair deck runs as two halves, levels 0 to 21 and levels 22 to 44, each after its own warm-up, so that a corner takes about as long as the longest half instead of the whole staircase; the bench joins their tables in level order. The second warm-up costs about 2 CPU minutes a corner, and a planted fault that reruns the bench at five corners, two at a time, finishes in about half the time.
 
 | Run | Deck | What it gives |
 |---|---|---|
-| pair | benches/model_pair.sp | one stage pair with flash2 as its load, as in the transfer bench: warm-up to 1 us, 42 levels from -FS to +FS one period each, then 0, -FS and 0. Per level the input, both residues, the previous stage-b residue and all seven decisions |
+| pair_low, pair_high | benches/model_pair.sp | one stage pair with flash2 as its load, as in the transfer bench: warm-up to 1 us, then of 42 levels from -FS to +FS one period each, followed by 0, -FS and 0, levels 0 to 21 in pair_low and 22 to 44 in pair_high. Per level the input, both residues, the previous stage-b residue and all seven decisions |
 | thresholds | benches/thresholds.sp | every comparator's threshold in its own pair |
 | sampler | benches/model_sampler.sp | one input bootstrap and stage-1 array of the sampler bench, 16 held samples |
 | noise | benches/noise.sp | input_uv, sampling_uv, amplification_uv |
