@@ -126,7 +126,7 @@ The plan was reviewed before design work by working concrete cases through it at
      - The model is refitted to the faulty transistors on every run, so a planted bias fault moves both sides of transfer_error_lsb.
      - minor
      - The model fault names sndr_db.
-     - fault bias_short_resistor, fails = "spec:sndr"
+     - fault vocm_divider_resistor, fails = "spec:sndr"
    * - R15
      - DNL from the -1 dBFS record leaves the end codes empty and gives mid codes about 11 hits.
      - minor

@@ -127,6 +127,8 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **Model bench over its CPU plan.** The plan gave the model bench 8 CPU minutes a corner, from an estimate of 0.5 minutes per microsecond of stage-pair simulation. The stage pair with flash2, clkgen, bias, ladder, decoupling and the bench supply network runs at about 2.1 minutes per microsecond at tt instead, in the transfer bench (11.6 minutes for 5.28 us) as in the model bench's pair run (11.2 minutes for 5.61 us: warm-up to 1 us, 42 levels, then 0, -FS and 0). The thresholds deck adds 4.8 to 6.3 minutes for its 2.3 us, the sampler run 1.4 to 1.8 and the noise run 0.2, so a corner takes 17.5 to 21.7 CPU minutes (model bench at the five corners, schematic). A 2 us scratch run of the pair deck at tt shows where the time goes: 6412 accepted and 1961 rejected time points, 31,339 solver iterations at 8.5 ms each for 619 MOS devices (stage pair 365, flash2 120, clkgen 100, bias 34), and 231 of its 268 s in loading the device models, against 24 s in factoring the matrix. So KLU, which cut a scratch run of the transfer deck by 5 % only (663 s against 695 s, side by side), cannot help much, and the decks keep the default solver. Not fixed. The staircase already runs one period a level after a single warm-up, and the remaining cost is set by the 45 levels and the device count.
 
+**Planted model fault gave no value at two corners.** The CI run of the previous session ended SIGNOFF FAIL on the faults check alone: with the bias core resistor at a quarter of its length (sixteen times the core current) the model bench's pair run stopped at ff_cold and ss_hot with "timestep too small" on the bench's VDDA bond wire 0.83 us into the run, and signoff counts a run without a value as no catch. The fault also reran the model bench at five corners two at a time, about 20 minutes a corner one ngspice run after another, which with the converter's 67 minutes would have taken CI past 120. Fix: the fault is now the VOCM divider's upper resistor at a quarter of its length, which every corner simulates (sndr_db 31.5 to 34.9, scratch runs), and the model bench runs its pair deck in two halves with four ngspice runs side by side, 6.6 minutes a corner at tt against 11.5 before.
+
 ## stage pair layout
 
 **Narrow transistors failed DRC from the generator.** The kit's Magic generator puts the poly contact of a device narrower than about 0.6 um per finger within 0.18 um of the diffusion contacts (M1.b), and the diffusion contact's Metal1 of a 0.15 um device is under the 0.09 um2 minimum (M1.d). Fix: the script passes gate_to_polycont 0.4 to the generator for those devices and adds a Metal1 stub on each diffusion contact, away from the gate.

@@ -108,7 +108,7 @@ The CPU is that of the four ngspice runs, measured by `/usr/bin/time` inside the
 
 The memory coefficient follows the memory bench closely. memory_shift_lsb is the shift that the fitted m predicts for the memory bench's full-scale pair, and it lies within 0.004 LSB of that bench's figure at every corner (ff_hot 0.0223 against 0.0225).
 
-The planted fault `bias_short_resistor` (tests/faults) draws the bias block's core resistor at a quarter of its length. One run of the model bench on a patched copy at tt (MODEL_JOBS=1, 21.9 CPU minutes) gave sndr_db 23.7, sfdr_db 26.6 and transfer_error_lsb 1.41. Stage a's residue reached only 0.29 V at full-scale input, the fit read gains of 1.51 and 1.63, and a linear fit of a compressed transfer also misses the check levels, so the fault moves model_agreement as well as sndr.
+The planted fault `vocm_divider_resistor` (tests/faults) draws the upper resistor of the bias block's VOCM divider at a quarter of its length, so the divider gives 0.98 V instead of 0.63 V. Runs of the model bench on a patched copy at the five corners (scratch runs of this schematic, four ngspice runs side by side) gave sndr_db 32.95 (tt), 34.62 (ss_cold), 31.49 (ss_hot), 33.88 (ff_cold) and 34.93 (ff_hot), sfdr_db 36.9 to 40.8 and transfer_error_lsb 1.12 to 1.46, with stage-a gains of 1.915 to 1.973: the outputs swing into the top of their range and the transfer compresses. The first model fault, the bias core resistor at a quarter of its length (sixteen times the core current), gave 23.7 to 30.2 dB at tt and ss_cold, but its ff_cold and ss_hot runs stopped with "timestep too small" in the bench supply network, and signoff counts a run that gives no value as no catch (CI record of the previous session), so it was replaced.
 
 ## Not modelled
 

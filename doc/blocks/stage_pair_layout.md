@@ -54,7 +54,7 @@ The figures below come from the extracted layout of the final scripts, the OTA a
 
 Each subcell was also checked alone (DRC and LVS against its own subcircuit) before the next one was drawn: boot_switch (1261 um2), comparator (3174 um2), mdac (4815 um2) and the gating row (1385 um2) all gave 0 DRC errors and an LVS match. A single 5.75 um cap_cmim unit was checked the same way before the arrays were built.
 
-The LVS schematic is written by `make netlists` (`scripts/pair_netlist.tcl`): the hand-written top with the xschem netlists of its children inlined, leaving out the estimated wire loads (cparasitic), because the extraction replaces them. The settle bench of this configuration is `benches/settle_pair.sp`, the converter's settle deck without the schematic of the pair, so that signoff supplies the extraction. The planted layout fault `comparator_precharge_node` (a comparator's precharge device drawn on the wrong node) must fail LVS.
+The LVS schematic is written by `make netlists` (`scripts/pair_netlist.tcl`): the hand-written top with the xschem netlists of its children inlined, leaving out the estimated wire loads (cparasitic), because the extraction replaces them. The settle and memory benches of this configuration are the converter's own decks; signoff drops their schematic stage_pair and supplies the extraction. The memory row (four drawn pairs and their flashes on one ladder) carries the converter's limit of 0.1 LSB. The planted layout fault `comparator_precharge_node` (a comparator's precharge device drawn on the wrong node) must fail LVS.
 
 Extracted wiring capacitance on the critical nodes (sum of every capacitor on the net, from `make extracted`):
 
