@@ -53,7 +53,7 @@ rinn inn_src inn 25
 
 .control
 let warm = 8
-let count = 14
+let count = 16
 let tstop = (warm + count + 1)*100n
 
 * level j is held from (warm + j) x 100 ns, mid-P2, to the next one
@@ -73,7 +73,9 @@ let nominal[6] = -0.2
 * The outer flash comparators search +-50 mV: at ss_cold their thresholds lie more
 * than 40 mV out, and a narrower window would only report its own edge.
 compose window values 0.03 0.03 0.03 0.03 0.05 0.02 0.05
-compose plan values 0 1 2 3 4 0 6 1 2 3 4 6 4 6
+* Each outer flash comparator gets four levels, which halves the bracket that three left
+* (6 to 8 mV, whose half is part of the error bound against a 20 mV limit).
+compose plan values 0 1 2 3 4 0 6 1 2 3 4 6 4 6 4 6
 let observed_x = vector(7*count)*0
 let observed_d = observed_x
 let observed = observed_x

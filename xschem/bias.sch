@@ -235,11 +235,11 @@ C {lab_pin.sym} 3820 155 0 1 {name=l86 lab=N27}
 C {lab_pin.sym} 3780 200 0 0 {name=l87 lab=VBN}
 C {lab_pin.sym} 3820 200 0 1 {name=l88 lab=VSS}
 C {lab_pin.sym} 3820 230 0 1 {name=l89 lab=VSS}
-T {VOCM: 0.525 VDD from a 480 kOhm divider, buffered by a
+T {VOCM: 0.529 VDD from a 480 kOhm divider, buffered by a
 unity-gain follower that sources the boosters' charge.
 2 pF at the output is the buffer's dominant pole} 4340 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 4420 0 0 0 {name=R6 w=0.5e-6 l=440e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 4420 120 0 0 {name=R7 w=0.5e-6 l=486e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 4420 0 0 0 {name=R6 w=0.5e-6 l=436e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 4420 120 0 0 {name=R7 w=0.5e-6 l=490e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4600 0 0 0 {name=M29 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4760 0 0 0 {name=M30 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4600 110 0 0 {name=M31 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}

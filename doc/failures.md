@@ -16,6 +16,8 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **Flash outer thresholds at ss_cold, third attempt.** The bench searched the outer flash thresholds only within +-215 mV, and at ss_cold it reported its own edge (21 mV). With the search widened to +-250 mV, the CI record (model bench's thresholds run) puts F2 at +219.6 and F0 at -219.5 mV at ss_cold and +187.4 and -189.5 mV at ff_cold, so the outer thresholds move outward by about 32 mV from fast to slow devices. Attempt 3 took the outer references one ladder segment higher (0.55 and 0.75 V, reference common mode 0.65 V instead of 0.6 V), so that they sit nearer the OTA output's common mode. In scratch runs of the thresholds bench ff_cold moved to +211.6 and -212.4 mV (+205.6 and -208.2 with the original taps in a scratch run of the wide search) and tt and ss_hot went beyond 215 mV (7.4 and 12.2 mV before), so a higher reference common mode moves the thresholds outward by about 12 % at every corner. Reverted. A scratch run at ss_cold read F2 beyond +241 mV, but it agreed digit for digit with the run on the shifted taps and contradicts the CI record, so it is not counted. The stage-b comparators on the same output sit at +-107 mV at ss_cold, so whatever compresses the flash's input grows with the 200 mV reference: the next suspects are the CMFB refresh, which switches on the early edge where the flash strobes, and the dummy stage-a load that the flash switches at the same instant. The bench keeps the wider search.
 
+**Flash outer thresholds centred by VOCM.** Fourth attempt. The thresholds bench gave the outer flash thresholds at +-219.6 mV at ss_cold (23.6 mV of error bound against 20) and +187.4 and -189.5 mV at ff_cold, with brackets of 6 to 8 mV, half of which is part of the bound. Raising the output common mode moves them inward at every corner: VOCM 10 mV higher (divider 432 and 494 um) gave +-206.9 mV at ss_cold but -183.1 mV at ff_cold (20.2 mV), and 5 mV higher (436 and 490 um) gave +-212.9 mV at ss_cold and 20.2 mV at ff_cold again, on the edge of one bracket. With the bench giving each outer flash comparator a fourth level (brackets of 2.8 to 5.6 mV) and VOCM 5 mV higher, the flash errors are 6.6 (tt), 15.6 (ss_cold), 9.3 (ss_hot), 17.5 (ff_cold) and 10.7 mV (ff_hot), against 23.6 mV at ss_cold with the old VOCM and the finer search (`signoff sim checks/design.toml thresholds`, scratch runs). Fix: VOCM 0.529 VDD. The cause of the outward drift from fast to slow corners is still not known; this centres it.
+
 **First decision unreliable.** The first decision after the operating point can be wrong even 4 mV from the trip point. The comparator bench strobes twice well below each ramp before it starts.
 
 ## boot_switch

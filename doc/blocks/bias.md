@@ -11,7 +11,7 @@
 | VBPC | 0.60 V | PMOS cascodes | cascode replica 41 kOhm below VDD |
 | VBP | 0.80 V | CMFB references and VBP boosters | load replica at the load's current density, 1 pF |
 | VCMI | 0.58 V | summing-node resets, 6 pF at the top level | input replica over 23 kOhm, twice the unit current |
-| VOCM | 0.636 V | CMFB references and VOCM boosters | 0.525 VDD, buffered, 2 pF |
+| VOCM | 0.635 V | CMFB references and VOCM boosters | 0.529 VDD, buffered, 2 pF |
 
 ## Tail reference
 
@@ -31,7 +31,7 @@ VCMI is the input device's replica (4 um at L = 0.13 um, at the OTA's current de
 
 VBPC places the PMOS loads' drains 0.15 V below VDD. VBP is a diode at the load's current density and finger width, so VCTRL equals VBP when the output common mode equals VOCM.
 
-VOCM is 0.525 VDD from a 476 kOhm rppd divider, buffered by a unity-gain follower (NMOS pair, 3.2 uA tail) with 2 pF at its output. The CMFB boosters draw about 0.6 uA from it, which the follower sources.
+VOCM is 0.529 VDD from a 476 kOhm rppd divider (436 and 490 um of rppd), buffered by a unity-gain follower (NMOS pair, 3.2 uA tail) with 2 pF at its output. The CMFB boosters draw about 0.6 uA from it, which the follower sources.
 
 Mirror sinks for the PMOS replicas and the VOCM buffer are cascoded with VBNC so that their drains match the reference. All mirrors use the same finger width as the device they copy.
 
@@ -52,3 +52,5 @@ Figures from the schematic, bench `startup` (signoff sim), limit 5 us.
 ## Power
 
 The cell draws 33.7 uA at tt (40 uW), 29.6 uA at ss_cold and 40.8 uA at ff_hot.
+
+VOCM was 0.525 VDD until the flash's outer thresholds were centred over the corners: 5 mV more common mode on the OTA outputs moves them inward by 6 to 7 mV at ss_cold and by a few mV at the other corners (failure log, "Flash outer thresholds centred by VOCM").
