@@ -37,20 +37,18 @@ The summing nodes are the top plates. Each half's top plates are strapped by one
 
 ## Results
 
-The figures below come from the extracted layout of the final scripts, the OTA and CMFB drawn by `ota_cmfb` with its compacted boosters and 150 fF boost capacitors (see "ota_cmfb layout"), in scratch runs of this layout; the CI record is in the README. The benches simulate the extraction with each transistor's fingers merged back into one device (`make extracted`, `scripts/merge_fingers.tcl`), which gives the schematic's 368 transistors instead of 632 and cuts a settle run from about 8 to about 5.3 CPU minutes. The CI record of `signoff run signoff/stage_pair.toml` is in the README.
+The figures below come from the extracted layout of the final scripts, the OTA and CMFB drawn by `ota_cmfb` with its compacted boosters and 150 fF boost capacitors (see "ota_cmfb layout"), in the CI record: one run of `.ci/run` on a clean clone of commit c5aa5d3, whose `signoff run signoff/stage_pair.toml` ended SIGNOFF PASS. The benches simulate the extraction with each transistor's fingers merged back into one device (`make extracted`, `scripts/merge_fingers.tcl`), which gives the schematic's 368 transistors instead of 632.
 
-| Check | Result | Run |
-|---|---|---|
-| DRC, kit KLayout deck | 0 errors | `signoff run signoff/stage_pair.toml --only drc,lvs,pex` |
-| LVS against `build/netlist/stage_pair.spice` | match | same run |
-| pex, the merged extraction against the schematic | pass | same run |
-| Area | 176,494 um2 | same run |
-| Settling, extracted, tt | 0.0083 LSB (limit 0.25) | `signoff sim signoff/stage_pair.toml settle --corner tt` |
-| Settling, extracted, ss_cold | 0.0204 LSB | same at ss_cold |
-| Settling, extracted, ss_hot | 0.0365 LSB | same at ss_hot |
-| Settling, extracted, ff_cold | 0.0028 LSB | same at ff_cold |
-| Settling, extracted, ff_hot | 0.0061 LSB | same at ff_hot |
-| Settling, schematic through the same deck, tt | 0.0014 LSB | same, with `--schematic`, 3.3 CPU minutes |
+| Check | tt | ss_cold | ss_hot | ff_cold | ff_hot | Limit |
+|---|---|---|---|---|---|---|
+| DRC, kit KLayout deck | 0 errors | | | | | 0 |
+| LVS against `build/netlist/stage_pair.spice` | match | | | | | match |
+| pex, the merged extraction against the schematic | pass | | | | | |
+| Area (um2) | 176,494 | | | | | |
+| Settling, extracted (LSB) | 0.0082 | 0.0203 | 0.0357 | 0.0028 | 0.0061 | at most 0.25 |
+| Memory effect, four extracted pairs with their flashes (LSB) | 0.0083 | 0.0610 | 0.0087 | 0.0089 | 0.0071 | at most 0.1 |
+
+The settle bench on the schematic of the same pair, in the converter's configuration of the same run, gives 0.0014 to 0.0044 LSB, and the memory bench 0.0038 to 0.0230 LSB (README). The extraction's memory figure at ss_cold, 0.061 LSB against 0.0038 on the schematic, is the largest difference between the two views; it was not investigated further.
 
 Each subcell was also checked alone (DRC and LVS against its own subcircuit) before the next one was drawn: boot_switch (1261 um2), comparator (3174 um2), mdac (4815 um2) and the gating row (1385 um2) all gave 0 DRC errors and an LVS match. A single 5.75 um cap_cmim unit was checked the same way before the arrays were built.
 
@@ -74,6 +72,6 @@ The noise bench reads the summing-node, cross and output wiring from this extrac
 
 ## Common mode
 
-With 37.5 fF boost capacitors the extracted CMFB did not hold the output common mode: 243 to 284 mV above VOCM at tt and 415 to 434 mV at ss_hot, where settling missed (2.05 LSB), because each boost capacitor shared its charge with about 30 fF of extracted wiring on its top plate and switch-gate line, so the refresh switches barely turned on. The failure log holds the four steps, the last being boost capacitors of 150 fF in the schematic and the cell. With them the settle runs above read the output common mode 50 to 65 mV above VOCM at the end of P2 and -22 to +7 mV at the end of P1, against 3 mV on the schematic; the P2 offset is not explained yet.
+With 37.5 fF boost capacitors the extracted CMFB did not hold the output common mode: 243 to 284 mV above VOCM at tt and 415 to 434 mV at ss_hot, where settling missed (2.05 LSB), because each boost capacitor shared its charge with about 30 fF of extracted wiring on its top plate and switch-gate line, so the refresh switches barely turned on. The failure log holds the four steps, the last being boost capacitors of 150 fF in the schematic and the cell. With them scratch runs of the settle bench on the extraction read the output common mode 50 to 65 mV above VOCM at the end of P2 and -22 to +7 mV at the end of P1, against 3 mV on the schematic; the P2 offset is not explained yet.
 
 The converter's configuration still simulates the pair's schematic, because every converter bench runs 1.3 to 1.5 times longer on the extraction; that stands on the pending list.
