@@ -36,3 +36,8 @@ Three cases missed, and each stands on the pending list.
 - The flash's outer thresholds are the same fault that the locked corners show at ff_cold: F2 and F0 read +176 and -175 mV at ss_cold_high, and F2 lies beyond the bench's input range of 215 mV at ss_passives_fast. They move outward from fast to slow devices, as at the locked corners.
 - The settle bench stopped with "timestep too small" at the VDDA bond wire 128.6 ns into the supply ramp at ss_passives_fast, before the clock starts. The same deck passed in scratch runs with the rppd of the on-chip decoupling replaced by a plain resistor, with no damping resistor, with an rsil damping resistor, and with a 50 ns ramp, so the stop depends on the path that the solver takes through the ramp rather than on one element.
 - The OTA's gain at +-0.2 V per side, a design print and not a row, is 54.4 dB at ff_hot_low, against 55.2 dB at ss_hot among the locked corners. The conversion rows cover its effect.
+
+## After the changes of commit c5aa5d3
+
+The CMFB boost capacitors, the mdac's unit instances, VOCM at 0.529 VDD and the thresholds bench's fourth search level came after the table above, and only the thresholds bench was run again at the crossings (scratch runs, `signoff sim checks/crossed.toml thresholds`). At ss_cold_high it stopped with "timestep too small" at the VDDA bond wire 119.5 ns into the supply ramp, the same stop that the settle bench shows at ss_passives_fast and that the CI record shows at two locked corners (see the pending list). The runs at the other three crossings were started at low priority beside a CI run and reached their 30-minute time-out before they finished, so they gave no figure. The table above is therefore not a record of the current circuits, and the crossed rows stay on the pending list.
+

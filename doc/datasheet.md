@@ -46,31 +46,32 @@ Release RST_N once the supplies and CLK are stable. The analog needs about 1.5 u
 
 ## Performance
 
-Every figure comes from one CI run (`.ci/run` on a clean clone of commit a6d8906). The View column names the netlist behind it: the schematic netlists of the blocks, the drawn stage pair's extraction, or the real-number model fitted at that corner to the schematic transistors. Noise figures are estimates from .noise, because the transient simulator is noiseless.
+Every figure comes from one CI run (`.ci/run` on a clean clone of commit c5aa5d3). The View column names the netlist behind it: the schematic netlists of the blocks, the drawn stage pair's extraction, or the real-number model fitted at that corner to the schematic transistors. Noise figures are estimates from .noise, because the transient simulator is noiseless. "No value" marks a run that stopped with "timestep too small" in the bench supply ramp, before the clock started; those rows stand on the project's pending list.
 
 | Parameter | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | View |
 |---|---|---|---|---|---|---|---|
-| SNDR, 64-point record, -1 dBFS at 4.84 MHz (dB) | at least 46 | 48.93 | 48.82 | 50.44 | 48.49 | 49.38 | schematic, whole converter, codes through the RTL |
-| SFDR, same record (dB) | | 55.38 | 57.39 | 56.13 | 55.21 | 57.48 | schematic |
-| SNDR, 4096-point record near Nyquist (dB) | at least 46, stretch 48 | 48.60 | 48.49 | 48.28 | 48.54 | 48.31 | model |
-| SFDR, same record (dB) | at least 54 | 67.26 | 67.19 | 64.64 | 66.47 | 66.56 | model |
-| DNL, code density 0.5 dB over full scale (LSB) | stretch, at most 0.5 | 0.118 | 0.175 | 0.193 | 0.169 | 0.188 | model |
-| INL, end point (LSB) | | 0.172 | 0.289 | 0.300 | 0.160 | 0.205 | model |
-| Model against transistors on the stage-pair transfer (LSB) | at most 0.5 | 0.0053 | 0.0066 | 0.0196 | 0.0112 | 0.0147 | model and schematic |
+| SNDR, 64-point record, -1 dBFS at 4.84 MHz (dB) | at least 46 | 48.93 | 48.82 | 50.44 | 48.41 | 49.38 | schematic, whole converter, codes through the RTL |
+| SNDR, 4096-point record near Nyquist (dB) | at least 46, stretch 48 | 48.60 | 48.51 | 48.31 | no value | 48.27 | model |
+| SFDR, same record (dB) | at least 54 | 67.51 | 67.20 | 64.44 | no value | 66.58 | model |
+| DNL, code density 0.5 dB over full scale (LSB) | stretch, at most 0.5 | 0.105 | 0.175 | 0.161 | no value | 0.201 | model |
+| INL, end point (LSB) | | 0.169 | 0.259 | 0.267 | no value | 0.219 | model |
+| Model against transistors on the stage-pair transfer (LSB) | at most 0.5 | 0.0062 | 0.0090 | 0.0215 | no value | 0.0151 | model and schematic |
 | Input-referred noise (uV rms, estimate) | at most 400 | 253.6 | 232.4 | 292.8 | 219.3 | 289.0 | schematic with the extraction's wiring |
-| Memory effect, full-scale step into the next residue (LSB) | at most 0.1 | 0.0126 | 0.0038 | 0.0071 | 0.0230 | 0.0225 | schematic |
-| Residue settling in 45 ns (LSB) | at most 0.25 | 0.0014 | 0.0016 | 0.0026 | 0.0007 | 0.0044 | schematic |
-| Residue settling in 45 ns (LSB) | at most 0.25 | 0.111 | 0.244 | **2.05** | 0.036 | 0.060 | extracted pair |
-| OTA DC gain, pairs A and B (dB) | at least 56 | 63.2 | 63.7 | 60.4 | 64.3 | 61.4 | schematic |
+| Memory effect, full-scale step into the next residue (LSB) | at most 0.1 | 0.0123 | 0.0032 | 0.0069 | 0.0226 | 0.0227 | schematic |
+| Memory effect, four drawn pairs (LSB) | at most 0.1 | 0.0083 | 0.0610 | 0.0087 | 0.0089 | 0.0071 | extracted pair |
+| Residue settling in 45 ns (LSB) | at most 0.25 | 0.0014 | no value | 0.0026 | 0.0007 | 0.0043 | schematic |
+| Residue settling in 45 ns (LSB) | at most 0.25 | 0.0082 | 0.0203 | 0.0357 | 0.0028 | 0.0061 | extracted pair |
+| Capacitor step at the stage thresholds, 10 mismatch samples (LSB) | project limit 0.25 | 0.049 to 0.221 | | | | | schematic |
+| OTA DC gain, pairs A and B (dB) | at least 56 | 63.2 | 63.7 | 60.4 | 64.2 | 61.4 | schematic |
 | OTA phase margin, pairs A and B (deg) | at least 60 | 87.1 | 92.7 | 88.2 | 86.4 | 83.7 | schematic |
 | CMFB phase margin (deg) | at least 60 | 100.2 | 99.8 | 100.8 | 100.0 | 102.3 | schematic |
-| Sampler THD at 4.9 MHz, 128 points (dBc) | at most -60 | -96.2 | -92.3 | -96.3 | -101.8 | -108.9 | schematic |
+| Sampler THD at 4.9 MHz, 128 points (dBc) | at most -60 | -96.8 | -93.5 | -96.5 | -101.4 | -109.3 | schematic |
 | Comparator offset, sigma of 30 samples (mV) | at most 15 | 11.4 | | | | | schematic |
-| Flash outer thresholds, distance from +-200 mV (mV) | project limit 20 | 10.0 | **23.6** | 14.3 | 16.2 | 10.7 | schematic |
+| Flash outer thresholds, distance from +-200 mV with the search bracket (mV) | project limit 20 | 6.6 | 15.6 | 9.3 | no value | 10.7 | schematic |
 | Bias start-up from a 1 us and a 10 ms supply ramp (us) | at most 5 | 0 | 0 | 0 | 0 | 0 | schematic |
-| Power at 10 MS/s (mW) | at most 1.2 (at tt) | 0.407 | 0.350 | 0.380 | 0.442 | 0.520 | schematic, conv bench |
+| Power at 10 MS/s (mW) | at most 1.2 (at tt) | 0.407 | | | | | schematic, conv bench |
 
-Figures in bold miss their limit and stand on the project's pending list. The flash's outer thresholds move outward at slow corners; the error they leave is a fraction of an LSB (200 mV at the flash input is 1 LSB at the converter input), and the converter and the model meet their SNDR rows at ss_cold. The extracted pair's CMFB does not yet hold the output common mode (see "Stage pair layout"), so the converter figures above are on the schematic.
+The flash thresholds at ff_cold read 17.5 mV in a scratch run of the thresholds bench on the same circuits. The converter's own benches simulate the pair's schematic; the drawn pair's extraction is judged for settling and memory in its own configuration (see "Stage pair layout").
 
 ## Power
 

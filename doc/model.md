@@ -80,35 +80,35 @@ The third run gives transfer_error_lsb, the largest difference between the model
 
 ![Model DNL and INL](model_dnl.png)
 
-The plots come from the model bench at tt on the schematic netlists (`make model-plots`, which reads `build/signoff/model/spec/model/tt`). The INL steps by about 0.12 LSB at codes 99 and 157, where stage 1's decision changes. There the stage's gain of 1.9969 and DAC step of 0.3993 V leave the step that the transfer bench also reports (step_a_lsb 0.116 in a run of the transfer bench at tt without mismatch).
+The plots come from the model bench at tt on the schematic netlists in the CI record (`make model-plots MODEL_RUN=...`, which reads a run folder of the model bench, by default `build/signoff/model/spec/model/tt`). The INL steps by about 0.12 LSB at codes 99 and 157, where stage 1's decision changes. There the stage's gain of 1.9969 and DAC step of 0.3993 V leave the step that the transfer bench also reports (step_a_lsb 0.116 in a run of the transfer bench at tt without mismatch).
 
 ## Results
 
-Every figure below comes from the model bench on the schematic netlists (no layout is drawn yet), one run a corner with `signoff sim signoff/pipe8.toml model --corner CORNER`. The tt run had its ngspice runs side by side, the other corners ran them one after the other (MODEL_JOBS=1) while other simulations shared the machine. The memory bench column is the CI record in the README.
+Every figure below comes from the model bench on the schematic netlists in the CI record (`.ci/run` on a clean clone of commit c5aa5d3), four ngspice runs side by side at each corner while the rest of the sign-off shared the machine. At ff_cold the pair_high run stopped with "timestep too small" in the bench supply ramp, 92.3 ns in, so that corner has no figures (pending list). The memory bench column is the converter configuration's memory row of the same run.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| sndr_db | at least 46 (stretch 48) | 48.59 | 48.49 | 48.28 | 48.53 | 48.29 |
-| sfdr_db | at least 54 | 67.65 | 67.19 | 64.47 | 66.35 | 66.75 |
-| transfer_error_lsb | at most 0.5 | 0.0053 | 0.0066 | 0.0196 | 0.0112 | 0.0147 |
-| dnl_lsb | stretch, at most 0.5 | 0.105 | 0.175 | 0.193 | 0.175 | 0.188 |
-| inl_lsb | | 0.165 | 0.269 | 0.286 | 0.166 | 0.209 |
-| threshold_error_mv | | 0.07 | 0.20 | 0.22 | 1.95 | 0.16 |
-| gain_a, gain_b | | 1.9969, 1.9967 | 1.9969, 1.9968 | 1.9954, 1.9950 | 1.9975, 1.9974 | 1.9957, 1.9957 |
-| dac_step_a, dac_step_b (V) | | 0.39926, 0.39931 | 0.39936, 0.39934 | 0.39902, 0.39898 | 0.39931, 0.39942 | 0.39896, 0.39909 |
-| memory_coefficient | | 7.2e-5 | 3.5e-6 | 3.2e-5 | 1.6e-4 | 1.6e-4 |
-| memory_shift_lsb | | 0.0101 | 0.0004 | 0.0046 | 0.0219 | 0.0223 |
-| memory bench shift_lsb | at most 0.1 | 0.0126 | 0.0038 | 0.0071 | 0.0230 | 0.0225 |
-| sampler_gain, sampler_cubic (1/V^2) | | 0.9884, -1.6e-4 | 0.9881, -1.9e-4 | 0.9897, -4.8e-4 | 0.9864, 2.4e-4 | 0.9863, 8.7e-5 |
-| noise_uv (estimate) | | 254 | 234 | 294 | 220 | 289 |
-| transistor CPU minutes | 8 planned | 17.5 | 20.4 | 19.7 | 21.7 | 20.6 |
-| wall minutes | | 11.5 | 21.6 | 20.9 | 22.4 | 21.4 |
+| sndr_db | at least 46 (stretch 48) | 48.60 | 48.51 | 48.31 | no value | 48.27 |
+| sfdr_db | at least 54 | 67.51 | 67.20 | 64.44 | no value | 66.58 |
+| transfer_error_lsb | at most 0.5 | 0.0062 | 0.0090 | 0.0215 | no value | 0.0151 |
+| dnl_lsb | stretch, at most 0.5 | 0.105 | 0.175 | 0.161 | no value | 0.201 |
+| inl_lsb | | 0.169 | 0.259 | 0.267 | no value | 0.219 |
+| threshold_error_mv | | 0.07 | 0.19 | 0.22 | no value | 0.16 |
+| gain_a, gain_b | | 1.9968, 1.9967 | 1.9969, 1.9968 | 1.9954, 1.9950 | no value | 1.9957, 1.9957 |
+| dac_step_a, dac_step_b (V) | | 0.39926, 0.39931 | 0.39936, 0.39934 | 0.39902, 0.39899 | no value | 0.39895, 0.39909 |
+| memory_coefficient | | 6.9e-5 | 3.7e-6 | 3.1e-5 | no value | 1.6e-4 |
+| memory_shift_lsb | | 0.0097 | 0.0005 | 0.0044 | no value | 0.0225 |
+| memory bench shift_lsb | at most 0.1 | 0.0123 | 0.0032 | 0.0069 | 0.0226 | 0.0227 |
+| sampler_gain, sampler_cubic (1/V^2) | | 0.9884, -1.2e-4 | 0.9881, -1.4e-4 | 0.9897, -4.2e-4 | no value | 0.9863, 2.9e-5 |
+| noise_uv (estimate) | | 254 | 234 | 294 | no value | 289 |
+| transistor CPU minutes | 8 planned | 20.2 | 20.6 | 19.4 | no value | 19.4 |
+| wall minutes | | 13.8 | 13.9 | 13.2 | no value | 13.6 |
 
-The CPU is that of the four ngspice runs, measured by `/usr/bin/time` inside the bench. The pair run takes 11.2 to 13.3 minutes of it, the thresholds run 4.8 to 6.3, the sampler run 1.4 to 1.8 and the noise run 0.2 to 0.25. Icarus and the Tcl fit add about 0.2 minutes. This is more than twice the 8 minutes planned, and the failure log has the reasons.
+The CPU is that of the ngspice runs, measured by `/usr/bin/time` inside the bench: the two pair halves take 6.2 to 6.8 minutes each, the thresholds run 4.8 to 5.2, the sampler run 1.6 to 1.7 and the noise run about 0.25. Icarus and the Tcl fit add about 0.2 minutes. This is more than twice the 8 minutes planned, and the failure log has the reasons. Alone on the machine a corner takes about 6.6 minutes of wall time (scratch run at tt).
 
-The memory coefficient follows the memory bench closely. memory_shift_lsb is the shift that the fitted m predicts for the memory bench's full-scale pair, and it lies within 0.004 LSB of that bench's figure at every corner (ff_hot 0.0223 against 0.0225).
+The memory coefficient follows the memory bench closely. memory_shift_lsb is the shift that the fitted m predicts for the memory bench's full-scale pair, and it lies within 0.003 LSB of that bench's figure at every corner with a value (ff_hot 0.0225 against 0.0227).
 
-The planted fault `vocm_divider_resistor` (tests/faults) draws the upper resistor of the bias block's VOCM divider at a quarter of its length, so the divider gives 0.98 V instead of 0.63 V. Runs of the model bench on a patched copy at the five corners (scratch runs of this schematic, four ngspice runs side by side) gave sndr_db 32.95 (tt), 34.62 (ss_cold), 31.49 (ss_hot), 33.88 (ff_cold) and 34.93 (ff_hot), sfdr_db 36.9 to 40.8 and transfer_error_lsb 1.12 to 1.46, with stage-a gains of 1.915 to 1.973: the outputs swing into the top of their range and the transfer compresses. The first model fault, the bias core resistor at a quarter of its length (sixteen times the core current), gave 23.7 to 30.2 dB at tt and ss_cold, but its ff_cold and ss_hot runs stopped with "timestep too small" in the bench supply network, and signoff counts a run that gives no value as no catch (CI record of the previous session), so it was replaced.
+The planted fault `vocm_divider_resistor` (tests/faults) draws the upper resistor of the bias block's VOCM divider at a quarter of its length, so the divider gives 0.98 V instead of 0.635 V. In the CI record the faults check's reruns of the model bench gave sndr_db 32.6 (tt), 34.4 (ss_cold), 31.2 (ss_hot), 33.5 (ff_cold) and 34.6 (ff_hot) against 46; signoff did not count the catch, because the clean run had no sndr at ff_cold. Scratch runs of the same fault on the divider before VOCM moved to 0.529 VDD (110 of 440 um) gave sfdr_db 36.9 to 40.8 and transfer_error_lsb 1.12 to 1.46, with stage-a gains of 1.915 to 1.973: the outputs swing into the top of their range and the transfer compresses. The first model fault, the bias core resistor at a quarter of its length (sixteen times the core current), gave 23.7 to 30.2 dB at tt and ss_cold, but its ff_cold and ss_hot runs stopped with "timestep too small" in the bench supply network, and signoff counts a run that gives no value as no catch (CI record of the previous session), so it was replaced.
 
 ## Not modelled
 
