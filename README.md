@@ -38,7 +38,7 @@ Every figure below comes from one run of `.ci/run` on a clean clone of commit c5
 | noise, noise_margin (project row, at most 360 uV) | at most 400 uV | 253.6 | 232.4 | 292.8 | 219.3 | 289.0 | noise | schematic with the extraction's summing-node and output wiring | met |
 | startup, startup_slow_ramp | at most 5 us | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | startup | schematic | met |
 | transfer_step, 10 mismatch samples (project row) | at most 0.25 LSB | 0.049 to 0.221 | | | | | transfer | schematic | met |
-| sndr | at least 46 dB (stretch 48) | 48.60 | 48.51 | 48.31 | no value | 48.27 | model | model | open at ff_cold: the pair_high run stops in the supply ramp |
+| sndr | at least 46 dB (stretch 48) | 48.60 | 48.51 | 48.31 | no value | 48.27 | model | model | open at ff_cold: the pair runs stop in the supply ramp |
 | sfdr | at least 54 dB | 67.51 | 67.20 | 64.44 | no value | 66.58 | model | model | open at ff_cold, as sndr |
 | model_agreement | at most 0.5 LSB | 0.0062 | 0.0090 | 0.0215 | no value | 0.0151 | model | model against schematic | open at ff_cold, as sndr |
 | dnl_stretch | at most 0.5 LSB (stretch) | 0.105 | 0.175 | 0.161 | no value | 0.201 | model | model | |
@@ -50,7 +50,7 @@ The drawn stage pair has zero DRC errors in the kit's deck and matches LVS (176,
 
 Stage thresholds are found by bisection to within 15 mV, and the bench counts the far end of each bracket, so stage_thresholds reads 15 mV wherever the thresholds sit within a bracket of +-100 mV. The whole-converter record has 64 points, 31 cycles, -1 dBFS at 4.84 MHz, and its codes come from the timed raw decisions replayed through `rtl/pipe8_logic.sv`. The crossed corners (slow devices at high supply, fast devices at low supply, and each with the other kind of passives) were run outside CI, and `doc/crossed_corners.md` gives their figures.
 
-What is not met, and why, stands in `signoff/pending`, which CI prints. In short: two runs stop with "timestep too small" in the bench supply ramp, before the clock starts (settle at ss_cold, the model bench's pair_high run at ff_cold), so their rows have no value at that corner; the converter's benches still simulate the pair's schematic, because on the extraction they take 1.3 to 1.5 times as long; and the conv and model benches exceed their CPU plan.
+What is not met, and why, stands in `signoff/pending`, which CI prints. In short: two runs stop with "timestep too small" in the bench supply ramp, before the clock starts (settle at ss_cold, the model bench's pair runs at ff_cold), so their rows have no value at that corner; the converter's benches still simulate the pair's schematic, because on the extraction they take 1.3 to 1.5 times as long; and the conv and model benches exceed their CPU plan.
 
 ![Stage-pair outputs](doc/conv_handover.png)
 

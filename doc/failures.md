@@ -95,7 +95,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 ## bench supply ramp
 
-**Runs stop in the supply ramp.** In the CI record of c5aa5d3 the settle run at ss_cold stopped with "timestep too small" at the VDDA bond wire 129.6 ns into the 200 ns supply ramp, and the model bench's pair_high run at ff_cold at 92.3 ns, both before the clock starts; the same circuits had passed the ramp at those corners before the CMFB, mdac and VOCM changes of this session, and the pair_low run, the same circuit with another stop time, passed it. So the stop depends on the path that the solver takes through the ramp. A dump of the settle run's last time points shows stage a's comparator latches resolving, the OTA's cascode nodes and the CMFB gate line GC2 moving by about 0.1 V as the supply passes 0.74 V. Trials on the two failing decks, run to 300 ns (scratch runs): itl4 = 100, gmin = 1e-10 and maxord = 2 stop at the same instant; rshunt = 1e12 takes the model run through but stops the settle run later (164.8 ns); trtol = 3 takes one of the two through; trtol = 1 takes both through, but a settle run to 600 ns then needs 107 instead of 59 CPU seconds, and ngspice's option command after a stop at 250 ns did not bring the CPU back. Not fixed: the rows of the two runs stand on the pending list with their figures at the other corners, as does the planted model fault, which signoff can judge only against a clean sndr at every corner. The next step is the cause in the circuit, the comparators' latches deciding while the supply ramps.
+**Runs stop in the supply ramp.** In the CI record of c5aa5d3 the settle run at ss_cold stopped with "timestep too small" at the VDDA bond wire 129.6 ns into the 200 ns supply ramp, and the model bench's pair_high run at ff_cold at 92.3 ns, both before the clock starts; in the next CI run (73d583d) the pair_low run, the same circuit until the staircase starts, stopped at the same instant. The same benches had passed the ramp at those corners before the CMFB, mdac and VOCM changes of this session, so the stop follows the path that the solver takes through the ramp rather than one element. A dump of the settle run's last time points shows stage a's comparator latches resolving, the OTA's cascode nodes and the CMFB gate line GC2 moving by about 0.1 V as the supply passes 0.74 V. Trials on the two failing decks, run to 300 ns (scratch runs): itl4 = 100, gmin = 1e-10 and maxord = 2 stop at the same instant; rshunt = 1e12 takes the model run through but stops the settle run later (164.8 ns); trtol = 3 takes one of the two through; trtol = 1 takes both through, but a settle run to 600 ns then needs 107 instead of 59 CPU seconds, and ngspice's option command after a stop at 250 ns did not bring the CPU back. Not fixed: the rows of the two runs stand on the pending list with their figures at the other corners, as does the planted model fault, which signoff can judge only against a clean sndr at every corner. The next step is the cause in the circuit, the comparators' latches deciding while the supply ramps.
 
 ## ota bench
 

@@ -84,7 +84,7 @@ The plots come from the model bench at tt on the schematic netlists in the CI re
 
 ## Results
 
-Every figure below comes from the model bench on the schematic netlists in the CI record (`.ci/run` on a clean clone of commit c5aa5d3), four ngspice runs side by side at each corner while the rest of the sign-off shared the machine. At ff_cold the pair_high run stopped with "timestep too small" in the bench supply ramp, 92.3 ns in, so that corner has no figures (pending list). The memory bench column is the converter configuration's memory row of the same run.
+Every figure below comes from the model bench on the schematic netlists in the CI record (`.ci/run` on a clean clone of commit c5aa5d3), four ngspice runs side by side at each corner while the rest of the sign-off shared the machine. At ff_cold the pair runs stopped with "timestep too small" in the bench supply ramp, 92.3 ns in, so that corner has no figures (pending list). The memory bench column is the converter configuration's memory row of the same run.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
