@@ -91,7 +91,7 @@ end
 alter @vinp[pwl] = positive
 alter @vinn[pwl] = negative
 
-* 1.11 us past the last level's change: its flash decision is read 0.135 us after it
+* The last level's flash decision is read at 1.1 us + levels x 100 ns, 10 ns before the stop
 let stop_time = 1.11u + levels*100n
 tran 0.5n $&stop_time 0 1n uic
 

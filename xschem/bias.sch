@@ -235,7 +235,7 @@ C {lab_pin.sym} 3820 155 0 1 {name=l86 lab=N27}
 C {lab_pin.sym} 3780 200 0 0 {name=l87 lab=VBN}
 C {lab_pin.sym} 3820 200 0 1 {name=l88 lab=VSS}
 C {lab_pin.sym} 3820 230 0 1 {name=l89 lab=VSS}
-T {VOCM: 0.529 VDD from a 480 kOhm divider, buffered by a
+T {VOCM: 0.529 VDD (5 mV above 0.525, which centres the flash's outer thresholds over the corners) from a 480 kOhm divider, buffered by a
 unity-gain follower that sources the boosters' charge.
 2 pF at the output is the buffer's dominant pole} 4340 -160 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 4420 0 0 0 {name=R6 w=0.5e-6 l=436e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
