@@ -33,6 +33,17 @@ xwirevrefn vrefn_src vrefn vssa padwire
 vvcm vcm_src 0 pwl(0 0 {ramp} 0.6)
 xwirevcm vcm_src vcm vssa padwire
 
+* Step guard: a breakpoint every 0.5 ns while the supplies ramp. At low supply the
+* comparator latches, the clock generator's gates and the boosters regenerate over about
+* a nanosecond. With 1 ns steps across such a decision the solution turned NaN (ngspice's
+* debug output), and because ngspice evaluates the kit's OSDI transistors at the previous
+* iterate, every smaller retry started from NaN and the run stopped with "timestep too
+* small" (failure log, bench supply ramp). The guard covers the ramp and 20 ns after it,
+* at most the first 220 ns: every bench's ramp but the start-up bench's 1 us and 10 ms.
+* It draws 1 uA at most and touches no circuit node.
+vguard guard 0 pulse(0 1m 0 0.5n 0.5n 0.5n 2n {floor((min(ramp, 200n) + 20n)/2n)})
+rguard guard 0 1k
+
 * Die to board: the substrate under each ground island couples to the board through
 * about 10 pF. The damping resistor stops each island ringing against the bench ground
 * through its bond wire (about 14 GHz, 5 ns after every clock edge, undamped).

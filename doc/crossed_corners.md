@@ -39,5 +39,15 @@ Three cases missed, and each stands on the pending list.
 
 ## After the changes of commit c5aa5d3
 
-The CMFB boost capacitors, the mdac's unit instances, VOCM at 0.529 VDD and the thresholds bench's fourth search level came after the table above, and only the thresholds bench was run again at the crossings (scratch runs, `signoff sim checks/crossed.toml thresholds`). At ss_cold_high it stopped with "timestep too small" at the VDDA bond wire 119.5 ns into the supply ramp, the same stop that the settle bench shows at ss_passives_fast and that the CI record shows at two locked corners (see the pending list). The runs at the other three crossings were started at low priority beside a CI run and reached their 30-minute time-out before they finished, so they gave no figure. The table above is therefore not a record of the current circuits, and the crossed rows stay on the pending list.
+The CMFB boost capacitors, the mdac's unit instances, VOCM at 0.529 VDD and the thresholds bench's fourth search level came after the table above. A first run of the thresholds bench at ss_cold_high after them stopped with "timestep too small" 119.5 ns into the supply ramp. With the step guard of the bench supply network (failure log, bench supply ramp), the settle and thresholds benches were run again at the four crossings (scratch runs on the circuits of commit 69b8f48 plus the guard, `signoff sim checks/crossed.toml BENCH --corner ...`, schematic). The other benches of the table were not run again.
 
+| Bench | Figure | ss_cold_high | ff_hot_low | ss_passives_fast | ff_passives_slow | Limit |
+|---|---|---|---|---|---|---|
+| settle | error_lsb | 0.0016 | 0.0049 | 0.0010 | 0.0060 | at most 0.25 |
+| thresholds | stage_error_mv | 184.8 (see below) | 15.0 | 15.0 | 15.2 | at most 30 |
+| | flash_error_mv | 33.7 | 9.2 | 14.8 | 12.5 | at most 20 |
+
+The settle bench now runs through the ramp at ss_passives_fast. Two cases still miss at ss_cold_high, and both stand on the pending list:
+
+- The flash's outer thresholds read +170.0 and -168.1 mV, so VOCM at 0.529 VDD moved them inward here by more than the 20 mV limit allows, where the locked corners needed it.
+- Stage b's two comparators decided alike at every level of the run: high at +84.8 mV and above, low at -84.8 mV and below. So both thresholds lie within 84.8 mV of zero, more than 15 mV inside their nominal +-100 mV, and they may lie close together. One explanation, not checked: stage b's inputs sit at VOCM, which follows the supply (0.667 V here), while the ladder taps on the reference pair do not, so at slow devices and cold the reference pair may have much less gain than the signal pair. The bench's fixed search plan put no further level between those two, so it reports the midpoint (0 mV) with a 170 mV bracket, and the figure of 184.8 mV is a bound, not a measurement. Stage a's comparators, on the same ladder taps, read +-92.5 mV.

@@ -95,7 +95,23 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 ## bench supply ramp
 
-**Runs stop in the supply ramp.** In the CI record of c5aa5d3 the settle run at ss_cold stopped with "timestep too small" at the VDDA bond wire 129.6 ns into the 200 ns supply ramp, and the model bench's pair_high run at ff_cold at 92.3 ns, both before the clock starts; in the next CI run (73d583d) the pair_low run, the same circuit until the staircase starts, stopped at the same instant. The same benches had passed the ramp at those corners before the CMFB, mdac and VOCM changes of this session, so the stop follows the path that the solver takes through the ramp rather than one element. A dump of the settle run's last time points shows stage a's comparator latches resolving, the OTA's cascode nodes and the CMFB gate line GC2 moving by about 0.1 V as the supply passes 0.74 V. Trials on the two failing decks, run to 300 ns (scratch runs): itl4 = 100, gmin = 1e-10 and maxord = 2 stop at the same instant; rshunt = 1e12 takes the model run through but stops the settle run later (164.8 ns); trtol = 3 takes one of the two through; trtol = 1 takes both through, but a settle run to 600 ns then needs 107 instead of 59 CPU seconds, and ngspice's option command after a stop at 250 ns did not bring the CPU back. Not fixed: the rows of the two runs stand on the pending list with their figures at the other corners, as does the planted model fault, which signoff can judge only against a clean sndr at every corner. The next step is the cause in the circuit, the comparators' latches deciding while the supply ramps.
+**Runs stop in the supply ramp.** In the CI record of c5aa5d3 the settle run at ss_cold stopped with "timestep too small" at the VDDA bond wire 129.6 ns into the 200 ns supply ramp, and the model bench's pair_high run at ff_cold at 92.3 ns, both before the clock starts; in the next CI run (73d583d) the pair_low run, the same circuit until the staircase starts, stopped at the same instant. The same benches had passed the ramp at those corners before the CMFB, mdac and VOCM changes of this session, so the stop follows the path that the solver takes through the ramp rather than one element. A dump of the settle run's last time points shows stage a's comparator latches resolving, the OTA's cascode nodes and the CMFB gate line GC2 moving by about 0.1 V as the supply passes 0.74 V. Trials on the two failing decks, run to 300 ns (scratch runs): itl4 = 100, gmin = 1e-10 and maxord = 2 stop at the same instant; rshunt = 1e12 takes the model run through but stops the settle run later (164.8 ns); trtol = 3 takes one of the two through; trtol = 1 takes both through, but a settle run to 600 ns then needs 107 instead of 59 CPU seconds, and ngspice's option command after a stop at 250 ns did not bring the CPU back. That left the rows of the two runs on the pending list, and the planted model fault with them.
+
+**Cause and fix of the ramp stops.** ngspice's debug output (`set ngdebug`) on the failing settle deck shows every node of the solution NaN from the step after 129.559 ns on, and with itl4 = 2 the run stops at the same instant, so the solution goes wrong within the first two iterations of that step. ngspice's OSDI loader (its source, read for this) evaluates the kit's transistors at the previous iterate, where ngspice's built-in models predict from their stored state, so once a solution is NaN every retry at a smaller step starts from NaN, and the retries end below the minimum step. Which transistor first returned NaN was not found. A single run says little, because any change moves the solver's path, so each trial ran the two failing decks (settle at ss_cold, the model bench's pair at ff_cold) with the ramp at each of 190 to 209 ns, to 260 ns, 40 runs a trial (scratch runs):
+
+| Trial | Runs that stopped in the ramp | CPU a run |
+|---|---|---|
+| decks unchanged | 7 of 40 | 22 s |
+| every rppd an ideal resistor | 6 | |
+| no VDDA bond wire (the pin node was then named) | 5 | |
+| trtol = 1 | 4 | 27 s |
+| KLU (the same instants as unchanged) | 7 | 17 s |
+| the comparators' clocks held low until 220 ns | 3 (the other 29 stops at the hold's own edge) | |
+| a breakpoint every 1 ns during the ramp | 1 | 34 s |
+| a breakpoint every 0.5 ns during the ramp | 0 | 55 s |
+| a breakpoint every 0.2 ns during the ramp | 0 | 110 s |
+
+So the stops follow the step length across the regenerative decisions at low supply, not one element. Fix: the bench supply network (benches/supplies.inc) sets a breakpoint every 0.5 ns over the ramp and 20 ns after it, through a pulse source on a node of its own. It covers every bench's ramp but the start-up bench's 1 us and 10 ms ones.
 
 ## ota bench
 
