@@ -75,7 +75,7 @@ The plan was reviewed before design work by working concrete cases through it at
    * - D2
      - The memory bench stopped at ss_cold and the settle bench at ff_cold with "timestep too small" at a supply bond wire. Each of the ota, noise, startup and sampler decks wrote its own bond wire.
      - serious
-     - benches/supplies.inc holds the one network, with pads on their own pin's ground, 20 Ohm of package loss across each wire and a damped die-to-board path, and the on-chip decoupling has a series rppd. The remaining stops came from trtol = 20, which stepped across latch decisions. See the failure log.
+     - benches/supplies.inc holds the one network, with pads on their own pin's ground, 20 Ohm of package loss across each wire and a damped die-to-board path, and the on-chip decoupling has a series rppd. The remaining stops came from trtol = 20, which stepped across latch decisions, and later from 1 ns steps across latch decisions at low supply, after which the solution turned NaN; the network now sets a breakpoint every 0.5 ns through the ramp. See the failure log.
      - every bench at every corner in signoff run
    * - D3
      - The comparators on the OTA outputs decide away from their thresholds. conversion gave 45.3 dB at ff_cold with the flash's outer thresholds tens of mV from +-200 mV and stage b's near +-60 mV.
@@ -116,7 +116,7 @@ The plan was reviewed before design work by working concrete cases through it at
      - The model bench as first planned, 42 levels each with its own warm-up and a sampler rerun, takes about 36 minutes a corner.
      - serious
      - One warm-up, then one period a level, a 16-sample sampler run, and the runs side by side.
-     - model bench, transistor_cpu_minutes (17.5 to 21.7 CPU minutes over the five corners against the 8 planned, see the model notes and the failure log); open on the pending list
+     - model bench, transistor_cpu_minutes (23.4 to 24.9 CPU minutes over the five corners in the CI record against the 8 planned, see the model notes and the failure log); open on the pending list
    * - R13
      - At held levels the previous residue is a fixed multiple of the input, so a fit folds the memory coefficient into the gain.
      - minor

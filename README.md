@@ -17,40 +17,40 @@ The datasheet for an integrator is [doc/datasheet.md](doc/datasheet.md). Design 
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit c5aa5d3 (8 cores, empty HOME), which ran `signoff run signoff/pipe8.toml` and `signoff run signoff/stage_pair.toml` at the five locked corners. The View column says where each figure comes from: the schematic netlists, the drawn stage pair's extraction, or the real-number model fitted to the schematic at the same corner. Noise figures are estimates from .noise, because ngspice transient is noiseless. That run ended SIGNOFF PASS for the stage pair and SIGNOFF FAIL for the converter: two runs stopped with "timestep too small" in the bench supply ramp (settle at ss_cold, the model bench at ff_cold), which voided their rows there and left the planted model fault without a clean figure to compare; those rows now stand on the pending list, and the run on the commit that lists them is the one named in the closing note. The later commits change only the pending list, time-outs and documents.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 21de9c7 (8 cores, empty HOME), which ran `signoff run signoff/pipe8.toml` and `signoff run signoff/stage_pair.toml` at the five locked corners, and is called the CI record in the documents. The View column says where each figure comes from: the schematic netlists, the drawn stage pair's extraction, or the real-number model fitted to the schematic at the same corner. Noise figures are estimates from .noise, because ngspice transient is noiseless. That run ended SIGNOFF PASS for both configurations (the lock check was not applicable, because a clean clone has no shared lock folder beside it). The later commits change only documents, plots and time-outs.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Bench | View | State |
 |---|---|---|---|---|---|---|---|---|---|
 | conversion_tt, conversion: SNDR of the whole converter | at least 46 dB | 48.93 | 48.82 | 50.44 | 48.41 | 49.38 | conv | schematic, codes through the correction RTL | met |
 | power | at most 1.2 mW | 0.407 | | | | | conv | schematic | met |
-| memory_effect (converter configuration) | at most 0.1 LSB | 0.0123 | 0.0032 | 0.0069 | 0.0226 | 0.0227 | memory | schematic | met |
-| memory_effect (stage-pair configuration) | at most 0.1 LSB | 0.0083 | 0.0610 | 0.0087 | 0.0089 | 0.0071 | memory | extracted pair, four pairs | met |
+| memory_effect (converter configuration) | at most 0.1 LSB | 0.0125 | 0.0030 | 0.0069 | 0.0230 | 0.0227 | memory | schematic | met |
+| memory_effect (stage-pair configuration) | at most 0.1 LSB | 0.0082 | 0.0589 | 0.0087 | 0.0092 | 0.0071 | memory | extracted pair, four pairs | met |
 | ota_gain_a, ota_gain_b | at least 56 dB | 63.2, 63.2 | 63.7, 63.7 | 60.5, 60.4 | 64.3, 64.2 | 61.4, 61.4 | ota | schematic | met |
 | ota_pm_a, ota_pm_b | at least 60 deg | 87.1, 87.4 | 92.7, 93.1 | 88.2, 88.6 | 86.4, 86.7 | 83.7, 84.0 | ota | schematic | met |
 | cmfb_pm | at least 60 deg | 100.2 | 99.8 | 100.8 | 100.0 | 102.3 | ota | schematic | met |
-| ota_operating_point (project row) | at most 5 mV | 2.1 | 2.5 | 3.2 | 2.3 | 3.1 | ota | schematic | met |
-| settling (converter configuration) | at most 0.25 LSB | 0.0014 | no value | 0.0026 | 0.0007 | 0.0043 | settle | schematic | open: the ss_cold run stops in the supply ramp |
+| ota_operating_point (project row) | at most 5 mV | 2.1 | 2.4 | 3.2 | 2.3 | 3.1 | ota | schematic | met |
+| settling (converter configuration) | at most 0.25 LSB | 0.0014 | 0.0015 | 0.0026 | 0.0007 | 0.0043 | settle | schematic | met |
 | settling (stage-pair configuration) | at most 0.25 LSB | 0.0082 | 0.0203 | 0.0357 | 0.0028 | 0.0061 | settle | extracted pair | met |
-| sampler_thd | at most -60 dBc | -96.8 | -93.5 | -96.5 | -101.4 | -109.3 | sampler | schematic | met |
+| sampler_thd | at most -60 dBc | -95.8 | -92.8 | -96.5 | -99.3 | -110.9 | sampler | schematic | met |
 | comparator_offset, sigma of 30 samples | at most 15 mV | 11.4 | | | | | comparator | schematic | met |
-| stage_thresholds (project row) | at most 30 mV | 15.2 | 15.0 | 15.0 | no value | 15.3 | model (its thresholds run) | schematic | open at ff_cold, as sndr |
-| flash_thresholds (project row) | at most 20 mV | 6.6 | 15.6 | 9.3 | no value | 10.7 | model (its thresholds run) | schematic | open at ff_cold, as sndr |
+| stage_thresholds (project row) | at most 30 mV | 15.2 | 15.0 | 15.0 | 15.2 | 15.3 | model (its thresholds run) | schematic | met |
+| flash_thresholds (project row) | at most 20 mV | 6.6 | 15.6 | 9.3 | 17.5 | 10.7 | model (its thresholds run) | schematic | met |
 | noise, noise_margin (project row, at most 360 uV) | at most 400 uV | 253.6 | 232.4 | 292.8 | 219.3 | 289.0 | noise | schematic with the extraction's summing-node and output wiring | met |
 | startup, startup_slow_ramp | at most 5 us | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | startup | schematic | met |
 | transfer_step, 10 mismatch samples (project row) | at most 0.25 LSB | 0.049 to 0.221 | | | | | transfer | schematic | met |
-| sndr | at least 46 dB (stretch 48) | 48.60 | 48.51 | 48.31 | no value | 48.27 | model | model | open at ff_cold: the pair runs stop in the supply ramp |
-| sfdr | at least 54 dB | 67.51 | 67.20 | 64.44 | no value | 66.58 | model | model | open at ff_cold, as sndr |
-| model_agreement | at most 0.5 LSB | 0.0062 | 0.0090 | 0.0215 | no value | 0.0151 | model | model against schematic | open at ff_cold, as sndr |
-| dnl_stretch | at most 0.5 LSB (stretch) | 0.105 | 0.175 | 0.161 | no value | 0.201 | model | model | |
+| sndr | at least 46 dB (stretch 48) | 48.60 | 48.51 | 48.31 | 48.50 | 48.27 | model | model | met |
+| sfdr | at least 54 dB | 67.60 | 67.20 | 64.44 | 66.37 | 66.62 | model | model | met |
+| model_agreement | at most 0.5 LSB | 0.0062 | 0.0090 | 0.0215 | 0.0114 | 0.0148 | model | model against schematic | met |
+| dnl_stretch | at most 0.5 LSB (stretch) | 0.105 | 0.175 | 0.161 | 0.175 | 0.195 | model | model | met |
 | logic_bench, logic_reset | 0 | 0, 0 | | | | | logic | RTL in Icarus | met |
 | flow_violations | 0 | 0 | | | | | flow | stock OpenROAD flow | met |
 | setup and hold slack, slow and fast corners, 5 % derate | at least 0 ns | setup 44.28 slow, 44.42 fast; hold 0.87 slow, 0.07 fast (ns) | | | | | flow | routed netlist with parasitics | met |
 
-The drawn stage pair has zero DRC errors in the kit's deck and matches LVS (176,494 um2), and its merged extraction passes the pex check. The planted faults are rerun by the faults check of each configuration: in that run the layout fault (a comparator's precharge device on the wrong node) failed LVS, the mdac units at a quarter of their area lifted the noise estimate above its row, the even stages captured on rising CLK failed the logic bench, and the VOCM divider's upper resistor at a quarter of its length gave sndr_db 31.2 to 34.6 at all five corners; signoff did not count that last catch, because the clean sndr row had no value at ff_cold.
+The drawn stage pair has zero DRC errors in the kit's deck and matches LVS (176,494 um2), and its merged extraction passes the pex check. The planted faults are rerun by the faults check of each configuration, and all four were caught in that run: the layout fault (a comparator's precharge device on the wrong node) failed LVS, the mdac units at a quarter of their area lifted the noise estimate above its row, the even stages captured on rising CLK failed the logic bench, and the VOCM divider's upper resistor at a quarter of its length gave sndr_db 32.6 (tt), 34.4 (ss_cold), 31.2 (ss_hot), 33.5 (ff_cold) and 34.6 (ff_hot) against 46.
 
 Stage thresholds are found by bisection to within 15 mV, and the bench counts the far end of each bracket, so stage_thresholds reads 15 mV wherever the thresholds sit within a bracket of +-100 mV. The whole-converter record has 64 points, 31 cycles, -1 dBFS at 4.84 MHz, and its codes come from the timed raw decisions replayed through `rtl/pipe8_logic.sv`. The crossed corners (slow devices at high supply, fast devices at low supply, and each with the other kind of passives) were run outside CI, and `doc/crossed_corners.md` gives their figures.
 
-What is not met, and why, stands in `signoff/pending`, which CI prints. In short: two runs stop with "timestep too small" in the bench supply ramp, before the clock starts (settle at ss_cold, the model bench's pair runs at ff_cold), so their rows have no value at that corner; the converter's benches still simulate the pair's schematic, because on the extraction they take 1.3 to 1.5 times as long; and the conv and model benches exceed their CPU plan.
+What is not met, and why, stands in `signoff/pending`, which CI prints. Every signoff item passes; the rows there are the project's own. In short: at the crossed corner ss_cold_high the flash's outer thresholds miss their 20 mV and stage b's thresholds were not resolved by the bench (crossed corners, outside CI); the converter's benches still simulate the pair's schematic, because on the extraction they take 1.3 to 1.5 times as long; and the conv and model benches exceed their CPU plan. The bench supply network sets a breakpoint every 0.5 ns through the supply ramp, because without it runs stopped there now and then (failure log, bench supply ramp).
 
 ![Stage-pair outputs](doc/conv_handover.png)
 
@@ -62,22 +62,22 @@ Each ngspice run uses one thread. The minutes below come from the same CI run, b
 
 | Bench | Runs | Minutes a run | Time-out |
 |---|---|---|---|
-| conv | 5 corners | 40.6 to 45.2 | 115 |
-| transfer | 10 samples at tt | 10.7 to 16.2 | 41 |
-| model | 5 corners, and 5 for the planted model fault | 13.2 to 13.8 (19.4 to 20.6 CPU minutes in four ngspice runs side by side) | 55 |
-| settle of the drawn pair (stage-pair configuration) | 5 corners | 8.9 to 10.1 | 26 |
-| memory of the drawn pair (stage-pair configuration) | 5 corners | 6.5 to 11.0 | 30 |
-| memory | 5 corners | 5.6 to 7.3 | 19 |
-| sampler | 5 corners | 5.3 to 6.0 | 18 |
-| flow | once | 5.5 | 14 |
-| ota | 5 corners | 3.0 to 5.4 | 14 |
-| settle | 5 corners | 2.5 to 2.9 | 10 |
-| comparator | 30 samples at tt | 0.9 to 1.6 | 4 |
-| noise | 5 corners, and 5 for the planted circuit fault | 0.2 to 0.4 | 3 |
-| startup | 5 corners | 0.2 to 0.3 | 2 |
-| logic | once | 0.2 | 2 |
+| conv | 5 corners | 46.1 to 49.4 | 124 |
+| transfer | 10 samples at tt | 11.5 to 21.3 | 54 |
+| model | 5 corners, and 5 for the planted model fault | 18.3 to 18.8 (23.4 to 24.9 CPU minutes in four ngspice runs side by side) | 60 |
+| settle of the drawn pair (stage-pair configuration) | 5 corners | 10.5 to 11.5 | 30 |
+| memory of the drawn pair (stage-pair configuration) | 5 corners | 7.5 to 13.0 | 33 |
+| memory | 5 corners | 6.7 to 8.3 | 22 |
+| sampler | 5 corners | 6.3 to 7.1 | 19 |
+| flow | once | 6.2 | 16 |
+| ota | 5 corners | 4.5 to 6.6 | 17 |
+| settle | 5 corners | 4.1 to 4.4 | 15 |
+| comparator | 30 samples at tt | 1.0 to 2.8 | 7 |
+| noise | 5 corners, and 5 for the planted circuit fault | 0.2 to 0.5 | 3 |
+| startup | 5 corners | 0.4 to 0.5 | 3 |
+| logic | once | 0.3 | 2 |
 
-The whole run took 99 minutes on 8 cores: the converter's spec check 70 minutes, its planted faults 28 minutes after it, and the stage pair's configuration alongside. The conv bench (41 to 45 minutes a corner against the 12 planned) and the model bench (about 20 CPU minutes a corner against 8) miss their plan, and both stand on the pending list.
+The whole run took 109 minutes on 8 cores, close to CI's 120: the converter's spec check 85 minutes, its planted faults 23 minutes after it, and the stage pair's configuration (19 minutes) alongside. Against the CI run of 73d583d, which had no supply-ramp step guard and took 84 minutes (its model bench at ff_cold stopped early), most runs took 1 to 2.5 minutes longer and each conv run 4 to 6. The conv bench (46 to 49 minutes a corner against the 12 planned) and the model bench (about 24 CPU minutes a corner against 8) miss their plan, and both stand on the pending list.
 
 ## Use
 

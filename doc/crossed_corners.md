@@ -50,4 +50,4 @@ The CMFB boost capacitors, the mdac's unit instances, VOCM at 0.529 VDD and the 
 The settle bench now runs through the ramp at ss_passives_fast. Two cases still miss at ss_cold_high, and both stand on the pending list:
 
 - The flash's outer thresholds read +170.0 and -168.1 mV, so VOCM at 0.529 VDD moved them inward here by more than the 20 mV limit allows, where the locked corners needed it.
-- Stage b's two comparators decided alike at every level of the run: high at +84.8 mV and above, low at -84.8 mV and below. So both thresholds lie within 84.8 mV of zero, more than 15 mV inside their nominal +-100 mV, and they may lie close together. One explanation, not checked: stage b's inputs sit at VOCM, which follows the supply (0.667 V here), while the ladder taps on the reference pair do not, so at slow devices and cold the reference pair may have much less gain than the signal pair. The bench's fixed search plan put no further level between those two, so it reports the midpoint (0 mV) with a 170 mV bracket, and the figure of 184.8 mV is a bound, not a measurement. Stage a's comparators, on the same ladder taps, read +-92.5 mV.
+- Stage b's two comparators decided alike at every level of the run: high at +84.8 mV and above, low at -84.8 mV and below. So both thresholds lie within 84.8 mV of zero, more than 15 mV inside their nominal +-100 mV, and they may lie close together. Stage b's inputs sit at VOCM, which follows the supply (0.667 V here), while the ladder taps on the reference pair do not. A scratch run of one comparator alone at ss_cold_high, with ideal references of 0.65 and 0.55 V, inputs at a common mode of 0.667 V and one strobe, decided low at 80 mV and high at 81 mV, about 19.5 mV inside 100 mV, and at or above 100 mV at a common mode of 0.6 V. So the threshold inside the pair may well lie within the 30 mV limit, but the bench's search did not measure it, and the ladder's kick and the pair's clock edges, which the single comparator lacks, are not in that figure. The bench's fixed search plan put no further level between those two, so it reports the midpoint (0 mV) with a 170 mV bracket, and the figure of 184.8 mV is a bound, not a measurement. Stage a's comparators, on the same ladder taps, read +-92.5 mV.

@@ -46,32 +46,32 @@ Release RST_N once the supplies and CLK are stable. The analog needs about 1.5 u
 
 ## Performance
 
-Every figure comes from one CI run (`.ci/run` on a clean clone of commit c5aa5d3). The View column names the netlist behind it: the schematic netlists of the blocks, the drawn stage pair's extraction, or the real-number model fitted at that corner to the schematic transistors. Noise figures are estimates from .noise, because the transient simulator is noiseless. "No value" marks a run that stopped with "timestep too small" in the bench supply ramp, before the clock started; those rows stand on the project's pending list.
+Every figure comes from one CI run (`.ci/run` on a clean clone of commit 21de9c7), which ended SIGNOFF PASS for the converter and for the drawn stage pair. The View column names the netlist behind it: the schematic netlists of the blocks, the drawn stage pair's extraction, or the real-number model fitted at that corner to the schematic transistors. Noise figures are estimates from .noise, because the transient simulator is noiseless.
 
 | Parameter | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | View |
 |---|---|---|---|---|---|---|---|
 | SNDR, 64-point record, -1 dBFS at 4.84 MHz (dB) | at least 46 | 48.93 | 48.82 | 50.44 | 48.41 | 49.38 | schematic, whole converter, codes through the RTL |
-| SNDR, 4096-point record near Nyquist (dB) | at least 46, stretch 48 | 48.60 | 48.51 | 48.31 | no value | 48.27 | model |
-| SFDR, same record (dB) | at least 54 | 67.51 | 67.20 | 64.44 | no value | 66.58 | model |
-| DNL, code density 0.5 dB over full scale (LSB) | stretch, at most 0.5 | 0.105 | 0.175 | 0.161 | no value | 0.201 | model |
-| INL, end point (LSB) | | 0.169 | 0.259 | 0.267 | no value | 0.219 | model |
-| Model against transistors on the stage-pair transfer (LSB) | at most 0.5 | 0.0062 | 0.0090 | 0.0215 | no value | 0.0151 | model and schematic |
+| SNDR, 4096-point record near Nyquist (dB) | at least 46, stretch 48 | 48.60 | 48.51 | 48.31 | 48.50 | 48.27 | model |
+| SFDR, same record (dB) | at least 54 | 67.60 | 67.20 | 64.44 | 66.37 | 66.62 | model |
+| DNL, code density 0.5 dB over full scale (LSB) | stretch, at most 0.5 | 0.105 | 0.175 | 0.161 | 0.175 | 0.195 | model |
+| INL, end point (LSB) | | 0.169 | 0.259 | 0.266 | 0.165 | 0.219 | model |
+| Model against transistors on the stage-pair transfer (LSB) | at most 0.5 | 0.0062 | 0.0090 | 0.0215 | 0.0114 | 0.0148 | model and schematic |
 | Input-referred noise (uV rms, estimate) | at most 400 | 253.6 | 232.4 | 292.8 | 219.3 | 289.0 | schematic with the extraction's wiring |
-| Memory effect, full-scale step into the next residue (LSB) | at most 0.1 | 0.0123 | 0.0032 | 0.0069 | 0.0226 | 0.0227 | schematic |
-| Memory effect, four drawn pairs (LSB) | at most 0.1 | 0.0083 | 0.0610 | 0.0087 | 0.0089 | 0.0071 | extracted pair |
-| Residue settling in 45 ns (LSB) | at most 0.25 | 0.0014 | no value | 0.0026 | 0.0007 | 0.0043 | schematic |
+| Memory effect, full-scale step into the next residue (LSB) | at most 0.1 | 0.0125 | 0.0030 | 0.0069 | 0.0230 | 0.0227 | schematic |
+| Memory effect, four drawn pairs (LSB) | at most 0.1 | 0.0082 | 0.0589 | 0.0087 | 0.0092 | 0.0071 | extracted pair |
+| Residue settling in 45 ns (LSB) | at most 0.25 | 0.0014 | 0.0015 | 0.0026 | 0.0007 | 0.0043 | schematic |
 | Residue settling in 45 ns (LSB) | at most 0.25 | 0.0082 | 0.0203 | 0.0357 | 0.0028 | 0.0061 | extracted pair |
 | Capacitor step at the stage thresholds, 10 mismatch samples (LSB) | project limit 0.25 | 0.049 to 0.221 | | | | | schematic |
 | OTA DC gain, pairs A and B (dB) | at least 56 | 63.2 | 63.7 | 60.4 | 64.2 | 61.4 | schematic |
 | OTA phase margin, pairs A and B (deg) | at least 60 | 87.1 | 92.7 | 88.2 | 86.4 | 83.7 | schematic |
 | CMFB phase margin (deg) | at least 60 | 100.2 | 99.8 | 100.8 | 100.0 | 102.3 | schematic |
-| Sampler THD at 4.9 MHz, 128 points (dBc) | at most -60 | -96.8 | -93.5 | -96.5 | -101.4 | -109.3 | schematic |
+| Sampler THD at 4.9 MHz, 128 points (dBc) | at most -60 | -95.8 | -92.8 | -96.5 | -99.3 | -110.9 | schematic |
 | Comparator offset, sigma of 30 samples (mV) | at most 15 | 11.4 | | | | | schematic |
-| Flash outer thresholds, distance from +-200 mV with the search bracket (mV) | project limit 20 | 6.6 | 15.6 | 9.3 | no value | 10.7 | schematic |
+| Flash outer thresholds, distance from +-200 mV with the search bracket (mV) | project limit 20 | 6.6 | 15.6 | 9.3 | 17.5 | 10.7 | schematic |
 | Bias start-up from a 1 us and a 10 ms supply ramp (us) | at most 5 | 0 | 0 | 0 | 0 | 0 | schematic |
 | Power at 10 MS/s (mW) | at most 1.2 (at tt) | 0.407 | | | | | schematic, conv bench |
 
-The flash thresholds at ff_cold read 17.5 mV in a scratch run of the thresholds bench on the same circuits. The converter's own benches simulate the pair's schematic; the drawn pair's extraction is judged for settling and memory in its own configuration (see "Stage pair layout").
+The converter's own benches simulate the pair's schematic; the drawn pair's extraction is judged for settling and memory in its own configuration (see "Stage pair layout").
 
 ## Power
 

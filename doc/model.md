@@ -84,31 +84,31 @@ The plots come from the model bench at tt on the schematic netlists in the CI re
 
 ## Results
 
-Every figure below comes from the model bench on the schematic netlists in the CI record (`.ci/run` on a clean clone of commit c5aa5d3), four ngspice runs side by side at each corner while the rest of the sign-off shared the machine. At ff_cold the pair runs stopped with "timestep too small" in the bench supply ramp, 92.3 ns in, so that corner has no figures (pending list). The memory bench column is the converter configuration's memory row of the same run.
+Every figure below comes from the model bench on the schematic netlists in the CI record (`.ci/run` on a clean clone of commit 21de9c7), four ngspice runs side by side at each corner while the rest of the sign-off shared the machine. The memory bench column is the converter configuration's memory row of the same run.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| sndr_db | at least 46 (stretch 48) | 48.60 | 48.51 | 48.31 | no value | 48.27 |
-| sfdr_db | at least 54 | 67.51 | 67.20 | 64.44 | no value | 66.58 |
-| transfer_error_lsb | at most 0.5 | 0.0062 | 0.0090 | 0.0215 | no value | 0.0151 |
-| dnl_lsb | stretch, at most 0.5 | 0.105 | 0.175 | 0.161 | no value | 0.201 |
-| inl_lsb | | 0.169 | 0.259 | 0.267 | no value | 0.219 |
-| threshold_error_mv | | 0.07 | 0.19 | 0.22 | no value | 0.16 |
-| gain_a, gain_b | | 1.9968, 1.9967 | 1.9969, 1.9968 | 1.9954, 1.9950 | no value | 1.9957, 1.9957 |
-| dac_step_a, dac_step_b (V) | | 0.39926, 0.39931 | 0.39936, 0.39934 | 0.39902, 0.39899 | no value | 0.39895, 0.39909 |
-| memory_coefficient | | 6.9e-5 | 3.7e-6 | 3.1e-5 | no value | 1.6e-4 |
-| memory_shift_lsb | | 0.0097 | 0.0005 | 0.0044 | no value | 0.0225 |
-| memory bench shift_lsb | at most 0.1 | 0.0123 | 0.0032 | 0.0069 | 0.0226 | 0.0227 |
-| sampler_gain, sampler_cubic (1/V^2) | | 0.9884, -1.2e-4 | 0.9881, -1.4e-4 | 0.9897, -4.2e-4 | no value | 0.9863, 2.9e-5 |
-| noise_uv (estimate) | | 254 | 234 | 294 | no value | 289 |
-| transistor CPU minutes | 8 planned | 20.2 | 20.6 | 19.4 | no value | 19.4 |
-| wall minutes | | 13.8 | 13.9 | 13.2 | no value | 13.6 |
+| sndr_db | at least 46 (stretch 48) | 48.60 | 48.51 | 48.31 | 48.50 | 48.27 |
+| sfdr_db | at least 54 | 67.60 | 67.20 | 64.44 | 66.37 | 66.62 |
+| transfer_error_lsb | at most 0.5 | 0.0062 | 0.0090 | 0.0215 | 0.0114 | 0.0148 |
+| dnl_lsb | stretch, at most 0.5 | 0.105 | 0.175 | 0.161 | 0.175 | 0.195 |
+| inl_lsb | | 0.169 | 0.259 | 0.266 | 0.165 | 0.219 |
+| threshold_error_mv | | 0.07 | 0.19 | 0.22 | 0.00 | 0.16 |
+| gain_a, gain_b | | 1.9968, 1.9967 | 1.9969, 1.9968 | 1.9954, 1.9950 | 1.9975, 1.9974 | 1.9957, 1.9957 |
+| dac_step_a, dac_step_b (V) | | 0.39926, 0.39931 | 0.39936, 0.39934 | 0.39902, 0.39899 | 0.39930, 0.39941 | 0.39895, 0.39909 |
+| memory_coefficient | | 6.9e-5 | 3.7e-6 | 3.1e-5 | 1.5e-4 | 1.6e-4 |
+| memory_shift_lsb | | 0.0097 | 0.0005 | 0.0044 | 0.0219 | 0.0225 |
+| memory bench shift_lsb | at most 0.1 | 0.0125 | 0.0030 | 0.0069 | 0.0230 | 0.0227 |
+| sampler_gain, sampler_cubic (1/V^2) | | 0.9883, -1.1e-4 | 0.9882, -1.8e-4 | 0.9897, -4.0e-4 | 0.9864, 1.8e-4 | 0.9863, 1.2e-4 |
+| noise_uv (estimate) | | 254 | 234 | 294 | 220 | 289 |
+| transistor CPU minutes | 8 planned | 24.1 | 24.9 | 23.4 | 24.8 | 24.2 |
+| wall minutes | | 18.5 | 18.8 | 18.6 | 18.6 | 18.3 |
 
-The CPU is that of the ngspice runs, measured by `/usr/bin/time` inside the bench: the two pair halves take 6.2 to 6.8 minutes each, the thresholds run 4.8 to 5.2, the sampler run 1.6 to 1.7 and the noise run about 0.25. Icarus and the Tcl fit add about 0.2 minutes. This is more than twice the 8 minutes planned, and the failure log has the reasons. Alone on the machine a corner takes about 6.6 minutes of wall time (scratch run at tt).
+The CPU is that of the ngspice runs, measured by `/usr/bin/time` inside the bench: the two pair halves take 7.4 to 8.4 minutes each, the thresholds run 5.9 to 6.3, the sampler run 1.8 to 2.0 and the noise run about 0.2. Icarus and the Tcl fit add about 0.2 minutes. This is three times the 8 minutes planned, and the failure log has the reasons. Against the CI record of c5aa5d3 (19.4 to 20.6 CPU minutes, 13.2 to 13.9 of wall time) each pair half takes 1.2 to 1.6 minutes more and the thresholds run about 1.1 more. The bench supply network's step guard accounts for about 0.55 of that a run (scratch runs of the settle and pair decks to 260 ns, 55 against 22 CPU seconds; failure log, bench supply ramp); the rest was not traced.
 
-The memory coefficient follows the memory bench closely. memory_shift_lsb is the shift that the fitted m predicts for the memory bench's full-scale pair, and it lies within 0.003 LSB of that bench's figure at every corner with a value (ff_hot 0.0225 against 0.0227).
+The memory coefficient follows the memory bench closely. memory_shift_lsb is the shift that the fitted m predicts for the memory bench's full-scale pair, and it lies within 0.003 LSB of that bench's figure at every corner (ff_cold 0.0219 against 0.0230).
 
-The planted fault `vocm_divider_resistor` (tests/faults) draws the upper resistor of the bias block's VOCM divider at a quarter of its length, so the divider gives 0.98 V instead of 0.635 V. In the CI record the faults check's reruns of the model bench gave sndr_db 32.6 (tt), 34.4 (ss_cold), 31.2 (ss_hot), 33.5 (ff_cold) and 34.6 (ff_hot) against 46; signoff did not count the catch, because the clean run had no sndr at ff_cold. Scratch runs of the same fault on the divider before VOCM moved to 0.529 VDD (110 of 440 um) gave sfdr_db 36.9 to 40.8 and transfer_error_lsb 1.12 to 1.46, with stage-a gains of 1.915 to 1.973: the outputs swing into the top of their range and the transfer compresses. The first model fault, the bias core resistor at a quarter of its length (sixteen times the core current), gave 23.7 to 30.2 dB at tt and ss_cold, but its ff_cold and ss_hot runs stopped with "timestep too small" in the bench supply network, and signoff counts a run that gives no value as no catch (CI record of the previous session), so it was replaced.
+The planted fault `vocm_divider_resistor` (tests/faults) draws the upper resistor of the bias block's VOCM divider at a quarter of its length, so the divider gives 0.98 V instead of 0.635 V. In the CI record the faults check's reruns of the model bench gave sndr_db 32.6 (tt), 34.4 (ss_cold), 31.2 (ss_hot), 33.5 (ff_cold) and 34.6 (ff_hot) against 46, and signoff counted the catch. Scratch runs of the same fault on the divider before VOCM moved to 0.529 VDD (110 of 440 um) gave sfdr_db 36.9 to 40.8 and transfer_error_lsb 1.12 to 1.46, with stage-a gains of 1.915 to 1.973: the outputs swing into the top of their range and the transfer compresses. The first model fault, the bias core resistor at a quarter of its length (sixteen times the core current), gave 23.7 to 30.2 dB at tt and ss_cold, but its ff_cold and ss_hot runs stopped with "timestep too small" in the bench supply network, and signoff counts a run that gives no value as no catch (CI record of the previous session), so it was replaced.
 
 ## Not modelled
 

@@ -37,7 +37,7 @@ The summing nodes are the top plates. Each half's top plates are strapped by one
 
 ## Results
 
-The figures below come from the extracted layout of the final scripts, the OTA and CMFB drawn by `ota_cmfb` with its compacted boosters and 150 fF boost capacitors (see "ota_cmfb layout"), in the CI record: one run of `.ci/run` on a clean clone of commit c5aa5d3, whose `signoff run signoff/stage_pair.toml` ended SIGNOFF PASS. The benches simulate the extraction with each transistor's fingers merged back into one device (`make extracted`, `scripts/merge_fingers.tcl`), which gives the schematic's 368 transistors instead of 632.
+The figures below come from the extracted layout of the final scripts, the OTA and CMFB drawn by `ota_cmfb` with its compacted boosters and 150 fF boost capacitors (see "ota_cmfb layout"), in the CI record: one run of `.ci/run` on a clean clone of commit 21de9c7, whose `signoff run signoff/stage_pair.toml` ended SIGNOFF PASS. The benches simulate the extraction with each transistor's fingers merged back into one device (`make extracted`, `scripts/merge_fingers.tcl`), which gives the schematic's 368 transistors instead of 632.
 
 | Check | tt | ss_cold | ss_hot | ff_cold | ff_hot | Limit |
 |---|---|---|---|---|---|---|
@@ -46,9 +46,9 @@ The figures below come from the extracted layout of the final scripts, the OTA a
 | pex, the merged extraction against the schematic | pass | | | | | |
 | Area (um2) | 176,494 | | | | | |
 | Settling, extracted (LSB) | 0.0082 | 0.0203 | 0.0357 | 0.0028 | 0.0061 | at most 0.25 |
-| Memory effect, four extracted pairs with their flashes (LSB) | 0.0083 | 0.0610 | 0.0087 | 0.0089 | 0.0071 | at most 0.1 |
+| Memory effect, four extracted pairs with their flashes (LSB) | 0.0082 | 0.0589 | 0.0087 | 0.0092 | 0.0071 | at most 0.1 |
 
-The settle bench on the schematic of the same pair, in the converter's configuration of the same run, gives 0.0014 to 0.0044 LSB, and the memory bench 0.0038 to 0.0230 LSB (README). The extraction's memory figure at ss_cold, 0.061 LSB against 0.0038 on the schematic, is the largest difference between the two views; it was not investigated further.
+The settle bench on the schematic of the same pair, in the converter's configuration of the same run, gives 0.0007 to 0.0043 LSB, and the memory bench 0.0030 to 0.0230 LSB (README). The extraction's memory figure at ss_cold, 0.059 LSB against 0.0030 on the schematic, is the largest difference between the two views; it was not investigated further.
 
 Each subcell was also checked alone (DRC and LVS against its own subcircuit) before the next one was drawn: boot_switch (1261 um2), comparator (3174 um2), mdac (4815 um2) and the gating row (1385 um2) all gave 0 DRC errors and an LVS match. A single 5.75 um cap_cmim unit was checked the same way before the arrays were built.
 
