@@ -50,7 +50,7 @@ The drawn stage pair has zero DRC errors in the kit's deck and matches LVS (176,
 
 Stage thresholds are found by bisection to within 15 mV, and the bench counts the far end of each bracket, so stage_thresholds reads 15 mV wherever the thresholds sit within a bracket of +-100 mV. The whole-converter record has 64 points, 31 cycles, -1 dBFS at 4.84 MHz, and its codes come from the timed raw decisions replayed through `rtl/pipe8_logic.sv`. The crossed corners (slow devices at high supply, fast devices at low supply, and each with the other kind of passives) were run outside CI, and `doc/crossed_corners.md` gives their figures.
 
-What is not met, and why, stands in `signoff/pending`, which CI prints. Every signoff item passes; the rows there are the project's own. In short: at the crossed corner ss_cold_high the flash's outer thresholds miss their 20 mV and stage b's thresholds were not resolved by the bench (crossed corners, outside CI); the converter's benches still simulate the pair's schematic, because on the extraction they take 1.3 to 1.5 times as long; and the conv and model benches exceed their CPU plan. The bench supply network sets a breakpoint every 0.5 ns through the supply ramp, because without it runs stopped there now and then (failure log, bench supply ramp).
+What is not met, and why, stands in `signoff/pending`, which CI prints. Every signoff item passes; the rows there are the project's own. In short: at the crossed corner ss_cold_high (slow devices, cold, high supply; outside CI) the flash's outer thresholds miss their 20 mV; the converter's benches still simulate the pair's schematic, because on the extraction they take 1.3 to 1.5 times as long; and the conv and model benches exceed their CPU plan. The bench supply network sets a breakpoint every 0.5 ns through the supply ramp, because without it runs stopped there now and then (failure log, bench supply ramp).
 
 ![Stage-pair outputs](doc/conv_handover.png)
 

@@ -44,10 +44,10 @@ The CMFB boost capacitors, the mdac's unit instances, VOCM at 0.529 VDD and the 
 | Bench | Figure | ss_cold_high | ff_hot_low | ss_passives_fast | ff_passives_slow | Limit |
 |---|---|---|---|---|---|---|
 | settle | error_lsb | 0.0016 | 0.0049 | 0.0010 | 0.0060 | at most 0.25 |
-| thresholds | stage_error_mv | 184.8 (see below) | 15.0 | 15.0 | 15.2 | at most 30 |
+| thresholds | stage_error_mv | 19.0 (see below) | 15.0 | 15.0 | 15.2 | at most 30 |
 | | flash_error_mv | 33.7 | 9.2 | 14.8 | 12.5 | at most 20 |
 
-The settle bench now runs through the ramp at ss_passives_fast. Two cases still miss at ss_cold_high, and both stand on the pending list:
+The settle bench now runs through the ramp at ss_passives_fast. At ss_cold_high the flash still misses (pending list), and stage b's thresholds needed a longer search:
 
 - The flash's outer thresholds read +170.0 and -168.1 mV, so VOCM at 0.529 VDD moved them inward here by more than the 20 mV limit allows, where the locked corners needed it.
-- Stage b's two comparators decided alike at every level of the run: high at +84.8 mV and above, low at -84.8 mV and below. So both thresholds lie within 84.8 mV of zero, more than 15 mV inside their nominal +-100 mV, and they may lie close together. Stage b's inputs sit at VOCM, which follows the supply (0.667 V here), while the ladder taps on the reference pair do not. A scratch run of one comparator alone at ss_cold_high, with ideal references of 0.65 and 0.55 V, inputs at a common mode of 0.667 V and one strobe, decided low at 80 mV and high at 81 mV, about 19.5 mV inside 100 mV, and at or above 100 mV at a common mode of 0.6 V. So the threshold inside the pair may well lie within the 30 mV limit, but the bench's search did not measure it, and the ladder's kick and the pair's clock edges, which the single comparator lacks, are not in that figure. The bench's fixed search plan put no further level between those two, so it reports the midpoint (0 mV) with a 170 mV bracket, and the figure of 184.8 mV is a bound, not a measurement. Stage a's comparators, on the same ladder taps, read +-92.5 mV.
+- Stage b's two comparators decided alike at every level of the bench's run: high at +84.8 mV and above, low at -84.8 mV and below. The bench's fixed search plan gives each stage-b comparator two levels, and here both fell outside the thresholds, so it reported the midpoint (0 mV) with a 170 mV bracket, a stage_error_mv of 184.8 that bounds nothing useful. The same deck with two more stage-b levels (count 20, scratch run of the run folder's deck) found +82.9 and -82.9 mV within 3.9 mV brackets, a stage_error_mv of 19.0 against 30, which the table gives. Stage b's inputs sit at VOCM, which follows the supply (0.667 V here), while the ladder taps on the reference pair do not, so its thresholds shrink at high supply: a scratch run of one comparator alone at this corner, with ideal references of 0.65 and 0.55 V, inputs at a common mode of 0.667 V and one strobe, switched between 80 and 81 mV, and at or above 100 mV at a common mode of 0.6 V. Stage a's comparators, at a 0.6 V common mode, read +-92.5 mV. The bench keeps its 16 levels, because four more would add about a CPU minute to every corner of the model bench in CI.

@@ -110,6 +110,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 | a breakpoint every 1 ns during the ramp | 1 | 34 s |
 | a breakpoint every 0.5 ns during the ramp | 0 | 55 s |
 | a breakpoint every 0.2 ns during the ramp | 0 | 110 s |
+| a breakpoint every 0.5 ns from 0.3 of the ramp to 10 ns after it (after the CI record, not adopted) | 0 | 48 s |
 
 So the stops follow the step length across the regenerative decisions at low supply, not one element. Fix: the bench supply network (benches/supplies.inc) sets a breakpoint every 0.5 ns over the ramp and 20 ns after it, through a pulse source on a node of its own. It covers every bench's ramp but the start-up bench's 1 us and 10 ms ones. In the CI record of 21de9c7 every run came through its ramp at every corner, and both configurations ended SIGNOFF PASS; the guard made most runs 1 to 2.5 minutes longer under CI load and each conv run 4 to 6, and the whole CI run took 109 of its 120 minutes (pending list, ci_time).
 
