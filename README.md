@@ -17,7 +17,7 @@ The datasheet for an integrator is [doc/datasheet.md](doc/datasheet.md). Design 
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 21de9c7 (8 cores, empty HOME), which ran `signoff run signoff/pipe8.toml` and `signoff run signoff/stage_pair.toml` at the five locked corners, and is called the CI record in the documents. The View column says where each figure comes from: the schematic netlists, the drawn stage pair's extraction, or the real-number model fitted to the schematic at the same corner. Noise figures are estimates from .noise, because ngspice transient is noiseless. That run ended SIGNOFF PASS for both configurations (the lock check was not applicable, because a clean clone has no shared lock folder beside it). The later commits change only documents, plots and time-outs.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 21de9c7 (8 cores, empty HOME), which ran `signoff run signoff/pipe8.toml` and `signoff run signoff/stage_pair.toml` at the five locked corners, and is called the CI record in the documents. The View column says where each figure comes from: the schematic netlists, the drawn stage pair's extraction, or the real-number model fitted to the schematic at the same corner. Noise figures are estimates from .noise, because ngspice transient is noiseless. That run ended SIGNOFF PASS for both configurations (the lock check was not applicable, because a clean clone has no shared lock folder beside it). The later commits change only documents, plots, the pending list and time-outs.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Bench | View | State |
 |---|---|---|---|---|---|---|---|---|---|
