@@ -114,7 +114,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 So the stops follow the step length across the regenerative decisions at low supply, not one element. Fix: the bench supply network (benches/supplies.inc) sets a breakpoint every 0.5 ns over the ramp and 20 ns after it, through a pulse source on a node of its own. It covers every bench's ramp but the start-up bench's 1 us and 10 ms ones. In the CI record of 21de9c7 every run came through its ramp at every corner, and both configurations ended SIGNOFF PASS; the guard made most runs 1 to 2.5 minutes longer under CI load and each conv run 4 to 6, and the whole CI run took 109 of its 120 minutes (pending list, ci_time).
 
-**CI close to its 120 minutes.** The CI record of 21de9c7 took 109 minutes, against 84 for the run of 73d583d. Two cuts were tried after it in scratch runs and not adopted. The step guard from 0.3 of the ramp on instead of from zero kept the 40 sweep runs clean but saved only 7 of its 33 CPU seconds a run (table above). KLU for every deck gave the CI record's figures at tt to four or more digits (settle 0.001424 LSB, memory 0.012513, OTA gain 63.198 dB, sampler -95.757 dBc, start-up 0), and on the 40 sweep decks run to 260 ns it took 19 % less CPU (17.5 against 21.7 s, the same instants of stop); but the noise bench and the model bench's noise run stopped with "singular matrix" at a PSP noise node, so KLU could serve only the transient decks, and that was not run at every corner. Not fixed: the row stands on the pending list.
+**CI close to its 120 minutes.** The CI record of 21de9c7 took 109 minutes, against 84 for the run of 73d583d. Two cuts were tried after it in scratch runs and not adopted. The step guard from 0.3 of the ramp on instead of from zero kept the 40 sweep runs clean but saved only 7 of its 33 CPU seconds a run (table above). KLU for every deck gave the CI record's figures at tt to four or more digits (settle 0.001424 LSB, memory 0.012513, OTA gain 63.198 dB, sampler -95.757 dBc, start-up 0), and on the 40 sweep decks run to 260 ns it took 19 % less CPU (17.5 against 21.7 s, the same instants of stop); but the noise bench and the model bench's noise run stopped with "singular matrix" at a PSP noise node, so KLU could serve only the transient decks, and that was not run at every corner. A conv run at tt with KLU took 39 minutes, mostly alone on the machine, and gave the CI record's SNDR and power (48.933 dB, 0.4073 mW); the CI record's conv runs took 46 to 49 minutes under full load, so the gain there is not yet measured on equal terms. Not fixed: the row stands on the pending list.
 
 ## ota bench
 
