@@ -49,5 +49,5 @@ The CMFB boost capacitors, the mdac's unit instances, VOCM at 0.529 VDD and the 
 
 The settle bench now runs through the ramp at ss_passives_fast. At ss_cold_high the flash still misses (pending list), and stage b's thresholds needed a longer search:
 
-- The flash's outer thresholds read +170.0 and -168.1 mV, so VOCM at 0.529 VDD moved them inward here by more than the 20 mV limit allows, where the locked corners needed it.
+- The flash's outer thresholds read +170.0 and -168.1 mV, 30 and 32 mV inside +-200 mV. Before VOCM went to 0.529 VDD they read +176 and -175 mV here, so that change, which the locked corners needed, moved them about 6 mV further in at this crossing.
 - Stage b's two comparators decided alike at every level of the bench's run: high at +84.8 mV and above, low at -84.8 mV and below. The bench's fixed search plan gives each stage-b comparator two levels, and here both fell outside the thresholds, so it reported the midpoint (0 mV) with a 170 mV bracket, a stage_error_mv of 184.8 that bounds nothing useful. The same deck with two more stage-b levels (count 20, scratch run of the run folder's deck) found +82.9 and -82.9 mV within 3.9 mV brackets, a stage_error_mv of 19.0 against 30, which the table gives. Stage b's inputs sit at VOCM, which follows the supply (0.667 V here), while the ladder taps on the reference pair do not, so its thresholds shrink at high supply: a scratch run of one comparator alone at this corner, with ideal references of 0.65 and 0.55 V, inputs at a common mode of 0.667 V and one strobe, switched between 80 and 81 mV, and at or above 100 mV at a common mode of 0.6 V. Stage a's comparators, at a 0.6 V common mode, read +-92.5 mV. The bench keeps its 16 levels, because four more would add about a CPU minute to every corner of the model bench in CI.
