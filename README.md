@@ -21,7 +21,7 @@ Every figure below comes from one run of `.ci/run` on a clean clone of commit 21
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Bench | View | State |
 |---|---|---|---|---|---|---|---|---|---|
-| conversion_tt, conversion: SNDR of the whole converter | at least 46 dB | 48.93 | 48.82 | 50.44 | 48.41 | 49.38 | conv | schematic, codes through the correction RTL | met |
+| conversion_tt, conversion: SNDR of the whole converter | at least 46 dB | 48.93 | 48.82 | 50.44 | 48.41 | 49.38 | conv | schematic, codes through the correction RTL | met on the schematic, fails with the drawn pair |
 | power | at most 1.2 mW | 0.407 | | | | | conv | schematic | met |
 | memory_effect (converter configuration) | at most 0.1 LSB | 0.0125 | 0.0030 | 0.0069 | 0.0230 | 0.0227 | memory | schematic | met |
 | memory_effect (stage-pair configuration) | at most 0.1 LSB | 0.0082 | 0.0589 | 0.0087 | 0.0092 | 0.0071 | memory | extracted pair, four pairs | met |
@@ -38,8 +38,8 @@ Every figure below comes from one run of `.ci/run` on a clean clone of commit 21
 | noise, noise_margin (project row, at most 360 uV) | at most 400 uV | 253.6 | 232.4 | 292.8 | 219.3 | 289.0 | noise | schematic with the extraction's summing-node and output wiring | met |
 | startup, startup_slow_ramp | at most 5 us | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | startup | schematic | met |
 | transfer_step, 10 mismatch samples (project row) | at most 0.25 LSB | 0.049 to 0.221 | | | | | transfer | schematic | met |
-| sndr | at least 46 dB (stretch 48) | 48.60 | 48.51 | 48.31 | 48.50 | 48.27 | model | model | met |
-| sfdr | at least 54 dB | 67.60 | 67.20 | 64.44 | 66.37 | 66.62 | model | model | met |
+| sndr | at least 46 dB (stretch 48) | 48.60 | 48.51 | 48.31 | 48.50 | 48.27 | model | model | met on the schematic, fails with the drawn pair |
+| sfdr | at least 54 dB | 67.60 | 67.20 | 64.44 | 66.37 | 66.62 | model | model | met on the schematic, fails with the drawn pair |
 | model_agreement | at most 0.5 LSB | 0.0062 | 0.0090 | 0.0215 | 0.0114 | 0.0148 | model | model against schematic | met |
 | dnl_stretch | at most 0.5 LSB (stretch) | 0.105 | 0.175 | 0.161 | 0.175 | 0.195 | model | model | met |
 | logic_bench, logic_reset | 0 | 0, 0 | | | | | logic | RTL in Icarus | met |
@@ -50,7 +50,7 @@ The drawn stage pair has zero DRC errors in the kit's deck and matches LVS (176,
 
 Stage thresholds are found by bisection to within 15 mV, and the bench counts the far end of each bracket, so stage_thresholds reads 15 mV wherever the thresholds sit within a bracket of +-100 mV. The whole-converter record has 64 points, 31 cycles, -1 dBFS at 4.84 MHz, and its codes come from the timed raw decisions replayed through `rtl/pipe8_logic.sv`. The crossed corners (slow devices at high supply, fast devices at low supply, and each with the other kind of passives) were run outside CI, and `doc/crossed_corners.md` gives their figures.
 
-What is not met, and why, stands in `signoff/pending`, which CI prints. Every signoff item passes; the rows there are the project's own. In short: at the crossed corner ss_cold_high (slow devices, cold, high supply; outside CI) the flash's outer thresholds miss their 20 mV; the converter's benches still simulate the pair's schematic, because on the extraction they take 1.3 to 1.5 times as long; and the conv and model benches exceed their CPU plan. The bench supply network sets a breakpoint every 0.5 ns through the supply ramp, because without it runs stopped there now and then (failure log, bench supply ramp).
+Built from drawn stage pairs instead of schematic ones, the converter misses the SNDR row (at least 46 dB) and the SFDR row (at least 54 dB) at every corner, because the two Cs halves of the drawn pair differ. No signoff item sees this. The converter's benches and the model's pair runs simulate the pair's schematic, to stay inside CI's time, so the SNDR and SFDR figures above are the schematic pair's. What is not met, and why, stands in `signoff/pending`, which CI prints. Every signoff item passes, and the rows there are the project's own. Besides the drawn pair in the converter, the flash's outer thresholds miss their 20 mV at the crossed corner ss_cold_high (slow devices, cold, high supply, outside CI), and the conv and model benches exceed their CPU plan. The bench supply network sets a breakpoint every 0.5 ns through the supply ramp, because without it runs stopped there now and then (failure log, bench supply ramp).
 
 ![Stage-pair outputs](doc/conv_handover.png)
 

@@ -69,9 +69,9 @@ Every figure comes from one CI run (`.ci/run` on a clean clone of commit 21de9c7
 | Comparator offset, sigma of 30 samples (mV) | at most 15 | 11.4 | | | | | schematic |
 | Flash outer thresholds, distance from +-200 mV with the search bracket (mV) | project limit 20 | 6.6 | 15.6 | 9.3 | 17.5 | 10.7 | schematic |
 | Bias start-up from a 1 us and a 10 ms supply ramp (us) | at most 5 | 0 | 0 | 0 | 0 | 0 | schematic |
-| Power at 10 MS/s (mW) | at most 1.2 (at tt) | 0.407 | | | | | schematic, conv bench |
+| Power at 10 MS/s (mW) | at most 1.2 (at tt) | 0.407 | | | | | schematic stage pairs, conv bench (see Power) |
 
-The converter's own benches simulate the pair's schematic; the drawn pair's extraction is judged for settling and memory in its own configuration (see "Stage pair layout").
+With the drawn stage pairs in place of their schematic, the converter fails the SNDR row (at least 46 dB) and the SFDR row (at least 54 dB) at every corner, because the drawn pair's two Cs halves differ. The SNDR, SFDR, DNL, INL and model-agreement figures above hold for the schematic pair only. The drawn pair's extraction is judged for settling and memory in its own configuration (see "Stage pair layout").
 
 ## Power
 
@@ -80,8 +80,10 @@ The converter's own benches simulate the pair's schematic; the drawn pair's extr
 | VDDA: three OTAs with their CMFBs and bootstraps, bias, comparators | 0.359 |
 | VDDD: clock generator and phase drivers | 0.042 |
 | VREFP, VREFN, VCM: ladder and DAC charge | 0.006 |
-| Total, conv bench | 0.407 |
+| Total, conv bench, schematic stage pairs | 0.407 |
 | Correction logic, from the flow's power report at its slow corner (default activity) | about 0.037 |
+
+The supply figures are for the schematic stage pairs. The drawn pairs draw more, split about evenly between VDDA and VDDD, so VDDD grows most in proportion.
 
 ## Plots
 

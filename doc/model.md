@@ -1,6 +1,6 @@
 # Real-number model
 
-`model/pipe8_model.sv` is a SystemVerilog model of the whole converter in real numbers. It follows the signal as the transistors do: the sampler, six 1.5-bit stages, the 2-bit flash and the digital correction. Each stage pair of the model uses the parameters fitted to one transistor-level stage pair at the corner being judged, so the model's SNDR, SFDR and DNL stand for the converter's at that corner, from a 4096-point record that the transistor-level converter could not afford. The model bench `model` in `signoff/pipe8.toml` runs the transistor simulations, the fit and the model at one corner (`make model` runs it at tt).
+`model/pipe8_model.sv` is a SystemVerilog model of the whole converter in real numbers. It follows the signal as the transistors do: the sampler, six 1.5-bit stages, the 2-bit flash and the digital correction. Each stage pair of the model uses the parameters fitted to one transistor-level stage pair at the corner being judged. That pair is the schematic pair, not the drawn one, so the model's SNDR, SFDR and DNL stand for the converter with schematic stage pairs at that corner, from a 4096-point record that the transistor-level converter could not afford. The model bench `model` in `signoff/pipe8.toml` runs the transistor simulations, the fit and the model at one corner (`make model` runs it at tt).
 
 ## Equations
 

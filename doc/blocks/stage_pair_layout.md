@@ -74,4 +74,4 @@ The noise bench reads the summing-node, cross and output wiring from this extrac
 
 With 37.5 fF boost capacitors the extracted CMFB did not hold the output common mode: 243 to 284 mV above VOCM at tt and 415 to 434 mV at ss_hot, where settling missed (2.05 LSB), because each boost capacitor shared its charge with about 30 fF of extracted wiring on its top plate and switch-gate line, so the refresh switches barely turned on. The failure log holds the four steps, the last being boost capacitors of 150 fF in the schematic and the cell. With them scratch runs of the settle bench on the extraction read the output common mode 50 to 65 mV above VOCM at the end of P2 and -22 to +7 mV at the end of P1, against 3 mV on the schematic; the P2 offset is not explained yet.
 
-The converter's configuration still simulates the pair's schematic, because every converter bench runs 1.3 to 1.5 times longer on the extraction; that stands on the pending list.
+The converter's configuration still simulates the pair's schematic, because every converter bench runs 1.3 to 1.5 times longer on the extraction. With the drawn pairs the converter fails its SNDR and SFDR rows (datasheet, Performance). Both stand on the pending list.
