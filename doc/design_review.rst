@@ -138,7 +138,7 @@ The plan was reviewed before design work by working concrete cases through it at
      - DVALID rises on the 35th rising CLK edge after RST_N rises (a two-register reset synchroniser, then a count of 32), 3.4 us after release at 10 MS/s. The conv records start 0.85 us after the clock and are right at every corner, so the count has a margin of about four. The datasheet gives the count.
      - logic bench (no valid code missing after the count) and the reset test (no unknown output, no valid flag before the count, after both a power-up and an asynchronous mid-period reset)
    * - E1
-     - Each summing node couples more to half A's bottom plates than to half B's, so the drawn Cs halves differ by 3 to 4 % and the converter fails SNDR and SFDR.
+     - Each summing node couples more to half A's bottom plates than to half B's, so the drawn Cs halves differ and the converter fails SNDR and SFDR.
      - serious
      - None yet.
-     - pending row extracted_pair_in_converter
+     - pending row extracted_pair_in_converter, failure log

@@ -170,4 +170,4 @@ So the stops follow the step length across the regenerative decisions at low sup
 
 **Output beside the comparator clock.** In the first channel order the shared OUTP and INP track lay next to P2EB, the strobe of stage b's comparators, and the extraction gave 24 fF from OUTP to P2EB. Fix: the signal tracks are the first tracks of each channel, next to the blocks, with VDD (above) and VSS (below) between them and the phase and bias lines. OUTP then couples 33 fF to VDD and nothing to a phase line.
 
-**Cs halves unequal in the drawn pair.** With all three stage pairs taken from their Magic extraction, the whole converter gave SNDR 38.7 dB at tt and 40.0 dB at ss_hot and SFDR 42.2 and 45.1 dB, against 46 and 54, where an ideal 8-bit quantiser on the same sampled inputs gives 49.3 and 48.5 dB. Codes were off by up to 3 LSB (tt) and 4 LSB (ss_hot), worst near -100 mV and 0 V at the input. Those runs used the conv bench's circuit with a 16-sample coherent record at 4.375 MHz and -1 dBFS, too coarse for the rows, so a model was fitted to one extracted pair at each corner. It gave SNDR 40.7 to 42.0 dB and SFDR 45.9 to 48.0 dB at all five corners, 4096 points at 4.978 MHz. These are scratch runs on the extraction, read from the record of the finding and not repeated for this note. Cause: each summing node couples about 6.3 fF to the bottom-plate wiring of half A and 2.75 fF to that of half B, on 100 fF halves. The halves then act as 1.03 to 1.04 to one another and the stage gain is 2.02 to 2.03 (1.997 on the schematic), so the transfer jumps back by 2.5 to 3.3 LSB at each stage's -100 mV threshold, in all six stages. No row saw it, because the converter's benches and the model's pair runs simulate the schematic pair, and settling and memory, the two rows judged on the extraction, compare a residue with itself, which a DAC level error does not move. The same converter runs drew 0.678 mW at tt (VDDA 0.498, VDDD 0.173, references 0.007 mW) against 0.407 mW on the schematic pairs, and 0.629 mW at ss_hot, because the drawn pair's phase lines and outputs carry their extracted wiring. Not fixed. The next step is summing-node drops at equal distance from both halves, or shielded, so that both halves carry the same wiring.
+**Cs halves unequal in the drawn pair.** With all three stage pairs taken from their Magic extraction, the whole converter gave SNDR 38.7 dB at tt and 40.0 dB at ss_hot and SFDR 42.2 and 45.1 dB, against 46 and 54, where an ideal 8-bit quantiser on the same sampled inputs gives 49.3 and 48.5 dB. Codes were off by up to 3 LSB (tt) and 4 LSB (ss_hot), worst near -100 mV and 0 V at the input. Those runs used the conv bench's circuit with a 16-sample coherent record at 4.375 MHz and -1 dBFS, too coarse for the rows, so a model was fitted to one extracted pair at each corner. It gave SNDR 40.7 to 42.0 dB and SFDR 45.9 to 48.0 dB at all five corners, 4096 points at 4.978 MHz. These are scratch runs on the extraction, read from the record of the finding and not repeated for this note. Cause: each summing node couples about 6.3 fF to the bottom-plate wiring of half A and 2.75 fF to that of half B, on 100 fF halves. The halves then act as 1.03 to 1.04 to one another and the stage gain is 2.02 to 2.03 (1.997 on the schematic), so the transfer jumps back by 2.5 to 3.3 LSB at each stage's -100 mV threshold, in all six stages. No row saw it, because the converter's benches and the model's pair runs simulate the schematic pair, and settling and memory, the two rows judged on the extraction, compare a residue with itself, which a DAC level error does not move. The same converter runs drew 0.678 mW at tt (VDDA 0.498, VDDD 0.173, references 0.007 mW) against 0.407 mW on the schematic pairs in the CI record, and 0.629 mW at ss_hot, because the drawn pair's phase lines and outputs carry their extracted wiring. Not fixed. The next step is summing-node drops at equal distance from both halves, or shielded, so that both halves carry the same wiring.
